@@ -3,9 +3,24 @@
 NETLIST_DIR ?= build/xschem
 XSCHEM_HOME := build/xschem_home
 LEAF_CELLS := bias ccii rcomp refbuf tia sf
+CONFIG := signoff/optrx.toml
+PYTHON ?= python3
+MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle func
 
-.PHONY: netlist
+.PHONY: all typical netlist schematics test pytest signoff
+all: typical
+
+# Run the receiver at tt and print its main figures
+typical: netlist
+	@for bench in $(MAIN_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
 netlist: $(LEAF_CELLS:%=$(NETLIST_DIR)/%.spice)
+
+# Redraw the leaf schematics from their descriptions
+schematics:
+	$(PYTHON) xschem/draw_cells.py
 
 # Netlist one leaf schematic
 # xschem needs a writable HOME with a .xschem folder, and CI starts with an empty HOME.
@@ -13,3 +28,35 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(NETLIST_DIR) $(XSCHEM_HOME)/.xschem
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(NETLIST_DIR) xschem/$*.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist: $@ has no **.subckt line for $*"; rm -f $@; exit 1; }
+
+# Run the checks that CI runs
+test:
+	rm -rf $(NETLIST_DIR)
+	$(MAKE) netlist
+	$(MAKE) pytest
+	$(MAKE) signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# Block benches
+BLOCK_BENCHES := block_ccii_op block_zin block_zref
+BLOCK_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+BLOCK_RUNS := build/signoff/blocks
+
+.PHONY: blocks
+
+# Run the block benches at every corner and write doc/blocks.md
+# Each bench gets its own output folder, because signoff empties it on every call. The stamp
+# is written only after a clean run, and scripts/block_tables.py refuses a folder without it.
+blocks: netlist
+	@for bench in $(BLOCK_BENCHES); do \
+		rm -f $(BLOCK_RUNS)/$$bench/complete; \
+		signoff sim $(CONFIG) $$bench --corner $(BLOCK_CORNERS) --samples 0 --schematic -j 2 \
+			--out $(BLOCK_RUNS)/$$bench || exit 1; \
+		touch $(BLOCK_RUNS)/$$bench/complete; \
+	done
+	$(PYTHON) scripts/block_tables.py --runs $(BLOCK_RUNS) --out doc/blocks.md

@@ -1,0 +1,44 @@
+func: PRBS-7 eye through the receiver, ranges L and S
+.include $ROOT/spice/optrx.spice
+.param range=0 ui=10n edge=1n ipk=10u
+
+* supply and bias reference
+vdd vdd 0 {vdd}
+ib vdd ib 20u
+rib ib 0 10meg
+cib ib 0 1p
+
+* range select, L for range=0 and S for range=1
+vrange rsd 0 {range*vdd}
+rrange rsd rs 1k
+
+* photodiode and output load
+.include $ROOT/benches/prbs7.inc
+cpd in 0 {range > 0.5 ? 3p : 10p}
+cout out 0 1p
+
+x1 vdd 0 in out rs ib optrx
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* range L at 100 Mb/s
+dc ipd 0 10u 10u
+wrdata func_l_dc.dat v(out)
+save out @ipd[current]
+tran 20p 1.33u 0 100p
+wrdata func_l.dat v(out) @ipd[current]
+
+* range S at 200 Mb/s
+alterparam range=1
+alterparam ui=5n
+reset
+dc ipd 0 10u 10u
+wrdata func_s_dc.dat v(out)
+save out @ipd[current]
+tran 10p 665n 0 50p
+wrdata func_s.dat v(out) @ipd[current]
+.endc
+.end

@@ -1,0 +1,9 @@
+* optrx with X' on its own port, written by scripts/probe_top.py from spice/optrx.spice
+.subckt optrx_probe vdd vss in out range_s ibias yc xp
+xbias vdd vss ibias vbn vbp vbpc bias
+xccii vdd vss in yc xp z vbn vbp vbpc ccii
+xrcomp vdd vss yc vref range_s rcomp
+xref vdd vss vref vbn vbp vbpc refbuf
+xtia vdd vss z tout vbp vbpc tia
+xsf vdd vss tout out vbp sf
+.ends

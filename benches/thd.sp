@@ -1,0 +1,38 @@
+thd: distortion of a 1 MHz photocurrent sine, range L
+.include $ROOT/spice/optrx.spice
+
+* supply and bias reference
+vdd vdd 0 {vdd}
+ib vdd ib 20u
+rib ib 0 10meg
+cib ib 0 1p
+
+* range L
+vrange rsd 0 0
+rrange rsd rs 1k
+
+* photodiode swinging from 0 to 10 uA, and output load
+ipd in 0 dc 0 sin(5u 5u 1meg)
+cpd in 0 10p
+cout out 0 1p
+
+x1 vdd 0 in out rs ib optrx
+
+.control
+set num_threads=1
+set nfreqs=10
+set fourgridsize=1000
+save out
+
+* fourier takes the last period, two periods after the start
+tran 0.5n 3u 0 1n
+fourier 1meg v(out)
+
+* row 1 of the fourier vector holds the magnitudes of harmonics 0 to 9
+let magnitude = fourier11[1]
+let thd_pct = 100*sqrt(8*mean(magnitude[2,9]^2))/magnitude[1]
+if magnitude[1] gt 0
+  print thd_pct
+end
+.endc
+.end

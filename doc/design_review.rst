@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and a second reading of the plan added case S1.
+Each row gives the failing case, its severity, the fix that the design carries (or the reason for
+none) and the test or run that covers it. Rows named in the last column are the locked rows of the
+specification unless they are marked as the project's own. A run that has not been made yet is
+said so.
+
+Changes made since the review are listed after the table. They were not reviewed by anyone who
+had no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R1
+     - M16 and M17 drawn as copies of M3 and M4 with their sources on X' = Y. Their gates sit at
+       fixed offsets from Y, so the replica current is zero and Rcomp does nothing.
+     - high
+     - M16 and M17 are fifth fingers of the X stage. They share gate and source (x) with M3 and
+       M4, and their drains reach xp through one finger of each NMOS mirror.
+     - ``make blocks`` (block_ccii_op prints I(X')/Ix, block_zin prints Zin), rows
+       overshoot_l_mismatch and overshoot_s_mismatch
+   * - R2
+     - At ss_cold and 1.71 V the Y window closes and X leaves its window between the mirror inputs.
+     - high
+     - vref is built from replicas of M1 and M2 in refbuf and placed 0.6 of the way down the Y
+       window. The M3 side is folded, so the top of the X window is one cascoded source below vdd
+       instead of one PMOS Vsg.
+     - ``make blocks`` (block_ccii_op at five corners), row function at every corner
+   * - R3
+     - Body effect on M3 and M4 moves the X-stage current several times across corners.
+     - high
+     - Every loop device has its well or p-well on its own source (M3, M16, M4 and M17 on x, M1 on
+       n1, M2 on p2). The NMOS wells on x sit over deep n-well tied to x, not to vdd.
+     - ``make blocks`` (X-stage current of block_ccii_op at five corners)
+   * - R4
+     - With Ai' = 1 the Rcomp and Zref lines ask for a few ohms up to 300 MHz, and the gain margin
+       of the Rcomp loop falls to 5.8 dB.
+     - high
+     - The replica is one finger in five, so Rcomp is about 200 ohm (range L) and 140 ohm
+       (range S). vref has 36 pF of MIM decoupling.
+     - row stability_rcomp, ``make blocks`` (block_zref)
+   * - R5
+     - vbp and vbpc decoupled to vss inject ripple through every PMOS source.
+     - high
+     - vbp and vbpc are decoupled to vdd with 10.8 pF each, vbn to vss.
+     - row psrr
+   * - R6
+     - The supply rejection budget missed capacitance from vdd to X.
+     - high
+     - No n-well at vdd touches x. The budget is held at the corner with the highest
+       transimpedance.
+     - rows psrr and psrr_stretch
+   * - R7
+     - Unfiltered vref noise takes the total over 160 nA.
+     - high
+     - The vref target passes two RC sections of about 100 kohm and 5 pF before the follower.
+     - row noise_l
+   * - R8
+     - The shared TIA overshoots 8.8% at its 60 degree floor and limits range S.
+     - high
+     - One TIA for both ranges with Cf of about 55 fF across Rf.
+     - rows bw_s, overshoot_l, overshoot_s, stability_tia
+   * - R9
+     - Rcomp sized as if it halved Zin puts the X pole near 100 MHz at ss_hot.
+     - medium
+     - rx was sized for bandwidth at ss_hot with the reduced cancellation there.
+     - row bw_l at ss_hot
+   * - R10
+     - Mismatch rows without corners run only at tt.
+     - medium
+     - Both mismatch rows list all five corners in the locked limits.
+     - rows overshoot_l_mismatch and overshoot_s_mismatch
+   * - R11
+     - A single 100 kHz RC on the vref target settles too slowly for the 5 us start-up row.
+     - medium
+     - Two sections near 300 kHz.
+     - row startup
+   * - R12
+     - The power and CI-time estimates were off.
+     - low
+     - Power is measured by the idle bench, and the CI time is reported by the CI run.
+     - row power, the CI log
+   * - S1
+     - Typical corner, range L, 10 MHz, 1 V of ripple on vdd: the translinear loop passes about
+       -30 dB of ripple to X, so the supply rejection misses 20 dB.
+     - high
+     - Held for the plan. A ccii-only run at tt with Y on an ideal source showed 23 mV at X for
+       1 V on vdd, and the receiver's rejection was 15 to 18 dB. The drain of M3 on the PMOS
+       mirror diode and the near-triode source of M2 gave about half each. The M3 side is now
+       folded onto a node that follows y, the drain of M1 is shielded by Mc1 with its gate on p2,
+       the source of M2 is cascoded and has more room, and vbp and vbpc track vdd more closely.
+     - row psrr, and the project's own row psrr_case_tt (range L at tt, at least 20 dB)
+
+Changes since the review
+------------------------
+
+* The M3 side of the X stage is folded, as the plan allowed when X leaves its window. The fold
+  source is returned to Z and X' by a matched source, and every mirror is now NMOS.
+* vbnc is not made. The NMOS mirror outputs take their cascode gate from a local stack in the ccii
+  that matches the mirror input voltage, and no other cell needs an NMOS cascode. The bias cell
+  therefore has the ports vdd, vss, ibias, vbn, vbp and vbpc.
+* refbuf takes vbpc for the cascode of its follower's current source.

@@ -1,0 +1,68 @@
+# Testbenches
+
+Each locked figure of laith-optrx has one ngspice deck here. A deck includes the top cell from
+`spice/optrx.spice`, drives it as the receiver sees it on the chip, and prints its figures as
+`name = number`. signoff supplies the models, corner, temperature and mismatch seed, so a deck
+never loads a model library of its own.
+
+## Bench conditions
+
+Every deck uses the same surroundings unless the table below says otherwise.
+
+| Item | Condition |
+|---|---|
+| Supply | `vdd` from a source of value `{vdd}` |
+| Bias reference | 20 uA pushed into ibias from vdd, with 10 Mohm and 1 pF from ibias to ground |
+| Range select | A source at 0 V (range L) or `{vdd}` (range S) through 1 kohm |
+| Photodiode | Current source drawing photocurrent out of `in`, beside 10 pF (range L) or 3 pF (range S) |
+| Load | 1 pF from `out` to ground |
+
+## Benches and figures
+
+| Bench | Figures | Stimulus and measure |
+|---|---|---|
+| ac_l, ac_s | zt_db, bw_mhz | AC photocurrent of 1 A. zt_db is the output in dB at 1 MHz, and bw_mhz the first fall of 3 dB below it above 1 MHz. |
+| step_l, step_s | overshoot_pct | A 10 uA pulse from 20 ns to 220 ns with 0.5 ns edges. Each edge's overshoot is taken against its own settled step, and the worse edge is printed. |
+| noise_l | in_rms_na | `.noise` at `out` against the photodiode source from 1 kHz to 50 MHz (inoise_total) |
+| psrr | psrr_l_db, psrr_s_db, psrr_db | AC ripple of 1 V on vdd, -20 log10 of the output at 10 MHz. psrr_db is the worse range. |
+| idle | power_mw | Dark transient of 4 us. The supply current averaged from 3 us to 4 us, times vdd, with the reference counted. |
+| func | eye_l_pct, eye_s_pct, eye_pct | PRBS-7 on-off keying of 0 and 10 uA with 1 ns edges, 100 Mb/s in range L and 200 Mb/s in range S. `scripts/eye.py` prints the vertical opening as a share of the settled 10 uA output step, and eye_pct is the worse range. |
+| startup | settle_us | vdd and the reference ramp from 0 in 1 us. The time from vdd at 90% until `out` stays within 2 mV of its powered operating point. |
+| stab | tia_pm_deg, rcomp_gm_db, refbuf_pm_deg, each also per range | AC injections in both ranges. `scripts/loop_gain.py` computes the loop gains and prints the worse range of each. |
+| thd | thd_pct | 1 MHz sine from 0 to 10 uA in range L. Harmonics 2 to 9 from ngspice's `fourier` over the last period. |
+
+A figure that could not be measured is not printed, so the run fails rather than report a stale
+value. In the step and startup decks a step of the wrong sign, or an output that has not settled by
+the end of the run, also leaves the figure unprinted.
+
+## Loop gain
+
+The Rcomp loop closes on the net yc inside the top cell, where X' and Y meet. The stab deck uses
+`optrx_probe.inc`, a copy of the top whose ccii xp pin has its own port, and places Tian's probe (a
+series voltage source and a shunt current source) between X' and yc. The Rcomp loop is positive
+feedback, so rcomp_gm_db is taken from the peak of |T| over the sweep. That bound never exceeds the
+classic gain margin.
+
+The TIA loop and the flipped voltage follower of refbuf close inside their own cells, where no
+probe can be placed. For these the deck pushes a unit current into each net of the loop in turn
+(z and tout for the TIA, vref, d and e for refbuf) and `scripts/loop_gain.py` forms the admittance
+matrix of those nets. The non-reciprocal part between the gate and the drain of the loop device
+(Mt, Mf2) is its transconductance, and the return ratio of that device is the loop gain. Note that
+the deck reaches d and e by their names inside refbuf. If those nets are renamed, the matrix becomes singular and the run fails.
+
+## Generated includes
+
+Two includes are written by scripts and committed beside them. Regenerate them after you change
+their sources, because the unit tests compare each with its generator's output.
+
+| Include | Written by |
+|---|---|
+| `prbs7.inc` | `python3 scripts/prbs7.py benches/prbs7.inc` |
+| `optrx_probe.inc` | `python3 scripts/probe_top.py spice/optrx.spice benches/optrx_probe.inc` |
+
+## Running
+
+Run one bench at one corner with
+`signoff sim signoff/optrx.toml BENCH --corner tt --samples 0`. The deck and log of each run stay
+under `build/signoff/`, together with the data files that the scripts read. The unit tests of the
+scripts run with `python3 -m pytest tests`.

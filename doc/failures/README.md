@@ -1,0 +1,19 @@
+# Design failures
+
+Each note records one failure met while the receiver was designed, with its cause and its fix.
+The figures in these notes come from prototype netlists simulated with plain ngspice and the
+PDK's continuous models at the corner named. Those prototype decks were working files and are not
+kept in the project, so rerun the current benches to see today's figures.
+
+| Note | Block | Failure |
+|---|---|---|
+| [bias-short](bias-short.md) | bias | A zero-ohm element starved the reference diode |
+| [refbuf-follower-triode](refbuf-follower-triode.md) | refbuf | The flipped voltage follower sat in triode |
+| [z-offset](z-offset.md) | ccii | Mirror offset at Z pushed the output into the follower's source |
+| [tia-ringing](tia-ringing.md) | tia | The TIA rang by 20% on its own |
+| [supply-ripple-at-x](supply-ripple-at-x.md) | ccii | Supply ripple reached X through the M3 mirror input |
+| [refbuf-ripple](refbuf-ripple.md) | refbuf, bias | vref carried supply ripple through the bias tracking error |
+| [mirror-noise](mirror-noise.md) | ccii | Wide mirrors in weak inversion exceeded the noise limit |
+| [fold-bandwidth](fold-bandwidth.md) | ccii | A lean fold current put a slow pole in the M3 path |
+| [range-s-peaking](range-s-peaking.md) | tia, ccii | Junction areas and wire loads added peaking in range S |
+| [follower-orientation](follower-orientation.md) | sf | The follower was drawn with drain and source swapped |
