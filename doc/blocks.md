@@ -42,21 +42,21 @@ when the copy and the top differ by 1 mV or more at X or Y.
 
 | Figure | Name | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| X-stage quiescent current, M3[3:0] and M16 (uA) | x_stage_ua | 169.4 | 150.9 | 161.6 | 168.6 | 173.9 |
-| I(X')/Ix, small signal | ixp_ratio | 0.1968 | 0.1958 | 0.1963 | 0.197 | 0.1968 |
-| X (V) | x_v | 0.8285 | 0.8905 | 0.7996 | 0.8688 | 0.7737 |
-| Y (V) | y_v | 0.8832 | 0.8084 | 0.8541 | 0.9117 | 0.9529 |
-| f - x, headroom of M3 (mV) | m3_fx_mv | 393.2 | 476.4 | 396.4 | 404.4 | 327.2 |
-| x - dn, headroom of M4 (mV) | m4_xdn_mv | 151.1 | 183.7 | 117.4 | 197.5 | 129.6 |
-| Ms1 Vds - Vdsat (mV) | ms1_sat_mv | 162.6 | 58.38 | 109.9 | 210.4 | 258.4 |
-| Ms2 Vds - Vdsat (mV) | ms2_sat_mv | 114.9 | 48.4 | 97.4 | 115.9 | 142.1 |
-| Mc2 Vds - Vdsat (mV) | mc2_sat_mv | 16.76 | -93.78 | -61.89 | 93.33 | 132.2 |
-| Mfs[3:0] Vds - Vdsat, worst finger (mV) | mfs_sat_mv | 129.2 | 96.9 | 125.7 | 125.3 | 151.1 |
-| Mfc[3:0] Vds - Vdsat, worst finger (mV) | mfc_sat_mv | 178.9 | 35.01 | 86.67 | 259.6 | 310.8 |
-| Mfd[3:0] Vds - Vdsat, worst finger (mV) | mfd_sat_mv | 517.4 | 592 | 498.2 | 549.9 | 455.5 |
-| Mnd[3:0] Vds - Vdsat, worst finger (mV) | mnd_sat_mv | 501.6 | 574 | 478.6 | 533.5 | 437.1 |
-| M3[3:0] and M16 Vds - Vdsat, worst finger (mV) | m3_sat_mv | 309.1 | 413.1 | 298.2 | 338.7 | 226.8 |
-| M4[3:0] and M17 Vds - Vdsat, worst finger (mV) | m4_sat_mv | 8.107 | 84.53 | -49.25 | 81.74 | -57.66 |
+| X-stage quiescent current, M3[3:0] and M16 (uA) | x_stage_ua | 171.5 | 150.2 | 166.5 | 168.6 | 180 |
+| I(X')/Ix, small signal | ixp_ratio | 0.196 | 0.1953 | 0.1957 | 0.1962 | 0.1959 |
+| X (V) | x_v | 0.8189 | 0.8818 | 0.7874 | 0.8617 | 0.7644 |
+| Y (V) | y_v | 0.8766 | 0.8015 | 0.8463 | 0.9064 | 0.9482 |
+| f - x, headroom of M3 (mV) | m3_fx_mv | 379.4 | 466.4 | 381.5 | 393.1 | 310.5 |
+| x - dn, headroom of M4 (mV) | m4_xdn_mv | 169.8 | 200.7 | 134.1 | 215.7 | 148.5 |
+| Ms1 Vds - Vdsat (mV) | ms1_sat_mv | 156 | 51.7 | 102.2 | 205.1 | 253.7 |
+| Ms2 Vds - Vdsat (mV) | ms2_sat_mv | 73.56 | 29.38 | 58.06 | 78.82 | 90.98 |
+| Mc2 Vds - Vdsat (mV) | mc2_sat_mv | 32.16 | -82.84 | -46.61 | 106.4 | 145.9 |
+| Mfs[3:0] Vds - Vdsat, worst finger (mV) | mfs_sat_mv | 130.4 | 99.17 | 127.8 | 126.1 | 152.2 |
+| Mfc[3:0] Vds - Vdsat, worst finger (mV) | mfc_sat_mv | 202 | 53.05 | 113.3 | 277.8 | 336.4 |
+| Mfd[3:0] Vds - Vdsat, worst finger (mV) | mfd_sat_mv | 508.2 | 584.9 | 487.5 | 542.2 | 444.4 |
+| Mnd[3:0] Vds - Vdsat, worst finger (mV) | mnd_sat_mv | 492.4 | 564.1 | 470.4 | 524.1 | 429.3 |
+| M3[3:0] and M16 Vds - Vdsat, worst finger (mV) | m3_sat_mv | 294.9 | 403.2 | 282.2 | 327.3 | 208.9 |
+| M4[3:0] and M17 Vds - Vdsat, worst finger (mV) | m4_sat_mv | 28.84 | 102.8 | -29.41 | 101.1 | -35.41 |
 
 ## Input impedance
 
@@ -67,24 +67,24 @@ puts the photodiode pole in the right half plane.
 
 | Figure | Name | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| \|Zin\| at 1 MHz (ohm), range L | zin_l_1mhz_ohm | 168.4 | 139 | 215.8 | 128.4 | 191.8 |
-| \|Zin\| at 10 MHz (ohm), range L | zin_l_10mhz_ohm | 167.7 | 141.5 | 215.3 | 127.7 | 190.8 |
-| \|Zin\| at 100 MHz (ohm), range L | zin_l_100mhz_ohm | 190 | 170.5 | 242.9 | 143.8 | 222.4 |
-| Phase at 1 MHz (deg), range L | zin_l_1mhz_deg | 0.04897 | 0.0108 | 0.01095 | 0.08594 | -0.06336 |
-| Phase at 10 MHz (deg), range L | zin_l_10mhz_deg | 1.219 | 3.849 | 0.9002 | 1.436 | 1.578 |
-| Phase at 100 MHz (deg), range L | zin_l_100mhz_deg | 11.84 | 9.804 | 6.841 | 15.42 | 10.89 |
-| Largest \|Zin\| (ohm), range L | zin_l_peak_ohm | 280.4 | 242.7 | 293.7 | 264.6 | 307.8 |
-| Frequency of the largest \|Zin\| (MHz), range L | zin_l_peak_mhz | 588.8 | 631 | 407.4 | 776.2 | 501.2 |
-| Smallest Re(Zin) (ohm), range L | zin_l_re_min_ohm | 167.7 | 138.7 | 215.2 | 127.7 | 190.6 |
-| \|Zin\| at 1 MHz (ohm), range S | zin_s_1mhz_ohm | 179.2 | 147.5 | 224 | 141.6 | 204 |
-| \|Zin\| at 10 MHz (ohm), range S | zin_s_10mhz_ohm | 178.5 | 149.9 | 223.4 | 140.8 | 202.9 |
-| \|Zin\| at 100 MHz (ohm), range S | zin_s_100mhz_ohm | 195.9 | 175.9 | 246.7 | 152.4 | 228 |
-| Phase at 1 MHz (deg), range S | zin_s_1mhz_deg | 0.01336 | -0.01827 | -0.0129 | 0.03833 | -0.09661 |
-| Phase at 10 MHz (deg), range S | zin_s_10mhz_deg | 0.8347 | 3.367 | 0.6403 | 0.9308 | 1.122 |
-| Phase at 100 MHz (deg), range S | zin_s_100mhz_deg | 8.896 | 7.632 | 5.059 | 11.16 | 7.729 |
-| Largest \|Zin\| (ohm), range S | zin_s_peak_ohm | 267.2 | 234.4 | 285.6 | 247.6 | 291.5 |
-| Frequency of the largest \|Zin\| (MHz), range S | zin_s_peak_mhz | 602.6 | 645.7 | 398.1 | 851.1 | 501.2 |
-| Smallest Re(Zin) (ohm), range S | zin_s_re_min_ohm | 178.4 | 147.2 | 220.9 | 140.8 | 202.8 |
+| \|Zin\| at 1 MHz (ohm), range L | zin_l_1mhz_ohm | 160.9 | 137.5 | 200.2 | 126.7 | 178.5 |
+| \|Zin\| at 10 MHz (ohm), range L | zin_l_10mhz_ohm | 160.3 | 139.9 | 199.7 | 126.1 | 177.6 |
+| \|Zin\| at 100 MHz (ohm), range L | zin_l_100mhz_ohm | 185.3 | 169.1 | 229.6 | 144.1 | 213 |
+| Phase at 1 MHz (deg), range L | zin_l_1mhz_deg | 0.08964 | 0.05347 | 0.05641 | 0.1137 | -0.02774 |
+| Phase at 10 MHz (deg), range L | zin_l_10mhz_deg | 1.415 | 3.856 | 1.109 | 1.566 | 1.886 |
+| Phase at 100 MHz (deg), range L | zin_l_100mhz_deg | 13.89 | 11.17 | 9.515 | 16.7 | 13.2 |
+| Largest \|Zin\| (ohm), range L | zin_l_peak_ohm | 282 | 249.6 | 294.5 | 264 | 306.9 |
+| Frequency of the largest \|Zin\| (MHz), range L | zin_l_peak_mhz | 602.6 | 645.7 | 446.7 | 794.3 | 512.9 |
+| Smallest Re(Zin) (ohm), range L | zin_l_re_min_ohm | 160.2 | 137.3 | 199.7 | 126 | 177.4 |
+| \|Zin\| at 1 MHz (ohm), range S | zin_s_1mhz_ohm | 171.8 | 146 | 208.5 | 139.9 | 191 |
+| \|Zin\| at 10 MHz (ohm), range S | zin_s_10mhz_ohm | 171.2 | 148.4 | 208 | 139.2 | 190 |
+| \|Zin\| at 100 MHz (ohm), range S | zin_s_100mhz_ohm | 190.6 | 174.3 | 232.9 | 152.1 | 217.8 |
+| Phase at 1 MHz (deg), range S | zin_s_1mhz_deg | 0.04756 | 0.01992 | 0.02699 | 0.06086 | -0.06787 |
+| Phase at 10 MHz (deg), range S | zin_s_10mhz_deg | 0.9809 | 3.364 | 0.8084 | 1.02 | 1.353 |
+| Phase at 100 MHz (deg), range S | zin_s_100mhz_deg | 10.54 | 8.736 | 7.349 | 12.12 | 9.59 |
+| Largest \|Zin\| (ohm), range S | zin_s_peak_ohm | 269.1 | 241.1 | 285.2 | 248.1 | 290.2 |
+| Frequency of the largest \|Zin\| (MHz), range S | zin_s_peak_mhz | 660.7 | 691.8 | 457.1 | 891.3 | 537 |
+| Smallest Re(Zin) (ohm), range S | zin_s_re_min_ohm | 171.2 | 145.8 | 208 | 139.1 | 189.9 |
 
 ## Reference impedance
 
@@ -95,17 +95,17 @@ Rcomp setting, about 140 ohm in range S) up to 300 MHz with no resonant peak.
 
 | Figure | Name | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| \|Zref\| at 1 kHz (ohm), range L | zref_l_1khz_ohm | 16.27 | 73.46 | 23.74 | 13.01 | 29.31 |
-| \|Zref\| at 1 MHz (ohm), range L | zref_l_1mhz_ohm | 22.69 | 92.13 | 32 | 18.22 | 37.95 |
-| \|Zref\| at 10 MHz (ohm), range L | zref_l_10mhz_ohm | 24.95 | 90.21 | 35.8 | 19.62 | 39.21 |
-| \|Zref\| at 100 MHz (ohm), range L | zref_l_100mhz_ohm | 20.25 | 17.69 | 21.47 | 17.67 | 15.27 |
-| \|Zref\| at 300 MHz (ohm), range L | zref_l_300mhz_ohm | 5.121 | 5.524 | 5.659 | 4.684 | 4.493 |
-| Largest \|Zref\| (ohm), range L | zref_l_peak_ohm | 27.21 | 97.32 | 37.61 | 20.72 | 39.7 |
-| Frequency of the largest \|Zref\| (MHz), range L | zref_l_peak_mhz | 53.7 | 3.981 | 38.02 | 58.88 | 4.786 |
-| \|Zref\| at 1 kHz (ohm), range S | zref_s_1khz_ohm | 16.27 | 73.46 | 23.74 | 13.01 | 29.31 |
-| \|Zref\| at 1 MHz (ohm), range S | zref_s_1mhz_ohm | 22.69 | 92.12 | 32 | 18.22 | 37.95 |
-| \|Zref\| at 10 MHz (ohm), range S | zref_s_10mhz_ohm | 24.95 | 89.86 | 35.78 | 19.62 | 39.18 |
-| \|Zref\| at 100 MHz (ohm), range S | zref_s_100mhz_ohm | 20.12 | 17.7 | 21.47 | 17.42 | 15.27 |
-| \|Zref\| at 300 MHz (ohm), range S | zref_s_300mhz_ohm | 5.11 | 5.527 | 5.647 | 4.68 | 4.482 |
-| Largest \|Zref\| (ohm), range S | zref_s_peak_ohm | 27.01 | 97.25 | 37.38 | 20.62 | 39.69 |
-| Frequency of the largest \|Zref\| (MHz), range S | zref_s_peak_mhz | 51.29 | 3.89 | 37.15 | 54.95 | 4.786 |
+| \|Zref\| at 1 kHz (ohm), range L | zref_l_1khz_ohm | 16.22 | 73.68 | 23.71 | 12.96 | 29.16 |
+| \|Zref\| at 1 MHz (ohm), range L | zref_l_1mhz_ohm | 22.62 | 92.36 | 31.96 | 18.16 | 37.77 |
+| \|Zref\| at 10 MHz (ohm), range L | zref_l_10mhz_ohm | 24.88 | 90.34 | 35.74 | 19.55 | 39.03 |
+| \|Zref\| at 100 MHz (ohm), range L | zref_l_100mhz_ohm | 20.27 | 17.68 | 21.48 | 17.69 | 15.27 |
+| \|Zref\| at 300 MHz (ohm), range L | zref_l_300mhz_ohm | 5.123 | 5.524 | 5.663 | 4.686 | 4.495 |
+| Largest \|Zref\| (ohm), range L | zref_l_peak_ohm | 27.18 | 97.52 | 37.56 | 20.69 | 39.51 |
+| Frequency of the largest \|Zref\| (MHz), range L | zref_l_peak_mhz | 53.7 | 3.981 | 38.9 | 58.88 | 4.786 |
+| \|Zref\| at 1 kHz (ohm), range S | zref_s_1khz_ohm | 16.22 | 73.68 | 23.71 | 12.96 | 29.16 |
+| \|Zref\| at 1 MHz (ohm), range S | zref_s_1mhz_ohm | 22.62 | 92.36 | 31.96 | 18.15 | 37.76 |
+| \|Zref\| at 10 MHz (ohm), range S | zref_s_10mhz_ohm | 24.88 | 90 | 35.73 | 19.55 | 39 |
+| \|Zref\| at 100 MHz (ohm), range S | zref_s_100mhz_ohm | 20.15 | 17.7 | 21.5 | 17.44 | 15.28 |
+| \|Zref\| at 300 MHz (ohm), range S | zref_s_300mhz_ohm | 5.11 | 5.524 | 5.647 | 4.679 | 4.482 |
+| Largest \|Zref\| (ohm), range S | zref_s_peak_ohm | 26.97 | 97.44 | 37.35 | 20.58 | 39.5 |
+| Frequency of the largest \|Zref\| (MHz), range S | zref_s_peak_mhz | 52.48 | 3.89 | 37.15 | 56.23 | 4.786 |
