@@ -39,13 +39,15 @@ had no part in them.
      - high
      - Every loop device has its well or p-well on its own source (M3, M16, M4 and M17 on x, M1 on
        n1, M2 on p2). The NMOS wells on x sit over deep n-well tied to x, not to vdd.
-     - ``make blocks`` (X-stage current of block_ccii_op at five corners)
+     - ``make blocks`` (X-stage current of block_ccii_op at five corners, within 13% of tt)
    * - R4
      - With Ai' = 1 the Rcomp and Zref lines ask for a few ohms up to 300 MHz, and the gain margin
        of the Rcomp loop falls to 5.8 dB.
      - high
      - The replica is one finger in five, so Rcomp is about 200 ohm (range L) and 140 ohm
-       (range S). vref has 36 pF of MIM decoupling.
+       (range S). vref has 108 pF of MIM decoupling. The gain margin of the Rcomp loop is at least
+       13.8 dB. |Zref| is 13 ohm to 97 ohm below 300 MHz, over the 14 ohm line of the plan, and is
+       recorded in doc/blocks.md.
      - row stability_rcomp, ``make blocks`` (block_zref)
    * - R5
      - vbp and vbpc decoupled to vss inject ripple through every PMOS source.
@@ -66,7 +68,7 @@ had no part in them.
    * - R8
      - The shared TIA overshoots 8.8% at its 60 degree floor and limits range S.
      - high
-     - One TIA for both ranges with Cf of about 55 fF across Rf.
+     - One TIA for both ranges with Cf of about 64 fF across Rf.
      - rows bw_s, overshoot_l, overshoot_s, stability_tia
    * - R9
      - Rcomp sized as if it halved Zin puts the X pole near 100 MHz at ss_hot.
@@ -97,6 +99,8 @@ had no part in them.
        mirror diode and the near-triode source of M2 gave about half each. The M3 side is now
        folded onto a node that follows y, the drain of M1 is shielded by Mc1 with its gate on p2,
        the source of M2 is cascoded and has more room, and vbp and vbpc track vdd more closely.
+       The rejection is now 22.6 dB at tt (signoff run of commit 69e4393). The slow corners still
+       miss 20 dB and are listed in signoff/pending.
      - row psrr, and the project's own row psrr_case_tt (range L at tt, at least 20 dB)
 
 Changes since the review

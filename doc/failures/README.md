@@ -1,9 +1,10 @@
 # Design failures
 
 Each note records one failure met while the receiver was designed, with its cause and its fix.
-The figures in these notes come from prototype netlists simulated with plain ngspice and the
-PDK's continuous models at the corner named. Those prototype decks were working files and are not
-kept in the project, so rerun the current benches to see today's figures.
+The figures that describe a failure come from prototype netlists simulated with plain ngspice
+and the PDK's continuous models at the corner named, or from `signoff sim` runs of the benches on
+intermediate schematics. Those working files are not kept in the project. Figures that describe
+the state after a fix name the signoff run that made them.
 
 | Note | Block | Failure |
 |---|---|---|
@@ -17,3 +18,6 @@ kept in the project, so rerun the current benches to see today's figures.
 | [fold-bandwidth](fold-bandwidth.md) | ccii | A lean fold current put a slow pole in the M3 path |
 | [range-s-peaking](range-s-peaking.md) | tia, ccii | Junction areas and wire loads added peaking in range S |
 | [follower-orientation](follower-orientation.md) | sf | The follower was drawn with drain and source swapped |
+| [refbuf-stability](refbuf-stability.md) | refbuf | The reference buffer had 18 degrees of phase margin |
+| [startup-time](startup-time.md) | refbuf | The output took 5.3 us to settle after power-up |
+| [output-cascode-triode](output-cascode-triode.md) | ccii | The Z output cascodes sat in triode |

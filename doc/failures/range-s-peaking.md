@@ -6,6 +6,6 @@ range S step overshot by 4.8% at tt and 6.9% at ss_cold, against the 5% limit.
 **Cause.** The extra capacitance at p2, n1 and the mirror nodes made the input impedance of the
 ccii more inductive, and with 3 pF of photodiode it peaks near 150 MHz.
 
-**Fix.** Cf was raised from 4 um by 4 um to 5 um by 5 um. The range S overshoot is now at most 3.1%
-and the range L bandwidth stays above 70 MHz. A smaller range S Rcomp was tried first and did not
-help.
+**Fix.** Cf was raised from 4 um by 4 um to 5.5 um by 5.5 um (about 64 fF). A smaller range S
+Rcomp was tried first and did not help. In the signoff run of commit 69e4393 the range S overshoot
+is at most 4.1% (4.5% over the mismatch samples) and the range L bandwidth at least 72 MHz.

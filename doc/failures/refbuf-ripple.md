@@ -8,4 +8,5 @@ to 99% at 10 MHz. The 1% left across its gate and source changed its current, an
 appeared at vref through 1/gm of Mf1.
 
 **Fix.** The decoupling of vbp and vbpc to vdd was raised from 1.8 pF to 10.8 pF each, so the lines
-track vdd to 0.2%, and Mfs got the cascode Mfc. vref now carries about 3 mV for each volt at tt.
+track vdd to 0.2%, and Mfs got the cascode Mfc. The buffer alone then carried about 3 mV for each volt at tt. Later changes for stability
+(refbuf-stability.md) traded some of this back.

@@ -7,4 +7,4 @@ Driven by an ideal current step with 0.3 pF at its input, the first TIA and foll
 high-impedance output, so the shunt-feedback loop had little phase margin.
 
 **Fix.** The MIM capacitor Cf across Rf adds a zero in the loop. Cf started at 3 um by 3 um and
-was raised to 5 um by 5 um (about 55 fF) after the peaking described in range-s-peaking.md.
+was raised to 5.5 um by 5.5 um (about 64 fF) after the peaking described in range-s-peaking.md.

@@ -9,5 +9,5 @@ were far from those of the diode-connected inputs. The PMOS and NMOS halves then
 systematic errors.
 
 **Fix.** The NMOS mirror outputs now take their cascode gate from a local stack (Mbs, Mbc, Mbd)
-that places the output drains at the input diode's voltage. The residual offset at Z is about
-2 uA, or 30 mV at tout.
+that places the output drains at the input diode's voltage. In the prototype the residual
+offset at Z was about 2 uA, or 30 mV at tout.
