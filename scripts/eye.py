@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Vertical eye opening of the func bench"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -114,23 +112,7 @@ def report(openings):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("ranges", nargs="*", default=["l", "s"])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    if not args.dir:
-        print("eye: error: give --dir or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-
-    # measure every range before printing, so a failure prints no figure
-    try:
-        openings = {name: measure(args.dir, name) for name in args.ranges}
-    except wrdata.DataError as error:
-        print(f"eye: error: {error}", file=sys.stderr)
-        return 1
-    report(openings)
-    return 0
-
+    return wrdata.run_ranges("eye", __doc__, measure, report, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Loop gain and stability margins of the stab bench"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -155,23 +153,9 @@ def report(margins):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("ranges", nargs="*", default=["l", "s"])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    if not args.dir:
-        print("loop_gain: error: give --dir or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-
-    # measure every range before printing, so a failure prints no figure
-    try:
-        margins = {name: measure(args.dir, name) for name in args.ranges}
-    except (wrdata.DataError, np.linalg.LinAlgError) as error:
-        print(f"loop_gain: error: {error}", file=sys.stderr)
-        return 1
-    report(margins)
-    return 0
-
+    return wrdata.run_ranges(
+        "loop_gain", __doc__, measure, report, argv, errors=(wrdata.DataError, np.linalg.LinAlgError)
+    )
 
 if __name__ == "__main__":
     sys.exit(main())

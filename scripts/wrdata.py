@@ -1,6 +1,9 @@
 """ngspice wrdata reader"""
 
+import argparse
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -68,3 +71,27 @@ def column(vectors, name, path):
     if name not in vectors:
         raise DataError(f"{path}: no vector {name}")
     return vectors[name]
+
+
+def run_ranges(tool, description, measure, report, argv=None, errors=(DataError,)):
+    """Measure every range of a bench's run folder, then report, as a post script does.
+
+    measure(directory, name) returns one range's result, report(results) prints the figures,
+    and the return value is the process's exit code.
+    """
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("ranges", nargs="*", default=["l", "s"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print(f"{tool}: error: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+
+    # measure every range before printing, so a failure prints no figure
+    try:
+        results = {name: measure(args.dir, name) for name in args.ranges}
+    except errors as error:
+        print(f"{tool}: error: {error}", file=sys.stderr)
+        return 1
+    report(results)
+    return 0

@@ -37,16 +37,7 @@ def normal_devices():
     return devices
 
 
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
-
-
-def test_figures_from_dump(tmp_path, capsys):
+def test_figures_from_dump(tmp_path, capsys, figures):
     write_dump(tmp_path / ccii_op.DUMP, normal_devices())
     assert ccii_op.main(["--dir", str(tmp_path)]) == 0
     values = figures(capsys.readouterr().out)
@@ -58,7 +49,7 @@ def test_figures_from_dump(tmp_path, capsys):
     assert set(values) == {"x_stage_ua"} | {f"{group}_sat_mv" for group in ccii_op.GROUPS}
 
 
-def test_triode_device_is_negative(tmp_path, capsys):
+def test_triode_device_is_negative(tmp_path, capsys, figures):
     devices = normal_devices()
     devices["mc2"] = (160e-6, 0.09, 0.12)
     write_dump(tmp_path / ccii_op.DUMP, devices)

@@ -57,15 +57,6 @@ def write_range(directory, name, unit, isi, delay=1.5e-9, polarity=-1.0):
                {"v(out)": np.array([DARK, DARK + polarity * SWING])})
 
 
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
-
-
 @pytest.mark.parametrize("isi, expected", [(0.0, 100.0), (0.1, 80.0), (0.25, 50.0)])
 def test_known_opening(isi, expected):
     time, output, current = pattern_wave(10e-9, 1.5e-9, isi)
@@ -108,7 +99,7 @@ def test_off_grid_stimulus_fails():
 
 
 @pytest.mark.parametrize("isi_l, isi_s", [(0.05, 0.2), (0.2, 0.05)])
-def test_worst_range_is_printed(tmp_path, capsys, isi_l, isi_s):
+def test_worst_range_is_printed(tmp_path, capsys, isi_l, isi_s, figures):
     write_range(tmp_path, "l", 10e-9, isi_l)
     write_range(tmp_path, "s", 5e-9, isi_s)
     assert eye.main(["--dir", str(tmp_path)]) == 0

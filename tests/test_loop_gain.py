@@ -183,17 +183,8 @@ def write_stab_range(directory, name, tia_margin, rcomp_peak, refbuf_margin):
     write_complex(directory / f"stab_{name}_ivd.dat", {"v(x1.xref.d)": np.ones_like(OMEGA) * 1e3})
 
 
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        if " = " in line:
-            figure, value = line.split(" = ")
-            values[figure] = float(value)
-    return values
-
-
 @pytest.mark.parametrize("order", ["l_worse", "s_worse"])
-def test_worst_range_is_printed(tmp_path, capsys, order):
+def test_worst_range_is_printed(tmp_path, capsys, order, figures):
     worse, better = ("l", "s") if order == "l_worse" else ("s", "l")
     write_stab_range(tmp_path, worse, 50.0, 0.5, 30.0)
     write_stab_range(tmp_path, better, 70.0, 0.25, 55.0)
