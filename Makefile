@@ -7,11 +7,24 @@ CONFIG := signoff/optrx.toml
 PYTHON ?= python3
 MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle func
 
-.PHONY: all typical netlist schematics test pytest signoff
+.PHONY: all typical python netlist schematics test pytest signoff
 all: typical
 
+# Python for the measurement scripts
+# A Debian Python refuses pip installs, so a missing numpy or pytest goes into a venv under build/,
+# and that venv comes first on PATH for every command that make runs, signoff's scripts included.
+VENV := build/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+python:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || { \
+		echo "python: installing numpy and pytest into $(VENV)"; \
+		$(PYTHON) -m venv --system-site-packages $(VENV) && \
+		$(VENV)/bin/python3 -m pip install --quiet numpy pytest; }
+	@$(PYTHON) -c 'import numpy, pytest'
+
 # Run the receiver at tt and print its main figures
-typical: netlist
+typical: python netlist
 	@for bench in $(MAIN_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -30,7 +43,7 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist: $@ has no **.subckt line for $*"; rm -f $@; exit 1; }
 
 # Run the checks that CI runs
-test:
+test: python
 	rm -rf $(NETLIST_DIR)
 	$(MAKE) netlist
 	$(MAKE) pytest
@@ -52,7 +65,7 @@ BLOCK_RUNS := build/signoff/blocks
 # Run the block benches at every corner and write doc/blocks.md
 # Each bench gets its own output folder, because signoff empties it on every call. The stamp
 # is written only after a clean run, and scripts/block_tables.py refuses a folder without it.
-blocks: netlist
+blocks: python netlist
 	@for bench in $(BLOCK_BENCHES); do \
 		rm -f $(BLOCK_RUNS)/$$bench/complete; \
 		signoff sim $(CONFIG) $$bench --corner $(BLOCK_CORNERS) --samples 0 --schematic -j 2 \

@@ -112,8 +112,8 @@ Other targets are `make blocks` (the block benches at the five corners, rewritin
 `signoff sim signoff/optrx.toml BENCH --corner tt --samples 0`.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice, xschem and the SKY130A PDK under PDK_ROOT. `make test` needs Python 3 with numpy and
-pytest, which `.ci/run` installs from PyPI into a virtual environment when they are missing. Only a
+ngspice, xschem and the SKY130A PDK under PDK_ROOT. The measurement scripts need Python 3 with numpy and
+pytest, which make installs from PyPI into `build/venv` when they are missing. Only a
 last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Today the run ends with
 `SIGNOFF OPEN`, because the items in `signoff/pending` are still open, and CI accepts that verdict
 and fails on `SIGNOFF FAIL`.
