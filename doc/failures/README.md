@@ -21,3 +21,4 @@ the state after a fix name the signoff run that made them.
 | [refbuf-stability](refbuf-stability.md) | refbuf | The reference buffer had 18 degrees of phase margin |
 | [startup-time](startup-time.md) | refbuf | The output took 5.3 us to settle after power-up |
 | [output-cascode-triode](output-cascode-triode.md) | ccii | The Z output cascodes sat in triode |
+| [range-switch](range-switch.md) | rcomp | The range switch was a quarter of its leg at ss_cold |
