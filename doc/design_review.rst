@@ -99,7 +99,7 @@ had no part in them.
        mirror diode and the near-triode source of M2 gave about half each. The M3 side is now
        folded onto a node that follows y, the drain of M1 is shielded by Mc1 with its gate on p2,
        the source of M2 is cascoded and has more room, and vbp and vbpc track vdd more closely.
-       The rejection is now 22.6 dB at tt (signoff run of commit 69e4393). The slow corners still
+       The rejection is now 22.6 dB at tt (signoff run of commit faceaa8). The slow corners still
        miss 20 dB and are listed in signoff/pending.
      - row psrr, and the project's own row psrr_case_tt (range L at tt, at least 20 dB)
 

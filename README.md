@@ -50,25 +50,25 @@ ripple off X and gives M3 its headroom at 1.71 V.
 
 The figures below are schematic figures: every leaf cell is simulated on transistors with its
 junction areas and estimated wire loads, and nothing is drawn or extracted yet. They come from
-`signoff run signoff/optrx.toml` at commit 69e4393 (the run that CI makes), and each is the worst
+`signoff run signoff/optrx.toml` at commit faceaa8 (the run that CI makes), and each is the worst
 value over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, with 30 fixed-seed mismatch
 samples at each corner for the mismatch rows.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | bw_l, bandwidth in range L | at least 50 MHz | 72.1 MHz | ff_hot | met |
-| bw_s, bandwidth in range S | at least 100 MHz | 107.2 MHz | ff_hot | met |
-| overshoot_l | at most 5% | 1.58% | ss_cold | met |
-| overshoot_s | at most 5% | 4.13% | ss_hot | met |
-| overshoot_l_mismatch | at most 5% | 1.93% | ss_cold, sample 15 | met |
-| overshoot_s_mismatch | at most 5% | 4.47% | ss_hot, sample 25 | met |
+| bw_s, bandwidth in range S | at least 100 MHz | 107.0 MHz | ff_hot | met |
+| overshoot_l | at most 5% | 1.60% | ss_cold | met |
+| overshoot_s | at most 5% | 4.02% | ss_hot | met |
+| overshoot_l_mismatch | at most 5% | 1.96% | ss_cold, sample 15 | met |
+| overshoot_s_mismatch | at most 5% | 4.35% | ss_hot, sample 25 | met |
 | zt_l_typical, zt_s_typical | 79.5 to 80.5 dBohm | 80.07 dBohm | tt | met |
 | zt_l, zt_s | 78 to 82 dBohm | 78.20 to 81.44 dBohm | ss_cold, ff_hot | met |
 | noise_l, 1 kHz to 50 MHz | at most 160 nA | 156.3 nA | ss_hot | met |
 | psrr at 10 MHz | at least 20 dB | 11.9 dB | ss_cold | missed, listed |
 | power | at most 7.2 mW | 3.67 mW | tt | met |
 | function_typical, eye opening | at least 70% | 99.3% | tt | met |
-| function, eye opening | at least 50% | 90.4% | ff_hot | met |
+| function, eye opening | at least 50% | 90.3% | ff_hot | met |
 | stability_tia, phase margin | at least 60 deg | 60.2 deg | ss_hot | met |
 | stability_rcomp, gain margin | at least 6 dB | 13.8 dB | ff_cold | met |
 | stability_refbuf, phase margin | at least 45 deg | 60.0 deg | tt | met |

@@ -69,22 +69,22 @@ puts the photodiode pole in the right half plane.
 |---|---|---|---|---|---|---|
 | \|Zin\| at 1 MHz (ohm), range L | zin_l_1mhz_ohm | 160.9 | 137.5 | 200.2 | 126.7 | 178.5 |
 | \|Zin\| at 10 MHz (ohm), range L | zin_l_10mhz_ohm | 160.3 | 139.9 | 199.7 | 126.1 | 177.6 |
-| \|Zin\| at 100 MHz (ohm), range L | zin_l_100mhz_ohm | 185.3 | 169.1 | 229.6 | 144.1 | 213 |
-| Phase at 1 MHz (deg), range L | zin_l_1mhz_deg | 0.08964 | 0.05347 | 0.05641 | 0.1137 | -0.02774 |
-| Phase at 10 MHz (deg), range L | zin_l_10mhz_deg | 1.415 | 3.856 | 1.109 | 1.566 | 1.886 |
-| Phase at 100 MHz (deg), range L | zin_l_100mhz_deg | 13.89 | 11.17 | 9.515 | 16.7 | 13.2 |
-| Largest \|Zin\| (ohm), range L | zin_l_peak_ohm | 282 | 249.6 | 294.5 | 264 | 306.9 |
-| Frequency of the largest \|Zin\| (MHz), range L | zin_l_peak_mhz | 602.6 | 645.7 | 446.7 | 794.3 | 512.9 |
+| \|Zin\| at 100 MHz (ohm), range L | zin_l_100mhz_ohm | 185.9 | 169.4 | 230 | 144.7 | 213.6 |
+| Phase at 1 MHz (deg), range L | zin_l_1mhz_deg | 0.09153 | 0.05704 | 0.05775 | 0.1164 | -0.02548 |
+| Phase at 10 MHz (deg), range L | zin_l_10mhz_deg | 1.433 | 3.882 | 1.121 | 1.591 | 1.907 |
+| Phase at 100 MHz (deg), range L | zin_l_100mhz_deg | 13.92 | 11.21 | 9.52 | 16.79 | 13.21 |
+| Largest \|Zin\| (ohm), range L | zin_l_peak_ohm | 280.9 | 248.8 | 294.4 | 261.5 | 305.8 |
+| Frequency of the largest \|Zin\| (MHz), range L | zin_l_peak_mhz | 588.8 | 631 | 436.5 | 741.3 | 489.8 |
 | Smallest Re(Zin) (ohm), range L | zin_l_re_min_ohm | 160.2 | 137.3 | 199.7 | 126 | 177.4 |
-| \|Zin\| at 1 MHz (ohm), range S | zin_s_1mhz_ohm | 171.8 | 146 | 208.5 | 139.9 | 191 |
-| \|Zin\| at 10 MHz (ohm), range S | zin_s_10mhz_ohm | 171.2 | 148.4 | 208 | 139.2 | 190 |
-| \|Zin\| at 100 MHz (ohm), range S | zin_s_100mhz_ohm | 190.6 | 174.3 | 232.9 | 152.1 | 217.8 |
-| Phase at 1 MHz (deg), range S | zin_s_1mhz_deg | 0.04756 | 0.01992 | 0.02699 | 0.06086 | -0.06787 |
-| Phase at 10 MHz (deg), range S | zin_s_10mhz_deg | 0.9809 | 3.364 | 0.8084 | 1.02 | 1.353 |
-| Phase at 100 MHz (deg), range S | zin_s_100mhz_deg | 10.54 | 8.736 | 7.349 | 12.12 | 9.59 |
-| Largest \|Zin\| (ohm), range S | zin_s_peak_ohm | 269.1 | 241.1 | 285.2 | 248.1 | 290.2 |
+| \|Zin\| at 1 MHz (ohm), range S | zin_s_1mhz_ohm | 172.6 | 147.1 | 209.6 | 140.3 | 191.6 |
+| \|Zin\| at 10 MHz (ohm), range S | zin_s_10mhz_ohm | 171.9 | 149.5 | 209.1 | 139.6 | 190.6 |
+| \|Zin\| at 100 MHz (ohm), range S | zin_s_100mhz_ohm | 191 | 175 | 233.4 | 152.4 | 218.1 |
+| Phase at 1 MHz (deg), range S | zin_s_1mhz_deg | 0.04507 | 0.01726 | 0.02353 | 0.05928 | -0.06942 |
+| Phase at 10 MHz (deg), range S | zin_s_10mhz_deg | 0.9547 | 3.309 | 0.7725 | 1.004 | 1.332 |
+| Phase at 100 MHz (deg), range S | zin_s_100mhz_deg | 10.32 | 8.428 | 7.075 | 11.97 | 9.43 |
+| Largest \|Zin\| (ohm), range S | zin_s_peak_ohm | 268.2 | 240.1 | 284.1 | 247.5 | 289.5 |
 | Frequency of the largest \|Zin\| (MHz), range S | zin_s_peak_mhz | 660.7 | 691.8 | 457.1 | 891.3 | 537 |
-| Smallest Re(Zin) (ohm), range S | zin_s_re_min_ohm | 171.2 | 145.8 | 208 | 139.1 | 189.9 |
+| Smallest Re(Zin) (ohm), range S | zin_s_re_min_ohm | 171.9 | 146.9 | 209 | 139.5 | 190.4 |
 
 ## Reference impedance
 
@@ -97,15 +97,15 @@ Rcomp setting, about 140 ohm in range S) up to 300 MHz with no resonant peak.
 |---|---|---|---|---|---|---|
 | \|Zref\| at 1 kHz (ohm), range L | zref_l_1khz_ohm | 16.22 | 73.68 | 23.71 | 12.96 | 29.16 |
 | \|Zref\| at 1 MHz (ohm), range L | zref_l_1mhz_ohm | 22.62 | 92.36 | 31.96 | 18.16 | 37.77 |
-| \|Zref\| at 10 MHz (ohm), range L | zref_l_10mhz_ohm | 24.88 | 90.34 | 35.74 | 19.55 | 39.03 |
-| \|Zref\| at 100 MHz (ohm), range L | zref_l_100mhz_ohm | 20.27 | 17.68 | 21.48 | 17.69 | 15.27 |
-| \|Zref\| at 300 MHz (ohm), range L | zref_l_300mhz_ohm | 5.123 | 5.524 | 5.663 | 4.686 | 4.495 |
-| Largest \|Zref\| (ohm), range L | zref_l_peak_ohm | 27.18 | 97.52 | 37.56 | 20.69 | 39.51 |
-| Frequency of the largest \|Zref\| (MHz), range L | zref_l_peak_mhz | 53.7 | 3.981 | 38.9 | 58.88 | 4.786 |
+| \|Zref\| at 10 MHz (ohm), range L | zref_l_10mhz_ohm | 24.88 | 90.3 | 35.74 | 19.55 | 39.03 |
+| \|Zref\| at 100 MHz (ohm), range L | zref_l_100mhz_ohm | 20.22 | 17.64 | 21.42 | 17.66 | 15.24 |
+| \|Zref\| at 300 MHz (ohm), range L | zref_l_300mhz_ohm | 5.116 | 5.515 | 5.653 | 4.681 | 4.49 |
+| Largest \|Zref\| (ohm), range L | zref_l_peak_ohm | 27.16 | 97.52 | 37.53 | 20.68 | 39.51 |
+| Frequency of the largest \|Zref\| (MHz), range L | zref_l_peak_mhz | 53.7 | 3.89 | 38.02 | 58.88 | 4.786 |
 | \|Zref\| at 1 kHz (ohm), range S | zref_s_1khz_ohm | 16.22 | 73.68 | 23.71 | 12.96 | 29.16 |
 | \|Zref\| at 1 MHz (ohm), range S | zref_s_1mhz_ohm | 22.62 | 92.36 | 31.96 | 18.15 | 37.76 |
-| \|Zref\| at 10 MHz (ohm), range S | zref_s_10mhz_ohm | 24.88 | 90 | 35.73 | 19.55 | 39 |
-| \|Zref\| at 100 MHz (ohm), range S | zref_s_100mhz_ohm | 20.15 | 17.7 | 21.5 | 17.44 | 15.28 |
-| \|Zref\| at 300 MHz (ohm), range S | zref_s_300mhz_ohm | 5.11 | 5.524 | 5.647 | 4.679 | 4.482 |
-| Largest \|Zref\| (ohm), range S | zref_s_peak_ohm | 26.97 | 97.44 | 37.35 | 20.58 | 39.5 |
-| Frequency of the largest \|Zref\| (MHz), range S | zref_s_peak_mhz | 52.48 | 3.89 | 37.15 | 56.23 | 4.786 |
+| \|Zref\| at 10 MHz (ohm), range S | zref_s_10mhz_ohm | 24.88 | 89.91 | 35.72 | 19.55 | 39 |
+| \|Zref\| at 100 MHz (ohm), range S | zref_s_100mhz_ohm | 20.06 | 17.63 | 21.39 | 17.38 | 15.23 |
+| \|Zref\| at 300 MHz (ohm), range S | zref_s_300mhz_ohm | 5.095 | 5.506 | 5.629 | 4.668 | 4.472 |
+| Largest \|Zref\| (ohm), range S | zref_s_peak_ohm | 26.92 | 97.43 | 37.29 | 20.55 | 39.5 |
+| Frequency of the largest \|Zref\| (MHz), range S | zref_s_peak_mhz | 51.29 | 3.89 | 36.31 | 54.95 | 4.786 |

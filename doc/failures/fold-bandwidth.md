@@ -10,4 +10,4 @@ its share.
 **Fix.** The fold source was raised to 1.75 times the M3 current, which restored the bandwidth but
 took the noise to 176 nA at ss_hot. It now carries 1.6 times the M3 current (55 uA against 34 uA a
 finger at tt), the mirrors run in strong inversion (mirror-noise.md) and Cf was re-tuned. In the
-signoff run of commit 69e4393 the range S bandwidth is at least 107 MHz (ff_hot).
+signoff run of commit faceaa8 the range S bandwidth is at least 107 MHz (ff_hot).

@@ -10,4 +10,4 @@ inversion has the highest gm for its current.
 **Fix.** The NMOS mirror fingers are now L = 1 um and W = 3 or 6 um, in strong inversion. The fold
 moved the M3 side off the PMOS mirror, which gave the headroom that these devices need. The
 X-stage current was also cut to about 0.6 of its first value, because the bandwidth had margin.
-In the signoff run of commit 69e4393 the noise is 146 nA at tt and 156 nA at ss_hot.
+In the signoff run of commit faceaa8 the noise is 146 nA at tt and 156 nA at ss_hot.

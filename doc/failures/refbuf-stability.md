@@ -11,4 +11,4 @@ of the capacitance on that node.
 **Fix.** Cr was raised to 108 pF, so the first pole moved down by three, and Mfc was narrowed from
 160 um to 40 um. Mf1 and its replica Mr were doubled to win back supply rejection. The phase
 margin is 60.0 degrees at tt and at least that at the other corners in the signoff run of commit
-69e4393. The larger Cr also slowed the start-up, so the target filter was re-cut (startup-time.md).
+faceaa8. The larger Cr also slowed the start-up, so the target filter was re-cut (startup-time.md).

@@ -10,4 +10,4 @@ the output waits for the filter's tail.
 **Fix.** The sections now use 2.5 pF each, which places them near 600 kHz. The half of the
 window's top end that comes from vdd is taken off yt by C0 (10 pF), so the faster filter passes no
 more ripple than before. The settling time is at most 4.7 us (ff_hot) in the signoff run of commit
-69e4393.
+faceaa8.

@@ -13,5 +13,5 @@ was near triode, because the Y window is narrow at ss_cold and Y sat at its cent
 common-gate Mfg ties to y, so f follows the quiet y and not vdd. The fold current is returned to Z
 by a matched source, so the fold adds no offset. The reference divider in refbuf now sits 0.6 of
 the way down the Y window, which leaves the source of M2 more room. In the signoff run of commit
-69e4393 the supply rejection is 22.6 dB at tt and 23.4 to 24.7 dB at the fast corners. The slow
+faceaa8 the supply rejection is 22.6 dB at tt and 23.4 to 24.7 dB at the fast corners. The slow
 corners still miss the limit (19.2 dB at ss_hot, 11.9 dB at ss_cold) and stay on the pending list.
