@@ -2,7 +2,7 @@
 
 NETLIST_DIR ?= build/xschem
 XSCHEM_HOME := build/xschem_home
-LEAF_CELLS := bias ccii rcomp refbuf tia sf
+LEAF_CELLS := bias ccii xstage rcomp refbuf tia sf
 CONFIG := signoff/optrx.toml
 PYTHON ?= python3
 MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle func

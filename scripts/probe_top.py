@@ -8,9 +8,9 @@ from pathlib import Path
 TOP = "optrx"
 PROBE = "optrx_probe"
 CONVEYOR = "ccii"
-# ccii ports: vdd vss x y xp z, then bias
-Y_PORT = 3
-XP_PORT = 4
+# ccii ports: vdd vss y xp z, the xstage nets, then bias
+Y_PORT = 2
+XP_PORT = 3
 
 
 def probe_top(text):

@@ -1,7 +1,8 @@
 * laith-optrx top cell
 .subckt optrx vdd vss in out range_s ibias
 xbias vdd vss ibias vbn vbp vbpc bias
-xccii vdd vss in yc yc z vbn vbp vbpc ccii
+xccii vdd vss yc yc z p2 n1 f f1 dn dn1 vbn vbp vbpc ccii
+xcore vss in p2 n1 f f1 dn dn1 xstage
 xrcomp vdd vss yc vref range_s rcomp
 xref vdd vss vref vbn vbp vbpc refbuf
 xtia vdd vss z tout vbp vbpc tia

@@ -30,14 +30,14 @@ def test_only_xp_moves():
     assert len(differences) == 1
     before, after = differences[0]
     assert before[-1] == after[-1] == "ccii"
-    assert [index for index, (a, b) in enumerate(zip(before, after)) if a != b] == [5]
-    assert after[5] == "xp" and before[5] == before[4]
+    assert [index for index, (a, b) in enumerate(zip(before, after)) if a != b] == [4]
+    assert after[4] == "xp" and before[4] == before[3]
 
 
 def test_continuation_lines():
     probe = probe_top.probe_top((CASES / "top_continued.spice").read_text())
     assert ".subckt optrx_probe vdd vss in out range_s ibias yc xp" in probe
-    assert "xccii vdd vss in yc xp z vbn vbp ccii" in probe
+    assert "xccii vdd vss yc xp z vbn vbp ccii" in probe
 
 
 def test_split_top_fails():

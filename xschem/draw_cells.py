@@ -132,7 +132,7 @@ def wires(sheet, loads, x0, y0):
 
 def symbol(cell, ports, path):
     """Box symbol: inputs on the left, outputs on the right, supplies top and bottom."""
-    left = [p for p in ports if p[0] == "ipin"]
+    left = [p for p in ports if p[0] == "ipin" or (p[0] == "iopin" and p[1] not in ("vdd", "vss"))]
     right = [p for p in ports if p[0] == "opin"]
     rows = max(len(left), len(right), 1)
     half_h = 20 * rows + 10
@@ -194,9 +194,10 @@ def bias():
 
 
 def ccii():
-    ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "x"), ("ipin", "y"), ("opin", "xp"), ("opin", "z"),
+    ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "y"), ("opin", "xp"), ("opin", "z"),
+             ("opin", "p2"), ("opin", "n1"), ("ipin", "f"), ("ipin", "f1"), ("ipin", "dn"), ("ipin", "dn1"),
              ("ipin", "vbn"), ("ipin", "vbp"), ("ipin", "vbpc")]
-    s = Sheet("ccii", "ccii: class-AB translinear CCII with replica output X'")
+    s = Sheet("ccii", "ccii: class-AB translinear CCII around the xstage core, replica output X'")
     s.pins(ports)
     g = Group(s, "input branch", 300, 0)
     g.mos("plvt", "Ms2", ["s2", "vbp", "vdd", "vdd"], 1, 256, 1, 0, 0, "160 uA, 8 PMOS units")
@@ -205,12 +206,6 @@ def ccii():
     g.mos("nlvt", "Mc1", ["vdd", "p2", "d1", "vss"], 0.35, 50, 1, 1, 0, "gate on p2 shields M1 from vdd")
     g.mos("nlvt", "M1", ["d1", "y", "n1", "n1"], 0.35, 50, 1, 1, 1, "3.2 uA/um, own p-well on n1")
     g.mos("nlvt", "Ms1", ["n1", "vbn", "vss", "vss"], 1, 64, 1, 1, 2, "160 uA, 8 NMOS units")
-    g = Group(s, "X stage", 1100, 0)
-    g.note("wells of M3, M4, M16 and M17 on x (body effect, no vdd well at x)")
-    g.mos("nlvt", "M3[3:0]", ["f", "p2", "x", "x"], 0.5, 22, 1, 0, 0, "about 34 uA a finger, sets rx")
-    g.mos("nlvt", "M16", ["f1", "p2", "x", "x"], 0.5, 22, 1, 1, 0, "replica finger, Ai' = 1/5")
-    g.mos("plvt", "M4[3:0]", ["dn", "n1", "x", "x"], 0.5, 42, 1, 0, 1, "about 34 uA a finger, sets rx")
-    g.mos("plvt", "M17", ["dn1", "n1", "x", "x"], 0.5, 42, 1, 1, 1, "replica finger, Ai' = 1/5")
     g = Group(s, "fold of the M3 side", 1900, 0)
     g.note("f sits one cascoded source below vdd and follows y, not vdd")
     g.mos("plvt", "Mfs[3:0]", ["fs", "vbp", "vdd", "vdd"], 1, 88, 1, 0, 0, "55 uA a finger, 1.6 times the M3 finger")
@@ -328,6 +323,20 @@ def tia():
     return s, ports, loads
 
 
+def xstage():
+    ports = [("iopin", "vss"), ("iopin", "x"), ("ipin", "p2"), ("ipin", "n1"), ("opin", "f"), ("opin", "f1"),
+             ("opin", "dn"), ("opin", "dn1")]
+    s = Sheet("xstage", "xstage: X stage of the ccii with its replica fingers")
+    s.pins(ports)
+    g = Group(s, "X stage", 300, 0)
+    g.note("wells of M3, M4, M16 and M17 on x (body effect, no vdd well at x)")
+    g.mos("nlvt", "M3[3:0]", ["f", "p2", "x", "x"], 0.5, 22, 1, 0, 0, "about 34 uA a finger, sets rx")
+    g.mos("nlvt", "M16", ["f1", "p2", "x", "x"], 0.5, 22, 1, 1, 0, "replica finger, Ai' = 1/5")
+    g.mos("plvt", "M4[3:0]", ["dn", "n1", "x", "x"], 0.5, 42, 1, 0, 1, "about 34 uA a finger, sets rx")
+    g.mos("plvt", "M17", ["dn1", "n1", "x", "x"], 0.5, 42, 1, 1, 1, "replica finger, Ai' = 1/5")
+    return s, ports, []
+
+
 def sf():
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "in"), ("opin", "out"), ("ipin", "vbp")]
     s = Sheet("sf", "sf: PMOS output follower")
@@ -340,7 +349,7 @@ def sf():
 
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
-    for make in (bias, ccii, rcomp, refbuf, tia, sf):
+    for make in (bias, ccii, xstage, rcomp, refbuf, tia, sf):
         sheet, ports, loads = make()
         sheet.write(os.path.join(OUT, sheet.cell + ".sch"))
         symbol(sheet.cell, ports, os.path.join(OUT, sheet.cell + ".sym"))
