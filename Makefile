@@ -73,3 +73,49 @@ blocks: python netlist
 		touch $(BLOCK_RUNS)/$$bench/complete; \
 	done
 	$(PYTHON) scripts/block_tables.py --runs $(BLOCK_RUNS) --out doc/blocks.md
+
+# Crossing corners
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_BENCHES := block_ccii_op block_zin block_zref stab ac_l ac_s step_l step_s noise_l psrr startup
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rhigh,ss_hot_rhigh,ff_cold_rlow,ff_hot_rlow
+CROSSING_RUNS := build/signoff/crossings
+
+.PHONY: crossings
+
+# Run the short benches at every crossing and write doc/crossings.md
+# The stamp works as in blocks. signoff sets num_threads=1 in each run's .spiceinit, so -j 2
+# keeps the target on two cores.
+crossings: python netlist
+	@for bench in $(CROSSING_BENCHES); do \
+		rm -f $(CROSSING_RUNS)/$$bench/complete; \
+		signoff sim $(CROSSING_CONFIG) $$bench --corner $(CROSSINGS) --samples 0 --schematic -j 2 \
+			--out $(CROSSING_RUNS)/$$bench || exit 1; \
+		touch $(CROSSING_RUNS)/$$bench/complete; \
+	done
+	$(PYTHON) scripts/crossings.py --config $(CROSSING_CONFIG) --runs $(CROSSING_RUNS) --out doc/crossings.md
+
+# Layout of the xstage leaf
+PDK_ROOT ?= /opt/pdk
+LAYOUT_DIR := build/layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+all: layout
+
+# Draw the cell from the kit's generators; every file it writes goes under build/layout
+layout: $(LAYOUT_DIR)/xstage.gds
+
+# Magic exits 0 after an error in its script, so the GDS is removed first and looked for after.
+$(LAYOUT_DIR)/xstage.gds: layout/xstage.tcl
+	@mkdir -p $(LAYOUT_DIR)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/xstage.tcl < /dev/null > $(LAYOUT_DIR)/xstage.log 2>&1 \
+		|| { tail -20 $(LAYOUT_DIR)/xstage.log; exit 1; }
+	@test -s $@ || { tail -20 $(LAYOUT_DIR)/xstage.log; echo "layout: magic wrote no $@"; exit 1; }
+
+# The picture of the layout in doc/
+layout-png: doc/xstage_layout.png
+
+doc/xstage_layout.png: $(LAYOUT_DIR)/xstage.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@

@@ -8,7 +8,10 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 LOGS = ["run.log", "post.log"]
-FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+FIGURE_START = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=")
+# ngspice prints a .meas result with its at= or from= to= points after the value
+FIGURE_LINE = re.compile(rf"^\s*([a-z][a-z0-9_]*)\s*=\s*({NUMBER})(?:\s+[a-z]+=\s*{NUMBER})*\s*$")
 STAMP = "complete"
 COMMAND = ("signoff sim signoff/optrx.toml BENCH --corner " + ",".join(CORNERS)
            + " --samples 0 --schematic -j 2 --out build/signoff/blocks/BENCH")
@@ -126,7 +129,7 @@ Rcomp setting, about 140 ohm in range S) up to 300 MHz with no resonant peak.
 
 
 class TableError(ValueError):
-    """A run log that is missing, or a figure that no log holds."""
+    """A run log that is missing or garbled, or a figure that no log holds."""
 
 
 def read_figures(directory):
@@ -139,10 +142,12 @@ def read_figures(directory):
         path = directory / log
         if not path.is_file():
             continue
-        for line in path.read_text(errors="replace").splitlines():
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+            if not FIGURE_START.match(line):
+                continue
             match = FIGURE_LINE.match(line)
             if not match:
-                continue
+                raise TableError(f"{path}:{number}: figure line without a number: {line.strip()}")
             name, text = match.groups()
             if name in figures and float(figures[name]) != float(text):
                 raise TableError(f"{path}: {name} printed twice with different values")

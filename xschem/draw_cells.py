@@ -330,10 +330,10 @@ def xstage():
     s.pins(ports)
     g = Group(s, "X stage", 300, 0)
     g.note("wells of M3, M4, M16 and M17 on x (body effect, no vdd well at x)")
-    g.mos("nlvt", "M3[3:0]", ["f", "p2", "x", "x"], 0.5, 22, 1, 0, 0, "about 34 uA a finger, sets rx")
-    g.mos("nlvt", "M16", ["f1", "p2", "x", "x"], 0.5, 22, 1, 1, 0, "replica finger, Ai' = 1/5")
-    g.mos("plvt", "M4[3:0]", ["dn", "n1", "x", "x"], 0.5, 42, 1, 0, 1, "about 34 uA a finger, sets rx")
-    g.mos("plvt", "M17", ["dn1", "n1", "x", "x"], 0.5, 42, 1, 1, 1, "replica finger, Ai' = 1/5")
+    g.mos("nlvt", "M3[3:0]", ["f", "p2", "x", "x"], 0.5, 22, 4, 0, 0, "about 34 uA a finger, sets rx")
+    g.mos("nlvt", "M16", ["f1", "p2", "x", "x"], 0.5, 22, 4, 1, 0, "replica finger, Ai' = 1/5")
+    g.mos("plvt", "M4[3:0]", ["dn", "n1", "x", "x"], 0.5, 42, 4, 0, 1, "about 34 uA a finger, sets rx")
+    g.mos("plvt", "M17", ["dn1", "n1", "x", "x"], 0.5, 42, 4, 1, 1, "replica finger, Ai' = 1/5")
     return s, ports, []
 
 

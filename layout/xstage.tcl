@@ -1,0 +1,192 @@
+# xstage: layout of the X stage of the ccii with its replica fingers (SKY130A, Magic)
+#
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/xstage.tcl
+# Everything is written under build/layout: xstage.mag, the device cells and xstage.gds.
+#
+# Two rows, each in the order dummy M3 M3 replica M3 M3 dummy, with the replica at the centre:
+#   PMOS row (top):    M4[3:0] and M17, in an n-well on x
+#   NMOS row (bottom): M3[3:0] and M16, in an isolated p-well on x over deep n-well
+# Every device is 4 fingers of W/4 (nf = 4 in xschem/draw_cells.py). The dummies are 2 fingers of
+# the same width with gate, source and drain on x. One n-well forms the ring over the edge of the
+# deep n-well and holds the PMOS row. Its n+ taps, the p+ ring of the p-well and every source are
+# on x. A p+ ring on vss runs round the whole cell.
+# Ports: p2 and n1 leave on metal2 at the left edge; f, f1, dn and dn1 on metal2 at the right edge;
+# x is on the metal1 bar between the rows, and vss on the metal1 of the outer ring.
+
+set out build/layout
+file mkdir $out
+cd $out
+
+cellname rename (UNNAMED) xstage
+snap internal
+
+# Paint a rectangle given in um
+proc rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# A tap ring: diffusion, licon, li, mcon and metal1 on each side of width w, outer edge x0 y0 x1 y1
+proc ring {tap cont x0 y0 x1 y1 w} {
+    set h [expr {($w - 0.17) / 2.0}]
+    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + $w}] \
+                            $x0 [expr {$y1 - $w}] $x1 $y1 \
+                            $x0 $y0 [expr {$x0 + $w}] $y1 \
+                            [expr {$x1 - $w}] $y0 $x1 $y1] {
+        foreach layer [list $tap li m1] {rect $layer $a $b $c $d}
+        rect $cont [expr {$a + $h}] [expr {$b + $h}] [expr {$c - $h}] [expr {$d - $h}]
+        rect mcon [expr {$a + $h}] [expr {$b + $h}] [expr {$c - $h}] [expr {$d - $h}]
+    }
+}
+
+# Via1 from a metal1 strip centred at xc to the metal2 strap from y0 to y1, with the metal1
+# widened round it
+proc via1 {xc y0 y1} {
+    rect m1 [expr {$xc - 0.18}] [expr {$y0 + 0.06}] [expr {$xc + 0.18}] [expr {$y1 - 0.06}]
+    rect via1 [expr {$xc - 0.13}] [expr {$y0 + 0.06}] [expr {$xc + 0.13}] [expr {$y1 - 0.06}]
+}
+
+# Port label on a metal area
+proc pin {name layer x0 y0 x1 y1 index} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make $index
+}
+
+# Device geometry of the kit's generator (guard 0, topc 1, botc 0, l 0.5), in um, read from the
+# cells it draws: finger pitch (l + 0.29), centre of the first source/drain strip from the
+# diffusion's left edge (its metal1 is 0.23 wide), metal1 of the gate contact pads over the
+# diffusion's top (bottom and top), and the cell's lower left corner from the diffusion's (the
+# PMOS cell holds the generator's n-well).
+set pitch 0.79
+set strip0 0.145
+set pad(n) {0.16 0.39}
+set pad(p) {0.205 0.435}
+set corner(n) {0.0 0.13}
+set corner(p) {0.18 0.31}
+set fingerw(n) 5.5
+set fingerw(p) 10.5
+set model(n) sky130_fd_pr__nfet_01v8_lvt
+set model(p) sky130_fd_pr__pfet_01v8_lvt
+
+# Row order: a tag for each place and its kind (a = a device on the first drain net, r = the
+# replica, d = a dummy)
+set order {
+    D0 d  A a  B a  R r  C a  E a  D1 d
+}
+set gap 0.5       ;# diffusion gap between devices, which keeps the poly pitch (2 x 0.79 um)
+set x0 4.5        ;# left edge of the rows' diffusion
+set top 27.6      ;# height of the cell
+set right 33.0    ;# width of the cell
+
+# Rows: kind, bottom of the diffusion, top of the x bar that the sources reach, inner edge of the
+# x ring that the dummy gates reach, device names (x stage, replica), drain nets, their metal2
+# straps (bottom and top of each), gate net, and the port numbers of gate and drains
+set rows {
+    n 4.5  4.1  11.0 {M3 M16} {f f1}   {4.8 6.9 7.6 9.7}     p2 {3 5 6}
+    p 13.5 13.0 25.0 {M4 M17} {dn dn1} {15.2 17.4 18.2 20.4} n1 {4 7 8}
+}
+
+# Wells. One n-well on x: a ring over the edge of the deep n-well round the p-well window, and
+# above it the PMOS row's well. The p-well window holds the NMOS row.
+rect nwell 1.6 1.6 31.4 26.0
+box values 3.1um 3.1um 29.9um 12.0um
+erase nwell
+paint pwell
+rect dnwell 2.0 2.0 31.0 13.1
+
+# Rings. vss: p+ substrate ring round the cell. x: n+ taps of the n-well as a ring round the cell
+# with a bar between the rows, and the p+ ring of the p-well round the NMOS row.
+ring psd psc 0 0 $right $top 0.6
+ring nsd nsc 2.2 2.2 30.8 25.6 0.6
+foreach layer {nsd li m1} {rect $layer 2.2 12.4 30.8 13.0}
+rect nsc 2.415 12.615 30.585 12.785
+rect mcon 2.415 12.615 30.585 12.785
+ring psd psc 3.5 3.5 29.5 11.6 0.6
+# metal1 of x: join the p+ ring of the p-well to the n+ ring round it
+rect m1 2.2 2.2 30.8 4.1
+rect m1 2.2 2.2 4.1 13.0
+rect m1 28.9 2.2 30.8 13.0
+rect m1 2.2 11.0 30.8 13.0
+
+foreach {kind ybot xbar xring names drains straps gate ports} $rows {
+    set w $fingerw($kind)
+    lassign $corner($kind) cx cy
+    lassign $pad($kind) p0 p1
+    set ytop [expr {$ybot + $w}]
+    lassign $straps s0 s1 s2 s3
+    # metal1 gate bar over the contact pads, tall enough for a via1
+    set g0 [expr {$ytop + $p0}]
+    set g1 [expr {$ytop + $p1 + 0.21}]
+    set x $x0
+    set first ""
+    set last ""
+    set nm 0
+    foreach {tag role} $order {
+        set nf [expr {$role eq "d" ? 2 : 4}]
+        if {$role eq "d"} {
+            set name [lindex $names 0]_dummy_$tag
+        } elseif {$role eq "r"} {
+            set name [lindex $names 1]
+        } else {
+            set name [lindex $names 0]_$nm
+            incr nm
+        }
+        set bx [expr {$x - $cx}]
+        set by [expr {$ybot - $cy}]
+        box values ${bx}um ${by}um ${bx}um ${by}um
+        magic::gencell sky130::$model($kind) $name w $w l 0.5 nf $nf guard 0 topc 1 botc 0
+        # stop if the generator no longer draws the width assumed above
+        select cell $name
+        set drawn [expr {[magic::i2u [box width]] - 2 * $cx}]
+        if {abs($drawn - ($nf * $pitch + 2 * $strip0)) > 0.001} {
+            error "xstage: $name is $drawn um wide, not [expr {$nf * $pitch + 2 * $strip0}] um"
+        }
+        set gl [expr {$x + $strip0 + 0.395 - 0.23}]
+        set gr [expr {$x + $strip0 + 0.395 + ($nf - 1) * $pitch + 0.23}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xc [expr {$x + $strip0 + $k * $pitch}]
+            if {$role eq "d" || $k % 2 == 0} {
+                # source (or dummy) strip down to the x bar
+                rect m1 [expr {$xc - 0.115}] $xbar [expr {$xc + 0.115}] $ybot
+            } elseif {$role eq "r"} {
+                via1 $xc $s2 $s3
+            } else {
+                via1 $xc $s0 $s1
+            }
+        }
+        if {$role eq "d"} {
+            # dummy gate up to the x ring
+            rect m1 $gl $g0 $gr $xring
+        } else {
+            if {$first eq ""} {
+                set first $gl
+                set dleft [expr {$x + $strip0 - 0.2}]
+            }
+            set last $gr
+            if {$role eq "r"} {set rleft [expr {$x + $strip0 - 0.2}]}
+        }
+        set x [expr {$x + $nf * $pitch + 2 * $strip0 + $gap}]
+    }
+    # gate bar, one via to the gate strap, and the strap to the left edge
+    rect m1 $first $g0 $last $g1
+    rect via1 [expr {$first + 0.1}] [expr {$g0 + 0.09}] [expr {$first + 0.36}] [expr {$g1 - 0.09}]
+    rect m2 0 [expr {$g0 + 0.04}] [expr {$first + 0.41}] [expr {$g1 - 0.04}]
+    lassign $ports ig i0 i1
+    pin $gate m2 0 [expr {$g0 + 0.04}] 0.5 [expr {$g1 - 0.04}] $ig
+    # drain straps to the right edge, from the first device and from the replica
+    rect m2 $dleft $s0 $right $s1
+    rect m2 $rleft $s2 $right $s3
+    lassign $drains d0 d1
+    pin $d0 m2 [expr {$right - 0.5}] $s0 $right $s1 $i0
+    pin $d1 m2 [expr {$right - 0.5}] $s2 $right $s3 $i1
+}
+
+pin vss m1 0 0 0.6 0.6 1
+pin x m1 2.2 11.0 4.1 13.0 2
+
+select top cell
+writeall force
+gds write xstage.gds
+quit -noprompt

@@ -1,0 +1,296 @@
+#!/usr/bin/env python3
+"""Crossing corner tables for doc/crossings.md"""
+
+import argparse
+import subprocess
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+from block_tables import STAMP, TableError, read_figures, rounded
+
+ROOT = Path(__file__).resolve().parents[1]
+
+PAGE = """\
+# Crossing corners
+
+The locked corners of laith-optrx pair slow transistors with low passives at 1.71 V and fast
+transistors with high passives at 1.89 V, because the input impedance Zin = rx - Rcomp is largest
+and smallest in those pairings. The specification's ranges also allow the supply and the passives
+to move against the transistors, and a block that relies on the pairing can stop working there.
+Before the corners count as closed, the shortest bench of each block is run once at each of the
+crossings below.
+
+{crossings}
+
+## Running the crossings
+
+Run `make crossings` from the project root. It netlists the leaf cells, runs every bench once at
+every crossing with no mismatch samples, two runs at a time with one ngspice thread each, and
+writes this page with `scripts/crossings.py`. Each bench is run with
+
+```
+{command}
+```
+
+The crossings are not part of CI, so their configuration `{config}` is kept outside
+`signoff/`. It holds copies of the benches and cells of `signoff/optrx.toml` and no rows, so a
+non-zero exit of signoff means a failed run, and `scripts/crossings.py` judges the figures.
+
+Every figure is a schematic figure, with the estimated wire loads of the leaf cells and no
+extraction, and is the printed value rounded to four significant digits. This page was written at
+commit {commit}. A failed run, a missing or garbled log, or a figure that is missing at one
+crossing stops the target and leaves the page unchanged.
+
+| Bench | Deck | Post script |
+|---|---|---|
+{benches}
+
+## Limits
+
+A figure is judged against every row of {limits} that reads it and holds at every locked corner.
+A value that misses a binding row is printed in bold and marked missed, and a value that misses
+only a stretch row is marked stretch. {skipped}
+
+{missed}
+{tables}"""
+
+
+def load(path):
+    """Return {path: document} of a configuration and of every file it includes."""
+    document = tomllib.loads(Path(path).read_text())
+    includes = document.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    documents = {Path(path): document}
+    for include in includes:
+        documents.update(load(ROOT / include))
+    return documents
+
+
+def shown_path(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def crossing_setup(config):
+    """Return the benches and corners of the crossings configuration."""
+    documents = load(config).values()
+    benches = [bench for document in documents for bench in document.get("bench", [])]
+    corners = [corner for document in documents for corner in document.get("corner", [])]
+    if not benches or not corners:
+        raise TableError(f"{config}: no [[bench]] or no [[corner]] entries")
+    return benches, corners
+
+
+def crossing_rows(limits):
+    """Return the rows that hold at every locked corner, the names of the rest, and the files."""
+    files = load(limits)
+    documents = files.values()
+    locked = {corner["name"] for document in documents for corner in document.get("corner", [])}
+    applied = {}
+    skipped = {"corners": [], "samples": []}
+    for document in documents:
+        for row in document.get("spec", []):
+            if "samples" in row:
+                skipped["samples"].append(row["name"])
+            elif "corners" in row and not locked <= set(row["corners"]):
+                skipped["corners"].append(row["name"])
+            else:
+                applied.setdefault(row["figure"], []).append(row)
+    return applied, skipped, [shown_path(path) for path in files]
+
+
+def collect(runs, benches, corners):
+    """Return {bench: {corner: {name: text}}}, or raise on the first gap."""
+    tables = {}
+    missing = []
+    for bench in benches:
+        name = bench["name"]
+        # make stamps a bench only after a clean run of every crossing
+        if not (Path(runs) / name / STAMP).is_file():
+            raise TableError(f"{Path(runs) / name}: no {STAMP} stamp, "
+                             "so the last run failed or never ran")
+        columns = {}
+        for corner in corners:
+            directory = Path(runs) / name / "spec" / name / corner["name"]
+            if "post" in bench and not (directory / "post.log").is_file():
+                raise TableError(f"{directory / 'post.log'}: no such file")
+            columns[corner["name"]] = read_figures(directory)
+        printed = list(dict.fromkeys(figure for figures in columns.values() for figure in figures))
+        if not printed:
+            raise TableError(f"{name}: no figure at any crossing")
+        for corner, figures in columns.items():
+            missing += [f"{name} {corner} {figure}" for figure in printed if figure not in figures]
+        tables[name] = columns
+    if missing:
+        raise TableError("no figure for " + ", ".join(missing))
+    return tables
+
+
+def check_rows(tables, rows):
+    """Raise when a row reads a figure of a crossing bench that no run printed."""
+    for figure, entries in rows.items():
+        bench, _, name = figure.partition(".")
+        if bench in tables and name not in next(iter(tables[bench].values())):
+            names = ", ".join(row["name"] for row in entries)
+            raise TableError(f"{figure}: read by {names}, but no crossing printed it")
+
+
+def missed(value, row):
+    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+
+
+def limit_text(row):
+    unit = " " + row["unit"] if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}{unit}"
+    elif "min" in row:
+        text = f"at least {row['min']:g}{unit}"
+    else:
+        text = f"at most {row['max']:g}{unit}"
+    label = row["name"] + (", stretch" if row.get("stretch") else "")
+    return f"{text} ({label})"
+
+
+def cell(text, entries):
+    value = float(text)
+    shown = rounded(text)
+    if any(missed(value, row) for row in entries if not row.get("stretch")):
+        return f"**{shown}** missed"
+    if any(missed(value, row) for row in entries):
+        return f"{shown} stretch"
+    return shown
+
+
+def bench_table(bench, columns, rows):
+    corners = list(columns)
+    names = list(dict.fromkeys(name for figures in columns.values() for name in figures))
+    lines = [f"## {bench}", "",
+             "| Figure | Limit | " + " | ".join(corners) + " |",
+             "|---|---|" + "---|" * len(corners)]
+    for name in names:
+        entries = rows.get(f"{bench}.{name}", [])
+        limits = ", ".join(limit_text(row) for row in entries)
+        cells = [cell(columns[corner][name], entries) for corner in corners]
+        lines.append(f"| {name} | {limits} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def misses(tables, rows):
+    """Return (bench, figure, crossing, text, row) for every missed row."""
+    found = []
+    for bench, columns in tables.items():
+        for name in dict.fromkeys(name for figures in columns.values() for name in figures):
+            for corner, figures in columns.items():
+                for row in rows.get(f"{bench}.{name}", []):
+                    if missed(float(figures[name]), row):
+                        found.append((bench, name, corner, figures[name], row))
+    return found
+
+
+def missed_table(found):
+    if not found:
+        return "Every figure meets its limits at every crossing.\n"
+    lines = ["The table below lists every value that misses a row.", "",
+             "| Bench | Figure | Crossing | Value | Limit |", "|---|---|---|---|---|"]
+    for bench, name, corner, text, row in found:
+        lines.append(f"| {bench} | {name} | {corner} | {rounded(text)} | {limit_text(row)} |")
+    return "\n".join(lines) + "\n"
+
+
+def crossing_table(corners):
+    lines = ["| Crossing | Process | vdd (V) | temp (C) | res and cap |", "|---|---|---|---|---|"]
+    for corner in corners:
+        passives = corner.get("res", "typical")
+        if corner.get("cap", passives) != passives:
+            passives = f"res {corner['res']}, cap {corner['cap']}"
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} "
+                     f"| {corner['temp']:g} | {passives} |")
+    return "\n".join(lines)
+
+
+def skipped_text(skipped):
+    parts = []
+    if skipped["corners"]:
+        names = ", ".join(skipped["corners"])
+        parts.append(f"Rows held at fewer corners than the locked ones ({names}) are not applied, "
+                     "because no crossing is one of their corners.")
+    if skipped["samples"]:
+        names = ", ".join(skipped["samples"])
+        parts.append(f"Mismatch rows ({names}) are not applied, because the crossings run no samples.")
+    return " ".join(parts)
+
+
+def commit():
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, check=True, capture_output=True,
+                              text=True).stdout.strip()
+
+    head = git("rev-parse", "--short", "HEAD")
+    return head + (" plus uncommitted changes" if git("status", "--porcelain") else "")
+
+
+def wrapped(text):
+    """Fill the prose paragraphs of a page to 100 columns, leaving tables, headings and code."""
+    blocks = []
+    for block in text.split("\n\n"):
+        if block.startswith(("|", "#", "```")):
+            blocks.append(block)
+        else:
+            blocks.append(textwrap.fill(" ".join(block.split()), 100, break_on_hyphens=False))
+    return "\n\n".join(blocks)
+
+
+def page(tables, rows, skipped, files, benches, corners, config, runs):
+    names = ",".join(corner["name"] for corner in corners)
+    command = (f"signoff sim {config} BENCH --corner {names} --samples 0 --schematic -j 2 "
+               f"--out {runs}/BENCH")
+    bench_lines = [f"| {bench['name']} | `{bench['deck']}` | "
+                   + (f"`{bench['post']}`" if "post" in bench else "") + " |" for bench in benches]
+    return wrapped(PAGE.format(
+        crossings=crossing_table(corners),
+        command=command,
+        config=config,
+        commit=commit(),
+        benches="\n".join(bench_lines),
+        limits=" and ".join(f"`{path}`" for path in files),
+        skipped=skipped_text(skipped),
+        missed=missed_table(misses(tables, rows)),
+        tables="\n".join(bench_table(bench, columns, rows) for bench, columns in tables.items()),
+    ))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="benches/crossings.toml")
+    parser.add_argument("--limits", default="signoff/optrx.toml")
+    parser.add_argument("--runs", default="build/signoff/crossings")
+    parser.add_argument("--out", type=Path, default=Path("doc/crossings.md"))
+    args = parser.parse_args(argv)
+
+    # read every run and the git state before writing, so a gap leaves the page untouched
+    try:
+        benches, corners = crossing_setup(args.config)
+        rows, skipped, files = crossing_rows(args.limits)
+        tables = collect(args.runs, benches, corners)
+        check_rows(tables, rows)
+        text = page(tables, rows, skipped, files, benches, corners, args.config, args.runs)
+    except (OSError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"crossings: error: {error}", file=sys.stderr)
+        return 1
+    for bench, columns in tables.items():
+        count = len(next(iter(columns.values())))
+        print(f"crossings: {bench}, {count} figures at {len(columns)} crossings")
+    found = misses(tables, rows)
+    print(f"crossings: {len(found)} missed limits")
+
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    print(f"crossings: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

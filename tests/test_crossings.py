@@ -1,0 +1,130 @@
+"""Crossing corner tables"""
+
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+import block_tables
+import crossings
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "crossings"
+
+
+@pytest.fixture
+def runs(tmp_path):
+    """Return a copy of the case runs that a test may damage."""
+    return Path(shutil.copytree(CASE / "runs", tmp_path / "runs"))
+
+
+def write_page(runs, out):
+    return crossings.main(["--config", str(CASE / "crossings.toml"),
+                           "--limits", str(CASE / "optrx.toml"),
+                           "--runs", str(runs), "--out", str(out)])
+
+
+def test_case_page(runs, tmp_path):
+    out = tmp_path / "crossings.md"
+    assert write_page(runs, out) == 0
+    text = out.read_text()
+    print(f"test_crossings: page of {len(text.splitlines())} lines")
+
+    # limits of both files, misses in both directions, a value on its limit
+    assert ("| bw_mhz | at least 50 MHz (bw_l), at least 60 MHz (bw_stretch, stretch) "
+            "| **48.2** missed | 55 stretch |") in text
+    assert "| zt_db | 78 to 82 dBohm (zt_l) | 78 | **82.3** missed |" in text
+    assert "| tia_pm_deg | at least 60 deg (stability_tia) | 61.5 | **59** missed |" in text
+    assert "| peak_db | at most 3 dB (peak_project) | **3.5** missed | 2.5 |" in text
+    assert "| f_3db |  | 4.82e+07 | 5.5e+07 |" in text
+
+    # the summary holds every miss and nothing else
+    summary = [line for line in text.splitlines()
+               if line.startswith(("| ac_l |", "| stab |")) and "`" not in line]
+    assert summary == [
+        "| ac_l | zt_db | ff_hot_lv | 82.3 | 78 to 82 dBohm (zt_l) |",
+        "| ac_l | bw_mhz | ss_cold_hv | 48.2 | at least 50 MHz (bw_l) |",
+        "| ac_l | bw_mhz | ss_cold_hv | 48.2 | at least 60 MHz (bw_stretch, stretch) |",
+        "| ac_l | bw_mhz | ff_hot_lv | 55 | at least 60 MHz (bw_stretch, stretch) |",
+        "| stab | tia_pm_deg | ff_hot_lv | 59 | at least 60 deg (stability_tia) |",
+        "| stab | peak_db | ss_cold_hv | 3.5 | at most 3 dB (peak_project) |",
+    ]
+
+    # typical-only and mismatch rows are named but never applied
+    assert "zt_l_typical" in text and "79.5" not in text
+    assert "stability_tia_mismatch" in text and "at least 62" not in text
+    assert "| ss_cold_hv | ss | 1.89 | -40 | low |" in text
+    prose = " ".join(text.split())
+    assert "at commit " in prose and "schematic figure" in prose
+    assert ("every row of `tests/cases/crossings/optrx.toml` and "
+            "`tests/cases/crossings/optrx.limits.toml`") in prose
+    assert f"signoff sim {CASE / 'crossings.toml'} BENCH --corner ss_cold_hv,ff_hot_lv " in text
+
+
+@pytest.mark.parametrize("value, row, expected", [
+    (49.9, {"min": 50}, True), (50.1, {"min": 50}, False), (50, {"min": 50}, False),
+    (5.1, {"max": 5}, True), (4.9, {"max": 5}, False), (5, {"max": 5}, False),
+    (77.9, {"min": 78, "max": 82}, True), (82.1, {"min": 78, "max": 82}, True),
+    (80, {"min": 78, "max": 82}, False),
+])
+def test_missed(value, row, expected):
+    assert crossings.missed(value, row) is expected
+
+
+def test_meas_line_is_a_figure(tmp_path):
+    (tmp_path / "run.log").write_text("v_low               =  1.426642e+00 at=  2.765000e-08\n"
+                                      "v_dark = 1.5 from= 1e-08 to= 2e-08\n")
+    assert block_tables.read_figures(tmp_path) == {"v_low": "1.426642e+00", "v_dark": "1.5"}
+
+
+@pytest.mark.parametrize("line", ["psrr_db = nan", "psrr_db = 2.1.1", "psrr_db =",
+                                  "psrr_db = 21 dB"])
+def test_garbled_line_fails(tmp_path, line):
+    (tmp_path / "run.log").write_text(line + "\n")
+    with pytest.raises(block_tables.TableError, match="without a number"):
+        block_tables.read_figures(tmp_path)
+
+
+def test_garbled_log_leaves_page(runs, tmp_path, capsys):
+    log = runs / "ac_l" / "spec" / "ac_l" / "ss_cold_hv" / "run.log"
+    shutil.copy(CASE / "garbled_run.log", log)
+    out = tmp_path / "crossings.md"
+    out.write_text("old page\n")
+    assert write_page(runs, out) == 1
+    assert out.read_text() == "old page\n"
+    assert "bw_mhz = 4.82.0e+01" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("damage", ["run.log", "post.log", "stamp", "figure", "row figure"])
+def test_gap_fails(runs, tmp_path, damage):
+    stab = runs / "stab" / "spec" / "stab"
+    if damage == "run.log":
+        (runs / "ac_l" / "spec" / "ac_l" / "ff_hot_lv" / "run.log").unlink()
+    elif damage == "post.log":
+        (stab / "ss_cold_hv" / "post.log").unlink()
+    elif damage == "stamp":
+        (runs / "stab" / block_tables.STAMP).unlink()
+    elif damage == "figure":
+        (stab / "ff_hot_lv" / "post.log").write_text("tia_pm_deg = 59.0000\n")
+    else:
+        for corner in ("ss_cold_hv", "ff_hot_lv"):
+            (stab / corner / "post.log").write_text("peak_db = 2.5000\n")
+    out = tmp_path / "crossings.md"
+    assert write_page(runs, out) == 1
+    assert not out.exists()
+
+
+def test_configuration_copies_the_project():
+    crossing = tomllib.loads((ROOT / "benches" / "crossings.toml").read_text())
+    project = tomllib.loads((ROOT / "signoff" / "optrx.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff" / "optrx.limits.toml").read_text())
+    benches = {bench["name"]: bench for bench in project["bench"]}
+    for bench in crossing["bench"]:
+        assert bench == benches[bench["name"]]
+    assert crossing["library"] == project["library"]
+    assert (crossing["kind"], crossing["kit"], crossing["models"]) == (
+        limits["kind"], limits["kit"], limits["models"])
+    locked = {corner["name"] for corner in limits["corner"]}
+    assert not locked & {corner["name"] for corner in crossing["corner"]}
+    assert "spec" not in crossing and "include" not in crossing

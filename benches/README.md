@@ -66,3 +66,28 @@ Run one bench at one corner with
 `signoff sim signoff/optrx.toml BENCH --corner tt --samples 0`. The deck and log of each run stay
 under `build/signoff/`, together with the data files that the scripts read. The unit tests of the
 scripts run with `python3 -m pytest tests`.
+
+## Crossing corners
+
+The locked corners pair slow transistors with low passives at 1.71 V and fast transistors with
+high passives at 1.89 V. The specification's ranges also allow the crossings below, and before
+the corners are closed the short benches of every block (block_ccii_op, block_zin, block_zref,
+stab, ac_l, ac_s, step_l, step_s, noise_l, psrr and startup) run once at each of them, on the
+schematic and with no mismatch samples.
+
+| Crossing | Process | vdd (V) | temp (C) | res and cap |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.89 | -40 | low |
+| ff_hot_lv | ff | 1.71 | 85 | high |
+| ss_cold_rhigh | ss | 1.71 | -40 | high |
+| ss_hot_rhigh | ss | 1.71 | 85 | high |
+| ff_cold_rlow | ff | 1.89 | -40 | low |
+| ff_hot_rlow | ff | 1.89 | 85 | low |
+
+Run them with `make crossings`, which writes `doc/crossings.md` and marks every figure that misses
+a row of the limits. The crossings are defined in `benches/crossings.toml`, outside `signoff/`, so
+CI never runs them. That file holds copies of the cells and benches of `signoff/optrx.toml` and no
+rows, because signoff sim exits with an error on a missed row and a failed run could not be told
+from a miss. `tests/test_crossings.py` fails when a copy differs from its original. To add a bench
+to the crossings, copy its entry into `benches/crossings.toml` and add its name to
+CROSSING_BENCHES in the Makefile.
