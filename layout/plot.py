@@ -35,7 +35,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=760, help="width of the image in pixels")
+    parser.add_argument("--size", type=int, default=760, help="longer side of the image in pixels")
     args = parser.parse_args()
 
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
@@ -60,10 +60,13 @@ def main():
     # room on the right for the labels of the ports at the right edge
     cell = view.cellview(0).cell.dbbox()
     box = db.DBox(cell.left - 1.0, cell.bottom - 1.0, cell.right + 4.0, cell.top + 1.0)
-    height = int(args.width * box.height() / box.width())
+
+    # Scale the longer side to --size, because the stipples make the PNG grow with its pixel count.
+    scale = args.size / max(box.width(), box.height())
+    width, height = round(box.width() * scale), round(box.height() * scale)
     os.makedirs(os.path.dirname(args.png) or ".", exist_ok=True)
-    view.save_image_with_options(args.png, args.width, height, 0, 1, 0, box, False)
-    print(f"plot: wrote {args.png} ({args.width} x {height})")
+    view.save_image_with_options(args.png, width, height, 0, 1, 0, box, False)
+    print(f"plot: wrote {args.png} ({width} x {height})")
 
 
 if __name__ == "__main__":

@@ -5,14 +5,14 @@
 # Everything is written under build/layout: xstage.mag, the device cells and xstage.gds.
 #
 # Two rows, each in the order dummy M3 M3 replica M3 M3 dummy, with the replica at the centre:
-#   PMOS row (top):    M4[3:0] and M17, in an n-well on x
-#   NMOS row (bottom): M3[3:0] and M16, in an isolated p-well on x over deep n-well
+#   PMOS row (top):    M4[3:0] and M17, W = 126 um each, in an n-well on x
+#   NMOS row (bottom): M3[3:0] and M16, W = 66 um each, in an isolated p-well on x over deep n-well
 # Every device is 4 fingers of W/4 (nf = 4 in xschem/draw_cells.py). The dummies are 2 fingers of
 # the same width with gate, source and drain on x. One n-well forms the ring over the edge of the
 # deep n-well and holds the PMOS row. Its n+ taps, the p+ ring of the p-well and every source are
 # on x. A p+ ring on vss runs round the whole cell.
 # Ports: p2 and n1 leave on metal2 at the left edge; f, f1, dn and dn1 on metal2 at the right edge;
-# x is on the metal1 bar between the rows, and vss on the metal1 of the outer ring.
+# x is labelled on the metal1 of its ring at the left edge, and vss on the metal1 of the outer ring.
 
 set out build/layout
 file mkdir $out
@@ -65,8 +65,8 @@ set pad(n) {0.16 0.39}
 set pad(p) {0.205 0.435}
 set corner(n) {0.0 0.13}
 set corner(p) {0.18 0.31}
-set fingerw(n) 5.5
-set fingerw(p) 10.5
+set fingerw(n) 16.5
+set fingerw(p) 31.5
 set model(n) sky130_fd_pr__nfet_01v8_lvt
 set model(p) sky130_fd_pr__pfet_01v8_lvt
 
@@ -77,38 +77,40 @@ set order {
 }
 set gap 0.5       ;# diffusion gap between devices, which keeps the poly pitch (2 x 0.79 um)
 set x0 4.5        ;# left edge of the rows' diffusion
-set top 27.6      ;# height of the cell
+set top 59.6      ;# height of the cell
 set right 33.0    ;# width of the cell
 
 # Rows: kind, bottom of the diffusion, top of the x bar that the sources reach, inner edge of the
 # x ring that the dummy gates reach, device names (x stage, replica), drain nets, their metal2
-# straps (bottom and top of each), gate net, and the port numbers of gate and drains
+# straps (bottom and top of each), gate net, and the port numbers of gate and drains.
+# Keep the f1 strap at 7.6 to 9.7 um over the right side of the x metal1, because the via of
+# tests/faults/layout_xp.patch is drawn there.
 set rows {
-    n 4.5  4.1  11.0 {M3 M16} {f f1}   {4.8 6.9 7.6 9.7}     p2 {3 5 6}
-    p 13.5 13.0 25.0 {M4 M17} {dn dn1} {15.2 17.4 18.2 20.4} n1 {4 7 8}
+    n 4.5  4.1  22.0 {M3 M16} {f f1}   {4.8 6.9 7.6 9.7}     p2 {3 5 6}
+    p 24.5 24.0 57.0 {M4 M17} {dn dn1} {26.2 28.4 29.2 31.4} n1 {4 7 8}
 }
 
 # Wells. One n-well on x: a ring over the edge of the deep n-well round the p-well window, and
 # above it the PMOS row's well. The p-well window holds the NMOS row.
-rect nwell 1.6 1.6 31.4 26.0
-box values 3.1um 3.1um 29.9um 12.0um
+rect nwell 1.6 1.6 31.4 58.0
+box values 3.1um 3.1um 29.9um 23.0um
 erase nwell
 paint pwell
-rect dnwell 2.0 2.0 31.0 13.1
+rect dnwell 2.0 2.0 31.0 24.1
 
 # Rings. vss: p+ substrate ring round the cell. x: n+ taps of the n-well as a ring round the cell
 # with a bar between the rows, and the p+ ring of the p-well round the NMOS row.
 ring psd psc 0 0 $right $top 0.6
-ring nsd nsc 2.2 2.2 30.8 25.6 0.6
-foreach layer {nsd li m1} {rect $layer 2.2 12.4 30.8 13.0}
-rect nsc 2.415 12.615 30.585 12.785
-rect mcon 2.415 12.615 30.585 12.785
-ring psd psc 3.5 3.5 29.5 11.6 0.6
+ring nsd nsc 2.2 2.2 30.8 57.6 0.6
+foreach layer {nsd li m1} {rect $layer 2.2 23.4 30.8 24.0}
+rect nsc 2.415 23.615 30.585 23.785
+rect mcon 2.415 23.615 30.585 23.785
+ring psd psc 3.5 3.5 29.5 22.6 0.6
 # metal1 of x: join the p+ ring of the p-well to the n+ ring round it
 rect m1 2.2 2.2 30.8 4.1
-rect m1 2.2 2.2 4.1 13.0
-rect m1 28.9 2.2 30.8 13.0
-rect m1 2.2 11.0 30.8 13.0
+rect m1 2.2 2.2 4.1 24.0
+rect m1 28.9 2.2 30.8 24.0
+rect m1 2.2 22.0 30.8 24.0
 
 foreach {kind ybot xbar xring names drains straps gate ports} $rows {
     set w $fingerw($kind)

@@ -15,20 +15,29 @@ def fingers(name, count=4):
     return [f"{name}[{index}]" for index in range(count)]
 
 
-# X stage: the four M3 fingers and the replica M16
-X_STAGE = fingers("m3") + ["m16"]
+def cell(prefix, names):
+    return [f"{prefix}.{name}" for name in names]
+
+
+# X stage: four M3 fingers and the replica M16, read from their shadow copies
+X_STAGE = {"core.m3": 4, "core.m16": 1}
 
 # saturation margin groups, each printed as its worst device
 GROUPS = {
-    "ms1": ["ms1"],
-    "ms2": ["ms2"],
-    "mc2": ["mc2"],
-    "m3": fingers("m3") + ["m16"],
-    "m4": fingers("m4") + ["m17"],
-    "mfs": fingers("mfs"),
-    "mfc": fingers("mfc"),
-    "mfd": fingers("mfd"),
-    "mnd": fingers("mnd"),
+    "ms1": ["ccii.ms1"],
+    "ms2": ["ccii.ms2"],
+    "m1": ["ccii.m1", "ccii.mc1"],
+    "m3": ["core.m3", "core.m16"],
+    "m4": ["core.m4", "core.m17"],
+    "mfs": cell("ccii", fingers("mfs") + ["mfs1"]),
+    "mfg": cell("ccii", fingers("mfg") + ["mfg1"]),
+    "mrs": cell("ccii", fingers("mrs") + ["mrs1"]),
+    "mrg": cell("ccii", fingers("mrg") + ["mrg1"]),
+    "mfd": cell("ccii", fingers("mfd") + fingers("mfo") + ["mfd1", "mfo1"]),
+    "mnd": cell("ccii", fingers("mnd") + fingers("mno") + ["mnd1", "mno1"]),
+    "refbuf": cell("ref", ["mak", "mb", "mr", "mrk", "mf1", "mf2", "mls", "mlc", "mlk", "ma", "mbs", "mrs", "mfs"]),
+    "tia": cell("tia", ["mt", "ml", "mc"]),
+    "sf": cell("sf", ["mb[0]", "mb[1]", "ms"]),
 }
 
 
@@ -72,15 +81,18 @@ def device(devices, name):
 
 
 def figures(devices):
-    """Return the X-stage current in uA and each group's worst Vds - Vdsat in mV.
+    """Return the X-stage current in uA, each group's worst Vds - Vdsat in mV and the worst of all.
 
     show prints Vds and Vdsat of a PMOS with the sign of an NMOS, so one
     difference serves both and is positive in saturation.
     """
-    result = {"x_stage_ua": 1e6 * sum(device(devices, name)["id"] for name in X_STAGE)}
+    result = {"x_stage_ua": 1e6 * sum(count * device(devices, name)["id"] for name, count in X_STAGE.items())}
+    worst = None
     for group, names in GROUPS.items():
         margins = [device(devices, name)["vds"] - device(devices, name)["vdsat"] for name in names]
         result[f"{group}_sat_mv"] = 1e3 * min(margins)
+        worst = result[f"{group}_sat_mv"] if worst is None else min(worst, result[f"{group}_sat_mv"])
+    result["sat_margin_mv"] = worst
     return result
 
 

@@ -55,10 +55,11 @@ def probe_top(text):
     if "xp" in header or loop_net in header:
         raise ValueError("the probe ports clash with the top's own ports")
 
-    ports = header[2:] + [loop_net, "xp"]
+    ports = [field for field in header[2:] if "=" not in field] + [loop_net, "xp"]
+    params = [field for field in header[2:] if "=" in field]
     lines = [
         f"* {TOP} with X' on its own port, written by scripts/probe_top.py from spice/optrx.spice",
-        f".subckt {PROBE} " + " ".join(ports),
+        f".subckt {PROBE} " + " ".join(ports + params),
         *body,
         ".ends",
     ]

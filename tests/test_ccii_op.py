@@ -4,9 +4,7 @@ import pytest
 
 import ccii_op
 
-NMOS = ["ms1"] + ccii_op.fingers("m3") + ["m16"] + ccii_op.fingers("mfd") + ccii_op.fingers("mnd")
-PMOS = (["ms2", "mc2"] + ccii_op.fingers("m4") + ["m17"] + ccii_op.fingers("mfs")
-        + ccii_op.fingers("mfc"))
+DEVICES = sorted({name for names in ccii_op.GROUPS.values() for name in names})
 
 
 def block(name, current, vds, vdsat):
@@ -14,8 +12,8 @@ def block(name, current, vds, vdsat):
     return (
         f"instance {name}\n"
         " BSIM4v5: Berkeley Short Channel IGFET Model-4\n"
-        f"     device m.x1.xccii.x{name}.msky1\n"
-        f"      model x1.xccii.x{name}:nlowvt_\n"
+        f"     device m.x1.x{name}.msky1\n"
+        f"      model x1.x{name}:nlowvt_\n"
         f"         id           {current:g}\n"
         f"        vds              {vds:g}\n"
         f"      vdsat              {vdsat:g}\n"
@@ -29,11 +27,12 @@ def write_dump(path, devices):
 
 
 def normal_devices():
-    devices = {name: (30e-6, 0.40, 0.10) for name in NMOS + PMOS}
-    devices["m3[2]"] = (34e-6, 0.39, 0.08)
-    devices["m16"] = (36e-6, 0.39, 0.08)
-    devices["m17"] = (33e-6, 0.15, 0.145)
-    devices["mfd[1]"] = (26e-6, 0.70, 0.25)
+    devices = {name: (30e-6, 0.40, 0.10) for name in DEVICES}
+    devices["core.m3"] = (34e-6, 0.39, 0.08)
+    devices["core.m16"] = (36e-6, 0.39, 0.08)
+    devices["core.m17"] = (33e-6, 0.15, 0.145)
+    devices["ccii.mfd[1]"] = (26e-6, 0.70, 0.25)
+    devices["ref.mf1"] = (90e-6, 0.30, 0.06)
     return devices
 
 
@@ -41,37 +40,52 @@ def test_figures_from_dump(tmp_path, capsys, figures):
     write_dump(tmp_path / ccii_op.DUMP, normal_devices())
     assert ccii_op.main(["--dir", str(tmp_path)]) == 0
     values = figures(capsys.readouterr().out)
-    assert values["x_stage_ua"] == pytest.approx(3 * 30 + 34 + 36, abs=1e-3)
+    assert values["x_stage_ua"] == pytest.approx(4 * 34 + 36, abs=1e-3)
     assert values["ms1_sat_mv"] == pytest.approx(300.0, abs=1e-3)
-    assert values["m3_sat_mv"] == pytest.approx(300.0, abs=1e-3)
+    assert values["m3_sat_mv"] == pytest.approx(310.0, abs=1e-3)
     assert values["m4_sat_mv"] == pytest.approx(5.0, abs=1e-3)
     assert values["mfd_sat_mv"] == pytest.approx(300.0, abs=1e-3)
-    assert set(values) == {"x_stage_ua"} | {f"{group}_sat_mv" for group in ccii_op.GROUPS}
+    assert values["refbuf_sat_mv"] == pytest.approx(240.0, abs=1e-3)
+    assert values["sat_margin_mv"] == pytest.approx(5.0, abs=1e-3)
+    assert set(values) == {"x_stage_ua", "sat_margin_mv"} | {f"{group}_sat_mv" for group in ccii_op.GROUPS}
+
+
+def test_worst_margin_in_either_order(tmp_path, capsys, figures):
+    for first, second in (("ccii.ms2", "sf.ms"), ("sf.ms", "ccii.ms2")):
+        devices = normal_devices()
+        devices["core.m17"] = (33e-6, 0.40, 0.10)
+        devices[first] = (150e-6, 0.20, 0.12)
+        devices[second] = (150e-6, 0.25, 0.12)
+        write_dump(tmp_path / ccii_op.DUMP, devices)
+        assert ccii_op.main(["--dir", str(tmp_path)]) == 0
+        assert figures(capsys.readouterr().out)["sat_margin_mv"] == pytest.approx(80.0, abs=1e-3)
 
 
 def test_triode_device_is_negative(tmp_path, capsys, figures):
     devices = normal_devices()
-    devices["mc2"] = (160e-6, 0.09, 0.12)
+    devices["ccii.ms2"] = (160e-6, 0.09, 0.12)
     write_dump(tmp_path / ccii_op.DUMP, devices)
     assert ccii_op.main(["--dir", str(tmp_path)]) == 0
-    assert figures(capsys.readouterr().out)["mc2_sat_mv"] == pytest.approx(-30.0, abs=1e-3)
+    values = figures(capsys.readouterr().out)
+    assert values["ms2_sat_mv"] == pytest.approx(-30.0, abs=1e-3)
+    assert values["sat_margin_mv"] == pytest.approx(-30.0, abs=1e-3)
 
 
 def test_missing_finger_prints_nothing(tmp_path, capsys):
     devices = normal_devices()
-    del devices["mnd[3]"]
+    del devices["ccii.mnd[3]"]
     write_dump(tmp_path / ccii_op.DUMP, devices)
     assert ccii_op.main(["--dir", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert " = " not in captured.out
-    assert "mnd[3]" in captured.err
+    assert "ccii.mnd[3]" in captured.err
 
 
 def test_device_without_vdsat_prints_nothing(tmp_path, capsys):
     write_dump(tmp_path / ccii_op.DUMP, normal_devices())
     path = tmp_path / ccii_op.DUMP
     lines = path.read_text().splitlines()
-    index = lines.index("instance ms2") + 6
+    index = lines.index("instance ccii.ms2") + 6
     assert lines[index].split()[0] == "vdsat"
     del lines[index]
     path.write_text("\n".join(lines) + "\n")

@@ -23,10 +23,13 @@ def test_only_xp_moves():
     changed = [line.split() for line in probe.splitlines() if line.strip() and not line.startswith("*")]
 
     assert changed[0][:2] == [".subckt", "optrx_probe"]
-    assert changed[0][2:] == original[0][2:] + ["yc", "xp"]
+    ports = [field for field in original[0][2:] if "=" not in field]
+    params = [field for field in original[0][2:] if "=" in field]
+    assert changed[0][2:] == ports + ["yc", "xp"] + params
     differences = [
         (before, after) for before, after in zip(original[1:], changed[1:]) if before != after
     ]
+    assert len(original) == len(changed)
     assert len(differences) == 1
     before, after = differences[0]
     assert before[-1] == after[-1] == "ccii"

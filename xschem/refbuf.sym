@@ -8,24 +8,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 5 -2.5 -92.5 2.5 -87.5 {name=vdd dir=inout}
-B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout}
-B 5 107.5 -42.5 112.5 -37.5 {name=vref dir=out}
-B 5 -112.5 -42.5 -107.5 -37.5 {name=vbn dir=in}
-B 5 -112.5 -2.5 -107.5 2.5 {name=vbp dir=in}
-B 5 -112.5 37.5 -107.5 42.5 {name=vbpc dir=in}
-P 4 5 -90 -70 90 -70 90 70 -90 70 -90 -70 {}
-L 4 0 -90 0 -70 {}
-T {vdd} 5 -67 0 0 0.2 0.2 {}
-L 4 0 70 0 90 {}
-T {vss} 5 53 0 0 0.2 0.2 {}
-L 4 90 -40 110 -40 {}
-T {vref} 85 -47 0 1 0.2 0.2 {}
-L 4 -110 -40 -90 -40 {}
-T {vbn} -85 -47 0 0 0.2 0.2 {}
-L 4 -110 0 -90 0 {}
-T {vbp} -85 -7 0 0 0.2 0.2 {}
-L 4 -110 40 -90 40 {}
-T {vbpc} -85 33 0 0 0.2 0.2 {}
-T {@symname} -90 -120 0 0 0.3 0.3 {}
-T {@name} 30 -100 0 0 0.2 0.2 {}
+B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout}
+B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
+B 5 107.5 -22.5 112.5 -17.5 {name=vref dir=out}
+B 5 -112.5 -22.5 -107.5 -17.5 {name=vbn dir=in}
+B 5 -112.5 17.5 -107.5 22.5 {name=vbp dir=in}
+P 4 5 -90 -50 90 -50 90 50 -90 50 -90 -50 {}
+L 4 0 -70 0 -50 {}
+T {vdd} 5 -47 0 0 0.2 0.2 {}
+L 4 0 50 0 70 {}
+T {vss} 5 33 0 0 0.2 0.2 {}
+L 4 90 -20 110 -20 {}
+T {vref} 85 -27 0 1 0.2 0.2 {}
+L 4 -110 -20 -90 -20 {}
+T {vbn} -85 -27 0 0 0.2 0.2 {}
+L 4 -110 20 -90 20 {}
+T {vbp} -85 13 0 0 0.2 0.2 {}
+T {@symname} -90 -100 0 0 0.3 0.3 {}
+T {@name} 30 -80 0 0 0.2 0.2 {}
