@@ -4,6 +4,7 @@ NETLIST_DIR ?= build/xschem
 XSCHEM_HOME := build/xschem_home
 LEAF_CELLS := bias ccii xstage rcomp refbuf tia sf
 CONFIG := signoff/optrx.toml
+CORE_CONFIG := signoff/optrx_core.toml
 PYTHON ?= python3
 MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle func
 
@@ -44,16 +45,19 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 # Run the checks that CI runs
 test: python
-	rm -rf $(NETLIST_DIR)
+	rm -rf $(NETLIST_DIR) $(LAYOUT_DIR)
 	$(MAKE) netlist
+	$(MAKE) layout
 	$(MAKE) pytest
 	$(MAKE) signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Sign off every configuration; signoff/optrx_core.toml judges the drawn core alone
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 # Block benches
 BLOCK_BENCHES := block_ccii_op block_zin block_zref

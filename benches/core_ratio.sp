@@ -5,7 +5,7 @@ core_ratio: replica share of the drawn xstage core alone
 * of the change in the x current is printed.
 
 * supply of the fixture
-vsup sup 0 1.8
+vsup sup 0 {vdd}
 vxb xb 0 0.85
 vx x 0 0.85
 

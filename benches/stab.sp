@@ -1,6 +1,7 @@
 stab: loop gain of the TIA, the Rcomp loop and the reference buffer
 .include $ROOT/benches/optrx_probe.inc
 .param range=0
+.param wire=1
 
 * supply and bias reference
 vdd vdd 0 {vdd}
@@ -17,7 +18,7 @@ ipd in 0 dc 0
 cpd in 0 {range > 0.5 ? 3p : 10p}
 cout out 0 1p
 
-x1 vdd 0 in out rs ib yc xp optrx_probe
+x1 vdd 0 in out rs ib yc xp optrx_probe wire={wire}
 
 * Tian probe between X' and yc
 vrc yc xp dc 0 ac 0

@@ -103,12 +103,55 @@ had no part in them.
        miss 20 dB and are listed in signoff/pending.
      - row psrr, and the project's own row psrr_case_tt (range L at tt, at least 20 dB)
 
+   * - F1
+     - Five elements in the input branch closed the Y window at ss_cold (-1 mV), put the M2
+       source cascode in triode (-83 mV) and carried 0.050 V/V of ripple onto p2. M4 and M17 were
+       in triode at ss_hot and ff_hot.
+     - high
+     - Ms2 is one L 2 um source on vbp, M1 and M2 run at lower density, the M4 mirror input runs
+       at lower density, and the reference target sits a little above the middle of the window.
+       The worst margin over the signal path is 50.5 mV (ff_hot) on the extracted core.
+     - project row sat_margin (block_ccii_op), row psrr, ``make crossings``
+   * - F2
+     - The fold source and its return into z had different drain voltages (0.36 V against 0.67 V
+       at ss_cold), so 12.6 uA/V of ripple current reached z.
+     - high
+     - Neither source has a cascode. The return drains into rg, the source of a common-gate Mrg
+       with its gate on y, so rg follows y as f does and the two sources see the same Vds.
+     - row psrr
+   * - F3
+     - The output follower's bias device had 0.218 V across it at ss_cold and gave 0.076 V/V of
+       output ripple.
+     - medium-high
+     - Mb is two L 1.5 um devices and the TIA input device is wider, so the output sits lower. Mb
+       has 0.18 V and 66 mV of margin at ss_cold. The 0.3 V of the fix direction is not met,
+       because a lower output needs a wider Ms or Mt, and both cost TIA phase margin (see
+       doc/failures/tia-phase-margin.md). The rejection is 27.6 dB at ss_cold.
+     - row psrr, psrr_stretch printed
+   * - F4
+     - The level shift of the reference buffer had 27 mV across it at ss_cold through the body
+       effect of its shield, and |Zref| reached 97.5 ohm.
+     - high
+     - The shield Mlc sits in its own p-well on dl, and the follower's source is one long device.
+     - project row sat_margin (the reference buffer's devices are in it), rows stability_refbuf
+       and psrr, ``make blocks`` (block_zref)
+   * - F5
+     - The top cell carried no wire load, and with estimated loads the TIA phase margin fell to
+       59.3 deg at ss_hot.
+     - high
+     - Every net of the top cell carries an estimated load scaled by a parameter wire. The margin
+       is 61.5 deg with the loads and 60.6 deg with twice the loads, both at ss_hot on the extracted
+       core. The 65 deg aim with twice the loads is not met and is listed in signoff/pending.
+     - rows stability_tia and overshoot_s, project row stability_tia_wire2 (wire = 2)
+
 Changes since the review
 ------------------------
 
 * The M3 side of the X stage is folded, as the plan allowed when X leaves its window. The fold
   source is returned to Z and X' by a matched source, and every mirror is now NMOS.
-* vbnc is not made. The NMOS mirror outputs take their cascode gate from a local stack in the ccii
-  that matches the mirror input voltage, and no other cell needs an NMOS cascode. The bias cell
-  therefore has the ports vdd, vss, ibias, vbn, vbp and vbpc.
-* refbuf takes vbpc for the cascode of its follower's current source.
+* vbnc is not made. The bias cell has the ports vdd, vss, ibias, vbn, vbp and vbpc, and only the
+  TIA's cascode takes vbpc.
+* The Z and X' mirror outputs have no cascode (F1 to F3 moved z down, see doc/failures). z is the
+  virtual ground of the TIA and the NMOS outputs are referenced to vss.
+* The X stage with its replica fingers is the drawn leaf xstage, instantiated from the top beside
+  the ccii.

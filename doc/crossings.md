@@ -32,7 +32,7 @@ non-zero exit of signoff means a failed run, and `scripts/crossings.py` judges t
 
 Every figure is a schematic figure, with the estimated wire loads of the leaf cells and no
 extraction, and is the printed value rounded to four significant digits. This page was written at
-commit 2fc9f64 plus uncommitted changes. A failed run, a missing or garbled log, or a figure that is
+commit bf02652 plus uncommitted changes. A failed run, a missing or garbled log, or a figure that is
 missing at one crossing stops the target and leaves the page unchanged.
 
 | Bench | Deck | Post script |
@@ -62,149 +62,153 @@ The table below lists every value that misses a row.
 
 | Bench | Figure | Crossing | Value | Limit |
 |---|---|---|---|---|
-| ac_s | bw_mhz | ff_hot_lv | 99.87 | at least 100 MHz (bw_s) |
-| psrr | psrr_db | ss_cold_hv | 21.07 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ff_hot_lv | 22.88 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ss_cold_rhigh | 9.633 | at least 20 dB (psrr) |
-| psrr | psrr_db | ss_cold_rhigh | 9.633 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ss_hot_rhigh | 17.36 | at least 20 dB (psrr) |
-| psrr | psrr_db | ss_hot_rhigh | 17.36 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ff_cold_rlow | 24.78 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ff_hot_rlow | 26.02 | at least 30 dB (psrr_stretch, stretch) |
+| stab | tia_pm_deg | ff_hot_rlow | 61.55 | at least 65 deg (stability_tia_wire2) |
+| ac_s | bw_mhz | ff_hot_lv | 99.8 | at least 100 MHz (bw_s) |
+| psrr | psrr_db | ff_hot_lv | 27.93 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ss_cold_rhigh | 24.58 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ss_hot_rhigh | 27.63 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ff_cold_rlow | 27.45 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ff_hot_rlow | 26.13 | at least 30 dB (psrr_stretch, stretch) |
 
 ## block_ccii_op
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| x_v |  | 0.9502 | 0.6993 | 0.88 | 0.7857 | 0.8573 | 0.7601 |
-| y_v |  | 0.8738 | 0.8756 | 0.8025 | 0.8473 | 0.9044 | 0.946 |
-| m3_fx_mv |  | 466.6 | 325.9 | 472.8 | 387.1 | 398.6 | 315.4 |
-| m4_xdn_mv |  | 265.9 | 101.2 | 202.2 | 135 | 213.7 | 146.4 |
-| ixp_ratio |  | 0.1961 | 0.1955 | 0.1953 | 0.1957 | 0.1962 | 0.1959 |
-| x_stage_ua |  | 156.6 | 151.8 | 143.9 | 162.5 | 163.6 | 176.3 |
-| ms1_sat_mv |  | 122.1 | 182.1 | 52.63 | 103.2 | 203.1 | 251.5 |
-| ms2_sat_mv |  | 60.1 | 82.42 | 28.97 | 57.8 | 78.96 | 91.1 |
-| mc2_sat_mv |  | 14.9 | 41.99 | -83.68 | -47.59 | 108.4 | 148 |
-| m3_sat_mv |  | 401.3 | 228.8 | 409.3 | 286.9 | 332.6 | 213.3 |
-| m4_sat_mv |  | 168.4 | -89.38 | 105.2 | -28.09 | 99.79 | -37.9 |
-| mfs_sat_mv |  | 108 | 145.9 | 98.65 | 127.5 | 126.1 | 152.2 |
-| mfc_sat_mv |  | 159.1 | 210.3 | 48.56 | 109.5 | 276.8 | 335.8 |
-| mfd_sat_mv |  | 585.4 | 452.1 | 587 | 489 | 543.9 | 445.6 |
-| mnd_sat_mv |  | 565.2 | 424.2 | 562.9 | 469.6 | 523.2 | 428.7 |
+| x_v |  | 0.9752 | 0.7329 | 0.8793 | 0.7999 | 0.911 | 0.8219 |
+| y_v |  | 0.9387 | 0.9798 | 0.8393 | 0.9148 | 1.008 | 1.075 |
+| m3_fx_mv |  | 483.4 | 351 | 487.9 | 414.7 | 415.3 | 340.6 |
+| m4_xdn_mv |  | 310 | 140.6 | 219.3 | 161.8 | 289.8 | 221.1 |
+| ixp_ratio | 0.18 to 0.22 (replica_ratio) | 0.1993 | 0.1999 | 0.1971 | 0.1981 | 0.2018 | 0.2012 |
+| x_stage_ua |  | 152.1 | 179.1 | 141.1 | 180.5 | 150.8 | 195 |
+| ms1_sat_mv |  | 217.9 | 324.6 | 119.8 | 210.7 | 336.4 | 418.6 |
+| ms2_sat_mv |  | 229.2 | 342 | 149.4 | 243.7 | 325.9 | 427 |
+| m1_sat_mv |  | 472.4 | 79.74 | 482.3 | 246.8 | 302.5 | 68.77 |
+| m3_sat_mv |  | 437.1 | 277.4 | 442.4 | 341 | 368.9 | 265.4 |
+| m4_sat_mv |  | 248.8 | 23.95 | 157.3 | 56.51 | 222.1 | 107.2 |
+| mfs_sat_mv |  | 314.5 | 438.6 | 227.2 | 324.3 | 432.6 | 538.7 |
+| mfg_sat_mv |  | 703.8 | 344.6 | 607.6 | 439.9 | 613.2 | 442.8 |
+| mrs_sat_mv |  | 237.1 | 321.8 | 159.1 | 224.9 | 342.9 | 403.3 |
+| mrg_sat_mv |  | 530.9 | 73.77 | 523 | 277.5 | 327.1 | 74.42 |
+| mfd_sat_mv |  | 574.9 | 435.4 | 576 | 479.3 | 530.3 | 431.7 |
+| mnd_sat_mv |  | 558 | 422.5 | 556.1 | 465.8 | 514.9 | 424.9 |
+| refbuf_sat_mv |  | 184.3 | 100.8 | 78.74 | 138.6 | 223.1 | 55.73 |
+| tia_sat_mv |  | 188.3 | 215.2 | 175.4 | 183.8 | 222.3 | 231.3 |
+| sf_sat_mv |  | 237.6 | 367.1 | 43.47 | 147.7 | 459.8 | 560.2 |
+| sat_margin_mv | at least 0 mV (sat_margin) | 184.3 | 23.95 | 43.47 | 56.51 | 222.1 | 55.73 |
 
 ## block_zin
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| zin_l_1mhz_ohm |  | 142.2 | 218.2 | 135.9 | 195.6 | 140.3 | 191.4 |
-| zin_l_10mhz_ohm |  | 142.2 | 217 | 138.6 | 194.8 | 140 | 190.6 |
-| zin_l_100mhz_ohm |  | 155.9 | 247 | 169.8 | 230.6 | 151.7 | 218 |
-| zin_l_1mhz_deg |  | 0.1238 | -0.07716 | 0.2477 | 0.07347 | 0.06562 | -0.03831 |
-| zin_l_10mhz_deg |  | 1.093 | 1.074 | 3.948 | 1.395 | 1.094 | 1.387 |
-| zin_l_100mhz_deg |  | 12.82 | 8.667 | 13.07 | 11.31 | 12.48 | 10.2 |
-| zin_l_peak_ohm |  | 249.9 | 311.1 | 260.1 | 304.4 | 251.5 | 291.8 |
-| zin_l_peak_mhz |  | 871 | 416.9 | 616.6 | 426.6 | 1000 | 537 |
-| zin_l_re_min_ohm |  | 142.1 | 216.9 | 135.6 | 194.7 | 139.9 | 190.5 |
-| zin_s_1mhz_ohm |  | 152.5 | 230.2 | 148.7 | 208.1 | 150.6 | 201.2 |
-| zin_s_10mhz_ohm |  | 152.5 | 228.9 | 151.2 | 207.2 | 150.3 | 200.4 |
-| zin_s_100mhz_ohm |  | 162.2 | 251.9 | 176.9 | 234.7 | 158.5 | 222.2 |
-| zin_s_1mhz_deg |  | 0.08128 | -0.1079 | 0.1817 | 0.02751 | 0.02919 | -0.06836 |
-| zin_s_10mhz_deg |  | 0.7219 | 0.676 | 3.197 | 0.9106 | 0.7267 | 1.01 |
-| zin_s_100mhz_deg |  | 9.614 | 5.773 | 9.318 | 8.017 | 9.236 | 7.505 |
-| zin_s_peak_ohm |  | 241.1 | 296.4 | 248.8 | 290.4 | 240.7 | 279.5 |
-| zin_s_peak_mhz |  | 977.2 | 416.9 | 707.9 | 467.7 | 1000 | 575.4 |
-| zin_s_re_min_ohm |  | 152.1 | 228.9 | 148.4 | 207.1 | 150.2 | 200.3 |
+| zin_l_1mhz_ohm |  | 122.4 | 142.8 | 125.1 | 137.9 | 124.1 | 126.7 |
+| zin_l_10mhz_ohm |  | 123.2 | 142.4 | 125.8 | 137.6 | 124.4 | 127.8 |
+| zin_l_100mhz_ohm |  | 156.7 | 191.9 | 165.7 | 187.1 | 159 | 178.6 |
+| zin_l_1mhz_deg |  | 0.4733 | 0.4615 | 1.539 | 0.8818 | 0.379 | 0.1816 |
+| zin_l_10mhz_deg |  | 1.753 | 2.796 | 1.668 | 2.344 | 1.997 | 4.855 |
+| zin_l_100mhz_deg |  | 13.51 | 12.88 | 15.38 | 14.21 | 13.37 | 13.79 |
+| zin_l_peak_ohm |  | 219 | 262.9 | 236.4 | 263.2 | 220.9 | 253.4 |
+| zin_l_peak_mhz |  | 467.7 | 436.5 | 446.7 | 416.9 | 501.2 | 457.1 |
+| zin_l_re_min_ohm |  | 122 | 133.7 | 121.9 | 122 | 123.7 | 126 |
+| zin_s_1mhz_ohm |  | 127.4 | 149 | 131.4 | 144.1 | 129.1 | 131.7 |
+| zin_s_10mhz_ohm |  | 128.1 | 148.6 | 132 | 143.7 | 129.4 | 132.7 |
+| zin_s_100mhz_ohm |  | 158.6 | 192.9 | 167.7 | 188 | 161 | 179.6 |
+| zin_s_1mhz_deg |  | 0.4307 | 0.4108 | 1.437 | 0.8121 | 0.3403 | 0.1465 |
+| zin_s_10mhz_deg |  | 1.456 | 2.361 | 1.304 | 1.92 | 1.69 | 4.395 |
+| zin_s_100mhz_deg |  | 11.76 | 10.84 | 13.17 | 12.13 | 11.61 | 12.03 |
+| zin_s_peak_ohm |  | 212.8 | 252.8 | 228 | 253.8 | 214.1 | 244.7 |
+| zin_s_peak_mhz |  | 457.1 | 436.5 | 446.7 | 426.6 | 467.7 | 457.1 |
+| zin_s_re_min_ohm |  | 127 | 136 | 128.1 | 124.3 | 128.7 | 131 |
 
 ## block_zref
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| zref_l_1khz_ohm |  | 13.74 | 23.18 | 69.82 | 23.66 | 12.94 | 28.74 |
-| zref_l_1mhz_ohm |  | 19.92 | 30.55 | 85.92 | 31 | 18.78 | 38.3 |
-| zref_l_10mhz_ohm |  | 22.75 | 32.19 | 78.28 | 33.12 | 21.22 | 41.6 |
-| zref_l_100mhz_ohm |  | 24.28 | 16.14 | 13.82 | 16.19 | 22.12 | 19.77 |
-| zref_l_300mhz_ohm |  | 5.856 | 4.494 | 4.349 | 4.433 | 6.047 | 5.744 |
-| zref_l_peak_ohm |  | 28.08 | 32.23 | 88.48 | 33.5 | 23.6 | 41.69 |
-| zref_l_peak_mhz |  | 70.79 | 7.079 | 2.818 | 25.7 | 74.13 | 7.413 |
-| zref_s_1khz_ohm |  | 13.74 | 23.18 | 69.82 | 23.66 | 12.94 | 28.74 |
-| zref_s_1mhz_ohm |  | 19.92 | 30.54 | 85.92 | 31 | 18.78 | 38.3 |
-| zref_s_10mhz_ohm |  | 22.75 | 32.18 | 77.98 | 33.12 | 21.21 | 41.56 |
-| zref_s_100mhz_ohm |  | 23.89 | 16.12 | 13.82 | 16.21 | 21.73 | 19.71 |
-| zref_s_300mhz_ohm |  | 5.846 | 4.477 | 4.343 | 4.417 | 6.033 | 5.717 |
-| zref_s_peak_ohm |  | 27.69 | 32.22 | 88.43 | 33.45 | 23.32 | 41.67 |
-| zref_s_peak_mhz |  | 69.18 | 6.918 | 2.754 | 23.99 | 70.79 | 7.244 |
+| zref_l_1khz_ohm |  | 14.64 | 25.45 | 17.99 | 20.35 | 16.85 | 46.6 |
+| zref_l_1mhz_ohm |  | 25.28 | 39.24 | 28.43 | 32.06 | 28.7 | 69.39 |
+| zref_l_10mhz_ohm |  | 32.69 | 44.37 | 33.7 | 37.85 | 36.1 | 77.23 |
+| zref_l_100mhz_ohm |  | 21.6 | 15.05 | 15.73 | 15.12 | 21.32 | 18.13 |
+| zref_l_300mhz_ohm |  | 5.564 | 4.349 | 4.363 | 4.337 | 5.591 | 5.503 |
+| zref_l_peak_ohm |  | 43.47 | 44.39 | 39.16 | 43.94 | 40 | 79.19 |
+| zref_l_peak_mhz |  | 47.86 | 12.02 | 37.15 | 33.11 | 40.74 | 6.026 |
+| zref_s_1khz_ohm |  | 14.64 | 25.45 | 17.99 | 20.35 | 16.85 | 46.6 |
+| zref_s_1mhz_ohm |  | 25.27 | 39.24 | 28.43 | 32.05 | 28.7 | 69.39 |
+| zref_s_10mhz_ohm |  | 32.69 | 44.33 | 33.72 | 37.86 | 36.09 | 76.95 |
+| zref_s_100mhz_ohm |  | 21.54 | 15.1 | 15.75 | 15.2 | 21.24 | 18.18 |
+| zref_s_300mhz_ohm |  | 5.551 | 4.334 | 4.355 | 4.322 | 5.575 | 5.483 |
+| zref_s_peak_ohm |  | 42.77 | 44.34 | 39 | 43.56 | 39.54 | 79.1 |
+| zref_s_peak_mhz |  | 46.77 | 11.22 | 35.48 | 32.36 | 39.81 | 5.888 |
 
 ## stab
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| tia_pm_l_deg |  | 63.84 | 71.01 | 73.67 | 70.66 | 63.93 | 60.45 |
-| rcomp_gm_l_db |  | 16.39 | 18.59 | 15.44 | 17.58 | 16.14 | 19.13 |
-| refbuf_pm_l_deg |  | 55.16 | 69.7 | 86.65 | 65.24 | 58.97 | 73.38 |
-| tia_pm_s_deg |  | 63.75 | 70.96 | 73.74 | 70.6 | 63.87 | 60.36 |
-| rcomp_gm_s_db |  | 23.09 | 25.67 | 21.8 | 24.57 | 22.85 | 26.26 |
-| refbuf_pm_s_deg |  | 56.23 | 70.33 | 86.75 | 65.91 | 60.12 | 74.1 |
-| tia_pm_deg | at least 60 deg (stability_tia) | 63.75 | 70.96 | 73.67 | 70.6 | 63.87 | 60.36 |
-| rcomp_gm_db | at least 6 dB (stability_rcomp) | 16.39 | 18.59 | 15.44 | 17.58 | 16.14 | 19.13 |
-| refbuf_pm_deg | at least 45 deg (stability_refbuf) | 55.16 | 69.7 | 86.65 | 65.24 | 58.97 | 73.38 |
+| tia_pm_l_deg |  | 65.07 | 70.43 | 73.73 | 69.79 | 65.86 | 61.55 |
+| rcomp_gm_l_db |  | 18.66 | 18.1 | 16.95 | 17.65 | 18.61 | 19.19 |
+| refbuf_pm_l_deg |  | 53.26 | 67.44 | 58.29 | 57.84 | 60.27 | 78.45 |
+| tia_pm_s_deg |  | 65.51 | 71.05 | 74.03 | 70.48 | 66.25 | 62.25 |
+| rcomp_gm_s_db |  | 24.34 | 24.16 | 22.41 | 23.29 | 24.45 | 25.26 |
+| refbuf_pm_s_deg |  | 54.15 | 67.99 | 58.85 | 58.47 | 61.17 | 78.88 |
+| tia_pm_deg | at least 65 deg (stability_tia_wire2), at least 60 deg (stability_tia) | 65.07 | 70.43 | 73.73 | 69.79 | 65.86 | **61.55** missed |
+| rcomp_gm_db | at least 6 dB (stability_rcomp) | 18.66 | 18.1 | 16.95 | 17.65 | 18.61 | 19.19 |
+| refbuf_pm_deg | at least 45 deg (stability_refbuf) | 53.26 | 67.44 | 58.29 | 57.84 | 60.27 | 78.45 |
 
 ## ac_l
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| zt_ref |  | 78.51 | 81.4 | 80.83 | 81.27 | 78.61 | 78.85 |
-| f_3db |  | 1.086e+08 | 6.19e+07 | 8.528e+07 | 6.93e+07 | 1.089e+08 | 7.968e+07 |
-| zt_db | 78 to 82 dBohm (zt_l) | 78.51 | 81.4 | 80.83 | 81.27 | 78.61 | 78.85 |
-| bw_mhz | at least 50 MHz (bw_l) | 108.6 | 61.9 | 85.28 | 69.3 | 108.9 | 79.68 |
+| zt_ref |  | 78.74 | 81.65 | 80.68 | 81.47 | 78.86 | 79.11 |
+| f_3db |  | 1.005e+08 | 7.467e+07 | 8.622e+07 | 7.827e+07 | 9.883e+07 | 9.153e+07 |
+| zt_db | 78 to 82 dBohm (zt_l) | 78.74 | 81.65 | 80.68 | 81.47 | 78.86 | 79.11 |
+| bw_mhz | at least 50 MHz (bw_l) | 100.5 | 74.67 | 86.22 | 78.27 | 98.83 | 91.53 |
 
 ## ac_s
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| zt_ref |  | 78.51 | 81.4 | 80.82 | 81.27 | 78.61 | 78.85 |
-| f_3db |  | 1.864e+08 | 9.987e+07 | 1.217e+08 | 1.064e+08 | 1.867e+08 | 1.508e+08 |
-| zt_db | 78 to 82 dBohm (zt_s) | 78.51 | 81.4 | 80.82 | 81.27 | 78.61 | 78.85 |
-| bw_mhz | at least 100 MHz (bw_s) | 186.4 | **99.87** missed | 121.7 | 106.4 | 186.7 | 150.8 |
+| zt_ref |  | 78.74 | 81.65 | 80.68 | 81.47 | 78.86 | 79.11 |
+| f_3db |  | 1.545e+08 | 9.98e+07 | 1.13e+08 | 1.041e+08 | 1.518e+08 | 1.415e+08 |
+| zt_db | 78 to 82 dBohm (zt_s) | 78.74 | 81.65 | 80.68 | 81.47 | 78.86 | 79.11 |
+| bw_mhz | at least 100 MHz (bw_s) | 154.5 | **99.8** missed | 113 | 104.1 | 151.8 | 141.5 |
 
 ## step_l
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| v_dark |  | 1.511 | 1.132 | 1.483 | 1.357 | 1.288 | 1.145 |
-| v_lit |  | 1.427 | 1.015 | 1.372 | 1.241 | 1.203 | 1.058 |
-| v_end |  | 1.511 | 1.132 | 1.483 | 1.357 | 1.288 | 1.145 |
-| v_low |  | 1.427 | 1.015 | 1.37 | 1.24 | 1.202 | 1.058 |
-| v_high |  | 1.512 | 1.132 | 1.485 | 1.357 | 1.288 | 1.145 |
-| overshoot_on |  | 0.7492 | 0.004273 | 1.307 | 0.3465 | 0.476 | 0.2484 |
-| overshoot_off |  | 0.728 | 0.00342 | 1.338 | 0.3958 | 0.4373 | 0.2221 |
-| overshoot_pct | at most 5 % (overshoot_l) | 0.7492 | 0.004273 | 1.338 | 0.3958 | 0.476 | 0.2484 |
+| v_dark |  | 1.533 | 1.151 | 1.549 | 1.388 | 1.295 | 1.137 |
+| v_lit |  | 1.447 | 1.031 | 1.436 | 1.269 | 1.208 | 1.047 |
+| v_end |  | 1.533 | 1.151 | 1.548 | 1.388 | 1.295 | 1.137 |
+| v_low |  | 1.444 | 1.028 | 1.434 | 1.266 | 1.205 | 1.043 |
+| v_high |  | 1.536 | 1.154 | 1.551 | 1.391 | 1.298 | 1.14 |
+| overshoot_on |  | 3.053 | 2.194 | 2.285 | 2.591 | 2.98 | 3.662 |
+| overshoot_off |  | 3.09 | 2.224 | 2.326 | 2.657 | 2.999 | 3.743 |
+| overshoot_pct | at most 5 % (overshoot_l) | 3.09 | 2.224 | 2.326 | 2.657 | 2.999 | 3.743 |
 
 ## step_s
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| v_dark |  | 1.511 | 1.132 | 1.483 | 1.357 | 1.288 | 1.145 |
-| v_lit |  | 1.427 | 1.015 | 1.372 | 1.241 | 1.203 | 1.058 |
-| v_end |  | 1.511 | 1.132 | 1.483 | 1.357 | 1.288 | 1.145 |
-| v_low |  | 1.425 | 1.015 | 1.372 | 1.241 | 1.201 | 1.056 |
-| v_high |  | 1.514 | 1.132 | 1.483 | 1.357 | 1.289 | 1.147 |
-| overshoot_on |  | 2.441 | 0.004273 | 0.02607 | 0.2009 | 1.306 | 2.002 |
-| overshoot_off |  | 2.679 | 0.00342 | 0.06114 | 0.395 | 1.448 | 2.333 |
-| overshoot_pct | at most 5 % (overshoot_s) | 2.679 | 0.004273 | 0.06114 | 0.395 | 1.448 | 2.333 |
+| v_dark |  | 1.533 | 1.151 | 1.549 | 1.388 | 1.295 | 1.137 |
+| v_lit |  | 1.447 | 1.031 | 1.436 | 1.269 | 1.208 | 1.047 |
+| v_end |  | 1.533 | 1.151 | 1.548 | 1.388 | 1.295 | 1.137 |
+| v_low |  | 1.445 | 1.031 | 1.436 | 1.269 | 1.206 | 1.045 |
+| v_high |  | 1.535 | 1.151 | 1.548 | 1.388 | 1.297 | 1.139 |
+| overshoot_on |  | 1.798 | 0.07134 | 0.006228 | 0.1604 | 1.624 | 2.128 |
+| overshoot_off |  | 1.882 | 0.1253 | 0.005342 | 0.2429 | 1.684 | 2.332 |
+| overshoot_pct | at most 5 % (overshoot_s) | 1.882 | 0.1253 | 0.006228 | 0.2429 | 1.684 | 2.332 |
 
 ## noise_l
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| in_rms_na | at most 160 nA (noise_l) | 132.4 | 156 | 124.1 | 154.5 | 134 | 156.9 |
+| in_rms_na | at most 160 nA (noise_l) | 129.6 | 152 | 125.3 | 154.8 | 127.9 | 151.6 |
 
 ## psrr
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| psrr_l_db |  | 21.07 | 22.88 | 9.633 | 17.36 | 24.78 | 26.02 |
-| psrr_s_db |  | 21.81 | 24.88 | 11.2 | 18.76 | 25.89 | 27.82 |
-| psrr_db | at least 20 dB (psrr), at least 30 dB (psrr_stretch, stretch) | 21.07 stretch | 22.88 stretch | **9.633** missed | **17.36** missed | 24.78 stretch | 26.02 stretch |
+| psrr_l_db |  | 32.82 | 27.93 | 29.24 | 35.05 | 27.45 | 26.13 |
+| psrr_s_db |  | 39.88 | 37.21 | 24.58 | 27.63 | 33.26 | 32.22 |
+| psrr_db | at least 20 dB (psrr), at least 30 dB (psrr_stretch, stretch) | 32.82 | 27.93 stretch | 24.58 stretch | 27.63 stretch | 27.45 stretch | 26.13 stretch |
 
 ## startup
 
@@ -212,4 +216,4 @@ The table below lists every value that misses a row.
 |---|---|---|---|---|---|---|---|
 | v_peak |  | 1.89 | 1.71 | 1.71 | 1.71 | 1.89 | 1.89 |
 | t_supply |  | 9e-07 | 9e-07 | 9e-07 | 9e-07 | 9e-07 | 9e-07 |
-| settle_us | at most 5 us (startup) | 3.072 | 4.893 | 4.812 | 4.218 | 3.092 | 3.083 |
+| settle_us | at most 5 us (startup) | 2.703 | 3.958 | 4.353 | 4.143 | 2.478 | 2.422 |

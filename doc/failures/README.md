@@ -22,3 +22,10 @@ the state after a fix name the signoff run that made them.
 | [startup-time](startup-time.md) | refbuf | The output took 5.3 us to settle after power-up |
 | [output-cascode-triode](output-cascode-triode.md) | ccii | The Z output cascodes sat in triode |
 | [range-switch](range-switch.md) | rcomp | The range switch was a quarter of its leg at ss_cold |
+| [input-branch-window](input-branch-window.md) | ccii | The Y window closed at ss_cold |
+| [p2-ripple](p2-ripple.md) | ccii | The long M2 source carried ripple onto p2 |
+| [fold-return-mismatch](fold-return-mismatch.md) | ccii | The fold and return sources did not cancel |
+| [z-cascode-headroom](z-cascode-headroom.md) | ccii | The Z output cascodes ran out of room |
+| [tia-phase-margin](tia-phase-margin.md) | tia, ccii | The TIA lost its phase margin |
+| [startup-filter-charge](startup-filter-charge.md) | refbuf | The reference filter charged too slowly at power-up |
+| [refbuf-level-shift](refbuf-level-shift.md) | refbuf | The level shift of the reference buffer sat in triode |
