@@ -144,6 +144,64 @@ had no part in them.
        core. The 65 deg aim with twice the loads is not met and is listed in signoff/pending.
      - rows stability_tia and overshoot_s, project row stability_tia_wire2 (wire = 2)
 
+Review of the changed input branch
+----------------------------------
+
+The changed input branch, fold, mirrors, reference buffer, TIA and follower were written up as a
+plan and read by one reviewer who had only the specification, the locked limits and that plan.
+The reviewer built the circuit from the plan with stand-ins for the bias and the target and ran
+it at the corners. The plan it read still had Mrg at 190 um, Ms at 600 um and Mt at 20 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - C1
+     - The TIA phase margin was 44 to 52 deg at every corner, from the Mrg drains on z and the
+       wide Ms gate on tout.
+     - high
+     - Fixed before the review ended: Mrg is 60 um in four fingers, Ms 200 um and Mt 17 um. The
+       margin is 61.5 deg at ss_hot on the extracted core.
+     - rows stability_tia, project row stability_tia_wire2 (listed)
+   * - C2
+     - Rcomp acts weakly. X' carries a fifth, so Rcomp referred is about 26 ohm against rx near
+       160 ohm, and Zin falls by only about 15%.
+     - medium
+     - No change. The bandwidth rows are met with 61% (range L) and 4% (range S) of margin, and
+       a larger Rcomp raises the range L overshoot, which is 4.01% with mismatch against the 4%
+       aim. Rl was shortened from 2.3 to 1.6 um for that reason.
+     - rows bw_l, overshoot_l_mismatch, stability_rcomp
+   * - C3
+     - M4 and M17 keep 56 mV at ff, 85 C, 1.71 V and M1 57 mV at ff_hot, because the x offset
+       from y moves by 0.3 V over the corners and the target ignores it.
+     - low
+     - The target was raised a little above the middle of the window, and dn was lowered with a
+       wider Mnd. The worst margin is 50.5 mV at ff_hot on the extracted core.
+     - project row sat_margin, ``make crossings``
+   * - C4
+     - With 10 uA flowing into x the output rises to 1.485 V at ss_cold and Mb keeps 0.225 V.
+     - low
+     - The photodiode draws its current out of in, so light lowers the output and Mb gains room.
+       In the dark Mb keeps 0.18 V and 66 mV of margin at ss_cold (F3).
+     - project row sat_margin
+   * - C5
+     - Mrg1 at 60 um leaves rg1 72 mV above f1 at ss_cold, so 4.2 nA/mV of ripple is not
+       cancelled at xp.
+     - low
+     - No change. Mrg1's Vds is its own Vsg, and at 190 um it fell to 41 mV of margin at ff_hot.
+       The residue reaches Y through Rcomp as about 0.1 mV/V.
+     - row psrr
+   * - C6
+     - Mf1 of the reference buffer is close to triode at ff_hot (17 mV in the reviewer's model).
+     - low
+     - Mls runs dense with its body on vss, which lifts d. Mf1 keeps 51 mV at ff_hot.
+     - project row sat_margin
+
 Changes since the review
 ------------------------
 

@@ -31,10 +31,12 @@ high-capacitance optical sensors (sections 2.2, 3 and 4).
                                  MIM to vss
 ```
 
-The M3 side of the X stage is folded: M3 drains into a node that a cascoded PMOS source holds one
-cascode below vdd and a common-gate device ties to Y. Both halves of the X stage then reach Z and
-X' through NMOS mirrors, and a matched PMOS source returns the fold current. The fold keeps supply
-ripple off X and gives M3 its headroom at 1.71 V.
+The input branch has two gate drops and two current sources: a PMOS follower M2 fed by one long
+source, and an NMOS follower M1 fed by one sink, so the Y window stays open at 1.71 V and -40 C.
+The M3 side of the X stage is folded onto f, which a common-gate device holds one Vsg above Y.
+Both halves of the X stage reach Z and X' through NMOS mirrors with no output cascode, and a
+source matched to the fold source, drained into a node that also follows Y, returns the fold
+current. The X stage with its replica fingers is a leaf of its own (xstage), drawn in Magic.
 
 ## Ports
 
@@ -48,54 +50,59 @@ ripple off X and gives M3 its headroom at 1.71 V.
 
 ## Results
 
-The figures below are schematic figures: every leaf cell is simulated on transistors with its
-junction areas and estimated wire loads, and nothing is drawn or extracted yet. They come from
-`signoff run signoff/optrx.toml` at commit faceaa8 (the run that CI makes), and each is the worst
+The X stage with its replica fingers (cell xstage) is drawn in Magic by `layout/xstage.tcl`, and
+every row below simulates its extracted netlist with the other five leaf cells on their
+schematics, with junction areas and estimated wire loads. The figures come from
+`signoff run signoff/optrx.toml` at commit 9c7bffd (the run that CI makes), and each is the worst
 value over the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, with 30 fixed-seed mismatch
 samples at each corner for the mismatch rows.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| bw_l, bandwidth in range L | at least 50 MHz | 72.1 MHz | ff_hot | met |
-| bw_s, bandwidth in range S | at least 100 MHz | 107.0 MHz | ff_hot | met |
-| overshoot_l | at most 5% | 1.60% | ss_cold | met |
-| overshoot_s | at most 5% | 4.02% | ss_hot | met |
-| overshoot_l_mismatch | at most 5% | 1.96% | ss_cold, sample 15 | met |
-| overshoot_s_mismatch | at most 5% | 4.35% | ss_hot, sample 25 | met |
-| zt_l_typical, zt_s_typical | 79.5 to 80.5 dBohm | 80.07 dBohm | tt | met |
-| zt_l, zt_s | 78 to 82 dBohm | 78.20 to 81.44 dBohm | ss_cold, ff_hot | met |
-| noise_l, 1 kHz to 50 MHz | at most 160 nA | 156.3 nA | ss_hot | met |
-| psrr at 10 MHz | at least 20 dB | 11.9 dB | ss_cold | missed, listed |
-| power | at most 7.2 mW | 3.67 mW | tt | met |
-| function_typical, eye opening | at least 70% | 99.3% | tt | met |
-| function, eye opening | at least 50% | 90.3% | ff_hot | met |
-| stability_tia, phase margin | at least 60 deg | 60.2 deg | ss_hot | met |
-| stability_rcomp, gain margin | at least 6 dB | 13.8 dB | ff_cold | met |
-| stability_refbuf, phase margin | at least 45 deg | 60.0 deg | tt | met |
-| startup | at most 5 us | 4.70 us | ff_hot | met |
+| bw_l, bandwidth in range L | at least 50 MHz | 80.7 MHz | ff_hot | met |
+| bw_s, bandwidth in range S | at least 100 MHz | 104.1 MHz | ff_hot | met |
+| overshoot_l | at most 5% | 3.73% | ff_hot | met |
+| overshoot_s | at most 5% | 2.97% | ss_hot | met |
+| overshoot_l_mismatch | at most 5% | 4.01% | ff_hot, sample 3 | met |
+| overshoot_s_mismatch | at most 5% | 3.27% | ss_hot, sample 23 | met |
+| zt_l_typical, zt_s_typical | 79.5 to 80.5 dBohm | 80.31 dBohm | tt | met |
+| zt_l, zt_s | 78 to 82 dBohm | 78.34 to 81.68 dBohm | ss_cold, ff_hot | met |
+| noise_l, 1 kHz to 50 MHz | at most 160 nA | 158.1 nA | ss_hot | met |
+| psrr at 10 MHz | at least 20 dB | 24.9 dB | ff_hot | met |
+| power | at most 7.2 mW | 3.49 mW | tt | met |
+| function_typical, eye opening | at least 70% | 98.4% | tt | met |
+| function, eye opening | at least 50% | 89.5% | ff_hot | met |
+| stability_tia, phase margin | at least 60 deg | 61.5 deg | ss_hot | met |
+| stability_rcomp, gain margin | at least 6 dB | 16.3 dB | ff_cold | met |
+| stability_refbuf, phase margin | at least 45 deg | 56.1 deg | ss_hot | met |
+| startup | at most 5 us | 3.97 us | ff_cold | met |
 | model_bw | at most 15% | no figure | | not built, listed |
-| thd (stretch) | at most 1% | 0.24% | ss_cold | met |
-| psrr_stretch | at least 30 dB | 11.9 dB | ss_cold | missed |
-| psrr_case_tt (own row) | at least 20 dB | 22.6 dB | tt | met |
+| thd (stretch) | at most 1% | 0.37% | ss_cold | met |
+| psrr_stretch | at least 30 dB | 24.9 dB | ff_hot | missed |
+| psrr_case_tt (own row) | at least 20 dB | 30.2 dB | tt | met |
+| sat_margin (own row) | at least 0 mV | 50.5 mV | ff_hot | met |
+| replica_ratio (own row) | 0.18 to 0.22 | 0.197 | ss_cold | met |
+| stability_tia_wire2 (own row) | at least 65 deg | 60.6 deg | ss_hot | missed, listed |
 
-The supply rejection is 22.6 dB at tt, 23.4 dB at ff_cold and 24.7 dB at ff_hot, but 19.2 dB at
-ss_hot and 11.9 dB at ss_cold, where the cascoded source of the input branch and the follower of
-the reference buffer run out of headroom at 1.71 V. The rows that are not met, and every part
-that is not built yet, are listed in `signoff/pending`. The block benches (operating point of the
-ccii, |Zin| and |Zref| against frequency) are recorded in `doc/blocks.md`.
+The drawn core alone is judged by `signoff run signoff/optrx_core.toml` (kind analog, corners tt,
+ss_cold and ff_hot), which runs Magic and KLayout DRC, netgen LVS and capacitance extraction on
+it and holds the replica fingers' share of the x current (replica_share, 0.2000 at every corner)
+within 10% of 1/5. That run ends SIGNOFF PASS. Two planted faults are caught: M17 drawn with half
+its width moves replica_ratio to 0.163 (fault_replica_width), and X' wired into X in the drawing
+fails LVS (fault_layout_xp).
+
+The crossings that the supply and temperature ranges allow are run by `make crossings` and recorded
+in `doc/crossings.md` (schematic figures). Every locked row holds there except bw_s at ff, 85 C and
+1.71 V, which gives 99.8 MHz.
 
 ## Open points
 
-The block benches show where the design is still short of its plan, although the locked rows
-above are met. These points belong to the closing of the corners.
-
-* The cascode Mc2 of the input branch source is in triode at ss_cold and ss_hot, and the M4
-  fingers have under 30 mV of saturation margin at tt and are in triode at ss_hot and ff_hot.
-  The Y and X windows of the ccii are nearly closed at 1.71 V.
-* |Zref| is 13 ohm to 97 ohm below 300 MHz against a plan line of 14 ohm, and the follower of the
-  reference buffer loses most of its loop gain at ss_cold.
-* |Zin| is 127 ohm to 200 ohm at 1 MHz in range L, above the 106 ohm of the plan's budget, so the
-  bandwidth margin rests on the other poles of the chain.
+* The TIA phase margin is 61.5 deg at ss_hot, and 60.6 deg with twice the estimated wire loads,
+  against the 65 deg aim. The second pole sits at z.
+* noise_l is 158.1 nA, close to its 160 nA limit. The M4 mirror and the fold and return sources
+  give two thirds of it.
+* bw_s misses 100 MHz by 0.2 MHz at the ff, 85 C, 1.71 V crossing.
+* Everything open is listed in `signoff/pending`, which CI prints.
 
 ## Using the project
 
@@ -103,16 +110,18 @@ Two commands do the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf cells and runs the main benches at tt, printing their figures |
-| `make test` | Netlists the leaf cells from source, runs the unit tests of the measurement scripts, then `signoff run signoff/optrx.toml` |
+| `make` | Netlists the leaf cells, draws the core's layout and runs the main benches at tt, printing their figures |
+| `make test` | Netlists the leaf cells and draws the core from source, runs the unit tests of the measurement scripts, then `signoff run` on `signoff/optrx.toml` and `signoff/optrx_core.toml` |
 
 Other targets are `make blocks` (the block benches at the five corners, rewriting
-`doc/blocks.md`) and `make schematics` (redraws the leaf schematics from
+`doc/blocks.md`), `make crossings` (the short benches at the crossings, rewriting
+`doc/crossings.md`), `make layout` and `make layout-png` (the core's GDS under build/ and its
+picture in doc/), and `make schematics` (redraws the leaf schematics from
 `xschem/draw_cells.py`). To run one bench at one corner, use
 `signoff sim signoff/optrx.toml BENCH --corner tt --samples 0`.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice, xschem and the SKY130A PDK under PDK_ROOT. The measurement scripts need Python 3 with numpy and
+ngspice, xschem, Magic, netgen, KLayout and the SKY130A PDK under PDK_ROOT. The measurement scripts need Python 3 with numpy and
 pytest, which make installs from PyPI into `build/venv` when they are missing. Only a
 last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Today the run ends with
 `SIGNOFF OPEN`, because the items in `signoff/pending` are still open, and CI accepts that verdict
@@ -122,9 +131,10 @@ and fails on `SIGNOFF FAIL`.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | The six leaf schematics (bias, ccii, rcomp, refbuf, tia, sf), their symbols, and `draw_cells.py`, which writes them |
+| `xschem/` | The seven leaf schematics (bias, ccii, xstage, rcomp, refbuf, tia, sf), their symbols, and `draw_cells.py`, which writes them |
+| `layout/` | The Magic script that draws xstage, and the script that plots it |
 | `spice/optrx.spice` | The hand-written top cell |
 | `benches/` | One ngspice deck for each locked figure, the block benches, and their generated includes |
 | `scripts/`, `tests/` | Measurement scripts (eye opening, loop gain, block tables) and their unit tests |
-| `signoff/` | The configuration, the copy of the locked limits and the pending list |
-| `doc/` | The design review table, the block bench results and the notes on design failures |
+| `signoff/` | The two configurations, the copy of the locked limits and the pending list |
+| `doc/` | The design review table, the block bench and crossing results, the layout picture and the notes on design failures |

@@ -42,21 +42,27 @@ when the copy and the top differ by 1 mV or more at X or Y.
 
 | Figure | Name | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| X-stage quiescent current, M3[3:0] and M16 (uA) | x_stage_ua | 171.5 | 150.2 | 166.5 | 168.6 | 180 |
-| I(X')/Ix, small signal | ixp_ratio | 0.196 | 0.1953 | 0.1957 | 0.1962 | 0.1959 |
-| X (V) | x_v | 0.8189 | 0.8818 | 0.7874 | 0.8617 | 0.7644 |
-| Y (V) | y_v | 0.8766 | 0.8015 | 0.8463 | 0.9064 | 0.9482 |
-| f - x, headroom of M3 (mV) | m3_fx_mv | 379.4 | 466.4 | 381.5 | 393.1 | 310.5 |
-| x - dn, headroom of M4 (mV) | m4_xdn_mv | 169.8 | 200.7 | 134.1 | 215.7 | 148.5 |
-| Ms1 Vds - Vdsat (mV) | ms1_sat_mv | 156 | 51.7 | 102.2 | 205.1 | 253.7 |
-| Ms2 Vds - Vdsat (mV) | ms2_sat_mv | 73.56 | 29.38 | 58.06 | 78.82 | 90.98 |
-| Mc2 Vds - Vdsat (mV) | mc2_sat_mv | 32.16 | -82.84 | -46.61 | 106.4 | 145.9 |
-| Mfs[3:0] Vds - Vdsat, worst finger (mV) | mfs_sat_mv | 130.4 | 99.17 | 127.8 | 126.1 | 152.2 |
-| Mfc[3:0] Vds - Vdsat, worst finger (mV) | mfc_sat_mv | 202 | 53.05 | 113.3 | 277.8 | 336.4 |
-| Mfd[3:0] Vds - Vdsat, worst finger (mV) | mfd_sat_mv | 508.2 | 584.9 | 487.5 | 542.2 | 444.4 |
-| Mnd[3:0] Vds - Vdsat, worst finger (mV) | mnd_sat_mv | 492.4 | 564.1 | 470.4 | 524.1 | 429.3 |
-| M3[3:0] and M16 Vds - Vdsat, worst finger (mV) | m3_sat_mv | 294.9 | 403.2 | 282.2 | 327.3 | 208.9 |
-| M4[3:0] and M17 Vds - Vdsat, worst finger (mV) | m4_sat_mv | 28.84 | 102.8 | -29.41 | 101.1 | -35.41 |
+| X-stage quiescent current, M3[3:0] and M16 (uA) | x_stage_ua | 169 | 141 | 180.2 | 151 | 195.4 |
+| I(X')/Ix, small signal | ixp_ratio | 0.1997 | 0.1972 | 0.1982 | 0.2017 | 0.2012 |
+| X (V) | x_v | 0.8499 | 0.8785 | 0.7981 | 0.9144 | 0.8264 |
+| Y (V) | y_v | 0.9635 | 0.8384 | 0.9128 | 1.012 | 1.08 |
+| f - x, headroom of M3 (mV) | m3_fx_mv | 410.9 | 487.9 | 415 | 415 | 340 |
+| x - dn, headroom of M4 (mV) | m4_xdn_mv | 222.7 | 218.5 | 160.1 | 293.2 | 225.4 |
+| Ms1 Vds - Vdsat (mV) | ms1_sat_mv | 278 | 118.9 | 208.8 | 340 | 423.4 |
+| Ms2 Vds - Vdsat (mV) | ms2_sat_mv | 291.7 | 150.3 | 245.6 | 322.3 | 422.4 |
+| M1 and Mc1 Vds - Vdsat, worst (mV) | m1_sat_mv | 262.3 | 482.4 | 247.1 | 302 | 68.03 |
+| M3 and M16 Vds - Vdsat, shadow fingers (mV) | m3_sat_mv | 349.8 | 442.4 | 341.3 | 368.6 | 264.8 |
+| M4 and M17 Vds - Vdsat, shadow fingers (mV) | m4_sat_mv | 134.9 | 156.4 | 54.78 | 225.5 | 111.6 |
+| Fold sources Vds - Vdsat, worst finger (mV) | mfs_sat_mv | 385.1 | 228 | 325.8 | 429.4 | 534.8 |
+| Fold common gates Vds - Vdsat, worst finger (mV) | mfg_sat_mv | 518.5 | 606.7 | 437.8 | 616.9 | 447.8 |
+| Return sources Vds - Vdsat, worst finger (mV) | mrs_sat_mv | 287.2 | 159.9 | 226.8 | 339.2 | 398.5 |
+| Return common gates Vds - Vdsat, worst finger (mV) | mrg_sat_mv | 291.4 | 521.7 | 277.5 | 327.1 | 74.41 |
+| Fold mirror Vds - Vdsat, worst device (mV) | mfd_sat_mv | 499.5 | 576 | 479.4 | 530.2 | 431.5 |
+| M4 mirror Vds - Vdsat, worst device (mV) | mnd_sat_mv | 485.3 | 556.1 | 465.8 | 514.9 | 425 |
+| Reference buffer Vds - Vdsat, worst device (mV) | refbuf_sat_mv | 180.8 | 77.69 | 140.7 | 219.2 | 50.52 |
+| TIA Vds - Vdsat, worst device (mV) | tia_sat_mv | 205.3 | 177.1 | 185.9 | 220.8 | 229.4 |
+| Output follower Vds - Vdsat, worst device (mV) | sf_sat_mv | 311.3 | 65.86 | 172.9 | 437.8 | 535 |
+| Worst Vds - Vdsat of all (mV) | sat_margin_mv | 134.9 | 65.86 | 54.78 | 219.2 | 50.52 |
 
 ## Input impedance
 
@@ -67,24 +73,24 @@ puts the photodiode pole in the right half plane.
 
 | Figure | Name | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| \|Zin\| at 1 MHz (ohm), range L | zin_l_1mhz_ohm | 160.9 | 137.5 | 200.2 | 126.7 | 178.5 |
-| \|Zin\| at 10 MHz (ohm), range L | zin_l_10mhz_ohm | 160.3 | 139.9 | 199.7 | 126.1 | 177.6 |
-| \|Zin\| at 100 MHz (ohm), range L | zin_l_100mhz_ohm | 185.9 | 169.4 | 230 | 144.7 | 213.6 |
-| Phase at 1 MHz (deg), range L | zin_l_1mhz_deg | 0.09153 | 0.05704 | 0.05775 | 0.1164 | -0.02548 |
-| Phase at 10 MHz (deg), range L | zin_l_10mhz_deg | 1.433 | 3.882 | 1.121 | 1.591 | 1.907 |
-| Phase at 100 MHz (deg), range L | zin_l_100mhz_deg | 13.92 | 11.21 | 9.52 | 16.79 | 13.21 |
-| Largest \|Zin\| (ohm), range L | zin_l_peak_ohm | 280.9 | 248.8 | 294.4 | 261.5 | 305.8 |
-| Frequency of the largest \|Zin\| (MHz), range L | zin_l_peak_mhz | 588.8 | 631 | 436.5 | 741.3 | 489.8 |
-| Smallest Re(Zin) (ohm), range L | zin_l_re_min_ohm | 160.2 | 137.3 | 199.7 | 126 | 177.4 |
-| \|Zin\| at 1 MHz (ohm), range S | zin_s_1mhz_ohm | 172.6 | 147.1 | 209.6 | 140.3 | 191.6 |
-| \|Zin\| at 10 MHz (ohm), range S | zin_s_10mhz_ohm | 171.9 | 149.5 | 209.1 | 139.6 | 190.6 |
-| \|Zin\| at 100 MHz (ohm), range S | zin_s_100mhz_ohm | 191 | 175 | 233.4 | 152.4 | 218.1 |
-| Phase at 1 MHz (deg), range S | zin_s_1mhz_deg | 0.04507 | 0.01726 | 0.02353 | 0.05928 | -0.06942 |
-| Phase at 10 MHz (deg), range S | zin_s_10mhz_deg | 0.9547 | 3.309 | 0.7725 | 1.004 | 1.332 |
-| Phase at 100 MHz (deg), range S | zin_s_100mhz_deg | 10.32 | 8.428 | 7.075 | 11.97 | 9.43 |
-| Largest \|Zin\| (ohm), range S | zin_s_peak_ohm | 268.2 | 240.1 | 284.1 | 247.5 | 289.5 |
-| Frequency of the largest \|Zin\| (MHz), range S | zin_s_peak_mhz | 660.7 | 691.8 | 457.1 | 891.3 | 537 |
-| Smallest Re(Zin) (ohm), range S | zin_s_re_min_ohm | 171.9 | 146.9 | 209 | 139.5 | 190.4 |
+| \|Zin\| at 1 MHz (ohm), range L | zin_l_1mhz_ohm | 129.1 | 131.5 | 145.1 | 116.6 | 117.9 |
+| \|Zin\| at 10 MHz (ohm), range L | zin_l_10mhz_ohm | 129.1 | 133.3 | 145.5 | 116.5 | 120.2 |
+| \|Zin\| at 100 MHz (ohm), range L | zin_l_100mhz_ohm | 171.4 | 168 | 189.6 | 155.5 | 176 |
+| Phase at 1 MHz (deg), range L | zin_l_1mhz_deg | 0.6379 | 0.878 | 0.629 | 0.6724 | 0.4951 |
+| Phase at 10 MHz (deg), range L | zin_l_10mhz_deg | 2.318 | 1.479 | 1.91 | 2.53 | 5.982 |
+| Phase at 100 MHz (deg), range L | zin_l_100mhz_deg | 14.39 | 12.58 | 11.6 | 16.16 | 16.8 |
+| Largest \|Zin\| (ohm), range L | zin_l_peak_ohm | 245.1 | 225.7 | 250.4 | 233.3 | 268.4 |
+| Frequency of the largest \|Zin\| (MHz), range L | zin_l_peak_mhz | 467.7 | 436.5 | 416.9 | 512.9 | 457.1 |
+| Smallest Re(Zin) (ohm), range L | zin_l_re_min_ohm | 127.9 | 128.2 | 121.7 | 115.3 | 116.9 |
+| \|Zin\| at 1 MHz (ohm), range S | zin_s_1mhz_ohm | 134.8 | 136.2 | 149.8 | 123.2 | 124.5 |
+| \|Zin\| at 10 MHz (ohm), range S | zin_s_10mhz_ohm | 134.8 | 138 | 150.1 | 123 | 126.6 |
+| \|Zin\| at 100 MHz (ohm), range S | zin_s_100mhz_ohm | 172.9 | 169.9 | 190.6 | 157.7 | 176.8 |
+| Phase at 1 MHz (deg), range S | zin_s_1mhz_deg | 0.5826 | 0.8249 | 0.5861 | 0.604 | 0.4291 |
+| Phase at 10 MHz (deg), range S | zin_s_10mhz_deg | 1.937 | 1.222 | 1.62 | 2.073 | 5.282 |
+| Phase at 100 MHz (deg), range S | zin_s_100mhz_deg | 12.4 | 11 | 10.09 | 13.71 | 14.39 |
+| Largest \|Zin\| (ohm), range S | zin_s_peak_ohm | 236.3 | 220.1 | 243.4 | 223.6 | 257.3 |
+| Frequency of the largest \|Zin\| (MHz), range S | zin_s_peak_mhz | 457.1 | 407.4 | 407.4 | 512.9 | 467.7 |
+| Smallest Re(Zin) (ohm), range S | zin_s_re_min_ohm | 133.6 | 128.1 | 122.7 | 121.8 | 123.5 |
 
 ## Reference impedance
 
@@ -95,17 +101,17 @@ Rcomp setting, about 140 ohm in range S) up to 300 MHz with no resonant peak.
 
 | Figure | Name | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| \|Zref\| at 1 kHz (ohm), range L | zref_l_1khz_ohm | 16.22 | 73.68 | 23.71 | 12.96 | 29.16 |
-| \|Zref\| at 1 MHz (ohm), range L | zref_l_1mhz_ohm | 22.62 | 92.36 | 31.96 | 18.16 | 37.77 |
-| \|Zref\| at 10 MHz (ohm), range L | zref_l_10mhz_ohm | 24.88 | 90.3 | 35.74 | 19.55 | 39.03 |
-| \|Zref\| at 100 MHz (ohm), range L | zref_l_100mhz_ohm | 20.22 | 17.64 | 21.42 | 17.66 | 15.24 |
-| \|Zref\| at 300 MHz (ohm), range L | zref_l_300mhz_ohm | 5.116 | 5.515 | 5.653 | 4.681 | 4.49 |
-| Largest \|Zref\| (ohm), range L | zref_l_peak_ohm | 27.16 | 97.52 | 37.53 | 20.68 | 39.51 |
-| Frequency of the largest \|Zref\| (MHz), range L | zref_l_peak_mhz | 53.7 | 3.89 | 38.02 | 58.88 | 4.786 |
-| \|Zref\| at 1 kHz (ohm), range S | zref_s_1khz_ohm | 16.22 | 73.68 | 23.71 | 12.96 | 29.16 |
-| \|Zref\| at 1 MHz (ohm), range S | zref_s_1mhz_ohm | 22.62 | 92.36 | 31.96 | 18.15 | 37.76 |
-| \|Zref\| at 10 MHz (ohm), range S | zref_s_10mhz_ohm | 24.88 | 89.91 | 35.72 | 19.55 | 39 |
-| \|Zref\| at 100 MHz (ohm), range S | zref_s_100mhz_ohm | 20.06 | 17.63 | 21.39 | 17.38 | 15.23 |
-| \|Zref\| at 300 MHz (ohm), range S | zref_s_300mhz_ohm | 5.095 | 5.506 | 5.629 | 4.668 | 4.472 |
-| Largest \|Zref\| (ohm), range S | zref_s_peak_ohm | 26.92 | 97.43 | 37.29 | 20.55 | 39.5 |
-| Frequency of the largest \|Zref\| (MHz), range S | zref_s_peak_mhz | 51.29 | 3.89 | 36.31 | 54.95 | 4.786 |
+| \|Zref\| at 1 kHz (ohm), range L | zref_l_1khz_ohm | 17.74 | 18 | 20.31 | 16.94 | 50.17 |
+| \|Zref\| at 1 MHz (ohm), range L | zref_l_1mhz_ohm | 29.44 | 29.31 | 33.07 | 27.8 | 71.94 |
+| \|Zref\| at 10 MHz (ohm), range L | zref_l_10mhz_ohm | 35.8 | 37.42 | 41.95 | 32.44 | 71.75 |
+| \|Zref\| at 100 MHz (ohm), range L | zref_l_100mhz_ohm | 17.99 | 20.74 | 19.85 | 16.19 | 14.02 |
+| \|Zref\| at 300 MHz (ohm), range L | zref_l_300mhz_ohm | 4.897 | 5.541 | 5.498 | 4.394 | 4.338 |
+| Largest \|Zref\| (ohm), range L | zref_l_peak_ohm | 41.63 | 45.51 | 51 | 34.75 | 77.37 |
+| Frequency of the largest \|Zref\| (MHz), range L | zref_l_peak_mhz | 38.9 | 41.69 | 38.02 | 34.67 | 3.89 |
+| \|Zref\| at 1 kHz (ohm), range S | zref_s_1khz_ohm | 17.74 | 18 | 20.31 | 16.94 | 50.17 |
+| \|Zref\| at 1 MHz (ohm), range S | zref_s_1mhz_ohm | 29.44 | 29.31 | 33.06 | 27.8 | 71.94 |
+| \|Zref\| at 10 MHz (ohm), range S | zref_s_10mhz_ohm | 35.79 | 37.42 | 41.95 | 32.43 | 71.47 |
+| \|Zref\| at 100 MHz (ohm), range S | zref_s_100mhz_ohm | 18.02 | 20.72 | 19.92 | 16.17 | 14.07 |
+| \|Zref\| at 300 MHz (ohm), range S | zref_s_300mhz_ohm | 4.881 | 5.532 | 5.48 | 4.382 | 4.322 |
+| Largest \|Zref\| (ohm), range S | zref_s_peak_ohm | 41.14 | 45.04 | 50.28 | 34.51 | 77.33 |
+| Frequency of the largest \|Zref\| (MHz), range S | zref_s_peak_mhz | 38.02 | 40.74 | 37.15 | 33.88 | 3.89 |
