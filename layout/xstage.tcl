@@ -1,18 +1,9 @@
-# xstage: layout of the X stage of the ccii with its replica fingers (SKY130A, Magic)
-#
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/xstage.tcl
-# Everything is written under build/layout: xstage.mag, the device cells and xstage.gds.
-#
-# Two rows, each in the order dummy M3 M3 replica M3 M3 dummy, with the replica at the centre:
-#   PMOS row (top):    M4[3:0] and M17, W = 126 um each, in an n-well on x
-#   NMOS row (bottom): M3[3:0] and M16, W = 66 um each, in an isolated p-well on x over deep n-well
-# Every device is 4 fingers of W/4 (nf = 4 in xschem/draw_cells.py). The dummies are 2 fingers of
-# the same width with gate, source and drain on x. One n-well forms the ring over the edge of the
-# deep n-well and holds the PMOS row. Its n+ taps, the p+ ring of the p-well and every source are
-# on x. A p+ ring on vss runs round the whole cell.
-# Ports: p2 and n1 leave on metal2 at the left edge; f, f1, dn and dn1 on metal2 at the right edge;
-# x is labelled on the metal1 of its ring at the left edge, and vss on the metal1 of the outer ring.
+# xstage layout
+
+# Run from the project root with Magic's -rcfile of the kit; every file goes under build/layout.
+# Both rows run dummy, M3, M3, replica, M3, M3, dummy, so the replica sits at the centre. The
+# NMOS row is in an isolated p-well over deep n-well and the PMOS row in the n-well round it, all
+# on x, because the bodies of the X stage sit on x and no vdd well may face x.
 
 set out build/layout
 file mkdir $out
