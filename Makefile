@@ -66,16 +66,20 @@ BLOCK_RUNS := build/signoff/blocks
 
 .PHONY: blocks
 
-# Run the block benches at every corner and write doc/blocks.md
+# Run benches (2) of a configuration (1) at corners (3), each into its own folder under (4)
 # Each bench gets its own output folder, because signoff empties it on every call. The stamp
-# is written only after a clean run, and scripts/block_tables.py refuses a folder without it.
-blocks: python netlist
-	@for bench in $(BLOCK_BENCHES); do \
-		rm -f $(BLOCK_RUNS)/$$bench/complete; \
-		signoff sim $(CONFIG) $$bench --corner $(BLOCK_CORNERS) --samples 0 --schematic -j 2 \
-			--out $(BLOCK_RUNS)/$$bench || exit 1; \
-		touch $(BLOCK_RUNS)/$$bench/complete; \
+# is written only after a clean run, and the table scripts refuse a folder without it.
+define run_benches
+@for bench in $(2); do \
+		rm -f $(4)/$$bench/complete; \
+		signoff sim $(1) $$bench --corner $(3) --samples 0 --schematic -j 2 --out $(4)/$$bench || exit 1; \
+		touch $(4)/$$bench/complete; \
 	done
+endef
+
+# Run the block benches at every corner and write doc/blocks.md
+blocks: python netlist
+	$(call run_benches,$(CONFIG),$(BLOCK_BENCHES),$(BLOCK_CORNERS),$(BLOCK_RUNS))
 	$(PYTHON) scripts/block_tables.py --runs $(BLOCK_RUNS) --out doc/blocks.md
 
 # Crossing corners
@@ -87,15 +91,9 @@ CROSSING_RUNS := build/signoff/crossings
 .PHONY: crossings
 
 # Run the short benches at every crossing and write doc/crossings.md
-# The stamp works as in blocks. signoff sets num_threads=1 in each run's .spiceinit, so -j 2
-# keeps the target on two cores.
+# signoff sets num_threads=1 in each run's .spiceinit, so -j 2 keeps the target on two cores.
 crossings: python netlist
-	@for bench in $(CROSSING_BENCHES); do \
-		rm -f $(CROSSING_RUNS)/$$bench/complete; \
-		signoff sim $(CROSSING_CONFIG) $$bench --corner $(CROSSINGS) --samples 0 --schematic -j 2 \
-			--out $(CROSSING_RUNS)/$$bench || exit 1; \
-		touch $(CROSSING_RUNS)/$$bench/complete; \
-	done
+	$(call run_benches,$(CROSSING_CONFIG),$(CROSSING_BENCHES),$(CROSSINGS),$(CROSSING_RUNS))
 	$(PYTHON) scripts/crossings.py --config $(CROSSING_CONFIG) --runs $(CROSSING_RUNS) --out doc/crossings.md
 
 # Layout of the xstage leaf

@@ -117,7 +117,10 @@ had no part in them.
        at ss_cold), so 12.6 uA/V of ripple current reached z.
      - high
      - Neither source has a cascode. The return drains into rg, the source of a common-gate Mrg
-       with its gate on y, so rg follows y as f does and the two sources see the same Vds.
+       with its gate on y, so rg follows y as f does. rg sits 68 mV (ss_cold) to 108 mV (ff_hot)
+       above f, because Mrg carries the whole fold current at the width of Mfg. A Mrg wide
+       enough to match the two drains put too much capacitance on z for the TIA
+       (doc/failures/tia-phase-margin.md). The worst rejection is 24.9 dB (ff_hot).
      - row psrr
    * - F3
      - The output follower's bias device had 0.218 V across it at ss_cold and gave 0.076 V/V of

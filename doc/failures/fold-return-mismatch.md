@@ -7,5 +7,6 @@ differed by 2 uS a finger and 7 uA/V of ripple current reached z with no photodi
 **Cause.** Equal currents are not enough. The two sources also need equal drain voltages.
 
 **Fix.** The return drains into rg, the source of a common-gate PMOS Mrg with its gate on y, so rg
-follows y as f does. The return sources now cancel the fold's ripple to within the mismatch of
-their Vsg.
+follows y as f does. Mrg was first sized to the ratio of the fold current to the Mfg current, so
+that rg equalled f, but that width cost the TIA its phase margin. At the width of Mfg, rg sits
+68 to 108 mV above f and the residue is small enough for the rejection row (24.9 dB worst).
