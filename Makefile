@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/optrx_core.toml
 PYTHON ?= python3
 MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle func
 
-.PHONY: all typical python netlist schematics test pytest signoff
+.PHONY: all typical python netlist test pytest signoff
 all: typical
 
 # Python for the measurement scripts
@@ -31,10 +31,6 @@ typical: python netlist
 	done
 
 netlist: $(LEAF_CELLS:%=$(NETLIST_DIR)/%.spice)
-
-# Redraw the leaf schematics from their descriptions
-schematics:
-	$(PYTHON) xschem/draw_cells.py
 
 # Netlist one leaf schematic
 # xschem needs a writable HOME with a .xschem folder, and CI starts with an empty HOME.
@@ -121,3 +117,70 @@ layout-png: doc/xstage_layout.png
 
 doc/xstage_layout.png: $(LAYOUT_DIR)/xstage.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# Pictures of the leaf schematics
+# xschem writes SVG without a display, and rsvg-convert (Debian package librsvg2-bin) turns it
+# into PNG. ImageMagick's own SVG reader drops the wires of the larger sheets, so it only
+# reduces the finished picture to 32 colours.
+SCHEMATIC_DIR := build/schematics
+
+.PHONY: schematic-png
+schematic-png: $(LEAF_CELLS:%=doc/schematics/%.png)
+
+doc/schematics/%.png: xschem/%.sch xschem/xschemrc
+	@mkdir -p doc/schematics $(SCHEMATIC_DIR) $(XSCHEM_HOME)/.xschem
+	@command -v rsvg-convert > /dev/null || { echo "schematic-png: rsvg-convert is missing (apt-get install librsvg2-bin)"; exit 1; }
+	@rm -f $(SCHEMATIC_DIR)/$*.svg
+	HOME=$(abspath $(XSCHEM_HOME)) xschem -q -x --rcfile xschem/xschemrc --tcl 'set dark_colorscheme 0' \
+		--command "xschem zoom_full; xschem print svg $(SCHEMATIC_DIR)/$*.svg 1600 1000; exit" xschem/$*.sch > $(SCHEMATIC_DIR)/$*.log 2>&1
+	@test -s $(SCHEMATIC_DIR)/$*.svg || { echo "schematic-png: xschem wrote no $(SCHEMATIC_DIR)/$*.svg"; exit 1; }
+	rsvg-convert -w 1200 -b white $(SCHEMATIC_DIR)/$*.svg -o $(SCHEMATIC_DIR)/$*.png
+	convert $(SCHEMATIC_DIR)/$*.png -trim -bordercolor white -border 20 -colors 32 PNG8:$@
+
+# Real-number model at one corner, as the model bench runs it in signoff
+MODEL_RUNS := build/model
+MODEL_CORNER ?= tt
+
+.PHONY: model model-records
+model: python netlist layout
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --samples 0 --out $(MODEL_RUNS)
+	@echo "model: parameters in $(MODEL_RUNS)/spec/model/$(MODEL_CORNER)/optrx_params.sv"
+
+# Long records of the model at tt (THD against amplitude, PRBS-15 eyes), too long for CI
+model-records: plot-python
+	$(MAKE) model MODEL_CORNER=tt
+	$(PYTHON) scripts/model_records.py --params $(MODEL_RUNS)/spec/model/tt/optrx_params.sv
+
+# Datasheet curves
+DATASHEET_CONFIG := benches/curves.toml
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+DATASHEET_BENCHES := curve_ac curve_step curve_noise
+DATASHEET_TYPICAL_BENCHES := curve_psrr curve_zin
+DATASHEET_RUNS := build/datasheet
+
+.PHONY: datasheet plot-python
+
+# Matplotlib for the plot scripts, from PyPI into the venv
+plot-python: python
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || { \
+		echo "plot-python: installing matplotlib into $(VENV)"; \
+		test -x $(VENV)/bin/python3 || $(PYTHON) -m venv --system-site-packages $(VENV); \
+		$(VENV)/bin/python3 -m pip install --quiet matplotlib; }
+	@$(PYTHON) -c 'import matplotlib'
+
+# Run curve decks (1) at corners (2) on the drawn core, each into its own folder
+# The stamp is written only after a clean run, and the plot script refuses a folder without it.
+define run_curves
+@for bench in $(1); do \
+		rm -f $(DATASHEET_RUNS)/$$bench/complete; \
+		signoff sim $(DATASHEET_CONFIG) $$bench --corner $(2) --samples 0 -j 2 --out $(DATASHEET_RUNS)/$$bench || exit 1; \
+		touch $(DATASHEET_RUNS)/$$bench/complete; \
+	done
+endef
+
+# Run the curve decks and draw the datasheet plots in doc/plots
+datasheet: plot-python netlist layout
+	$(call run_curves,$(DATASHEET_BENCHES),$(DATASHEET_CORNERS))
+	$(call run_curves,$(DATASHEET_TYPICAL_BENCHES),tt)
+	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET_RUNS) --out doc/plots
+	$(MAKE) layout-png schematic-png

@@ -20,6 +20,9 @@ x1 vdd 0 in out rs ib optrx
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 echo "block_zin measures" > block_zin_meas.txt
 
 foreach code 0 1
@@ -55,6 +58,7 @@ foreach code 0 1
   meas ac p1 find zphase at=1e6 >> block_zin_meas.txt
   meas ac p10 find zphase at=10e6 >> block_zin_meas.txt
   meas ac p100 find zphase at=100e6 >> block_zin_meas.txt
+  wrdata zin_{$tag}_ac.dat v(in)
   meas ac zpeak max zmag from=100e3 to=1e9 >> block_zin_meas.txt
   meas ac fpeak max_at zmag from=100e3 to=1e9 >> block_zin_meas.txt
   meas ac rmin min zreal from=100e3 to=1e9 >> block_zin_meas.txt

@@ -22,11 +22,36 @@ x1 vdd 0 in out rs ib optrx
 set num_threads=1
 
 * Keep the default sparse solver, because KLU breaks .noise here.
-noise v(out) ipd dec 50 1k 50meg
+noise v(out) ipd dec 50 1k 60meg
 
-* inoise_total is the integrated plot's, in A rms against the current source
-let in_rms_na = inoise_total*1e9
-if in_rms_na gt 0
+* Integrate the input-referred density to exactly 50 MHz. A decade sweep from 1 kHz has no
+* point at 50 MHz, and inoise_total would stop at the last point below it (47.9 MHz).
+setplot noise1
+let psd = inoise_spectrum*inoise_spectrum
+let fr = frequency
+let n = length(fr)
+let band = 50e6
+let acc = 0
+let k = 1
+while k < n
+  let f1 = fr[k-1]
+  let f2 = fr[k]
+  let p1 = psd[k-1]
+  let p2 = psd[k]
+  if f2 le band
+    let acc = acc + 0.5*(p1 + p2)*(f2 - f1)
+  else
+    if f1 lt band
+      let pb = p1 + (p2 - p1)*(band - f1)/(f2 - f1)
+      let acc = acc + 0.5*(p1 + pb)*(band - f1)
+    end
+  end
+  let k = k + 1
+end
+
+* A sweep that ends below the band leaves the figure unprinted
+if (fr[n-1] gt band) and (acc gt 0)
+  let in_rms_na = sqrt(acc)*1e9
   print in_rms_na
 end
 .endc

@@ -1,0 +1,147 @@
+"""Receiver model against the transistors at one corner"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_params  # noqa: E402
+import wrdata  # noqa: E402
+
+ROOT = Path.cwd()
+MODEL = ROOT / "model"
+SOURCES = [MODEL / "optrx_model.sv", MODEL / "optrx_model_tb.sv"]
+BLOCKS = ["block_zin", "block_mirror", "block_tia"]
+FIGURES = ["zt_l_db", "bw_l_mhz", "overshoot_l_pct", "zt_s_db", "bw_s_mhz", "overshoot_s_pct"]
+
+# Largest spread between Icarus and Verilator that still counts as one result
+AGREEMENT_PCT = 1.0
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or printed no usable figure."""
+
+
+def environment():
+    # SPICE_USERINIT_DIR holds the start-up file that signoff gives its own runs (the kit's
+    # compatibility mode among them), so the decks here run as the rows' decks do.
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SPICE_USERINIT_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def figures(text, source):
+    """Every 'name = number' line of a log, and fail on a name printed twice."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise BenchError(f"{source}: {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{source}: {name} is not a number") from None
+    return found
+
+
+def run(command, folder, log):
+    print("model:", " ".join(str(part) for part in command), flush=True)
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    Path(folder, log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-10:])
+        raise BenchError(f"{command[0]} exited {result.returncode} in {folder}\n{tail}")
+    return result.stdout
+
+
+def spice(deck, env):
+    """Run one bench deck on the corner's models and netlists, in a folder of its own."""
+    folder = Path(env["SIGNOFF_DIR"]) / deck
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = (ROOT / "benches" / f"{deck}.sp").read_text().splitlines()
+    body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
+    text = [lines[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + body
+    (folder / "run.sp").write_text("\n".join(text) + "\n")
+    output = run(["ngspice", "-b", "run.sp"], folder, "run.log")
+    for line in output.splitlines():
+        if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE) or "could not find a valid modelname" in line:
+            raise BenchError(f"{deck}: {line.strip()}")
+    return folder, figures(output, deck)
+
+
+def icarus(package, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    run(["iverilog", "-g2012", "-o", "model.vvp", str(package)] + [str(s) for s in SOURCES], folder, "compile.log")
+    return run(["vvp", "-n", "model.vvp"], folder, "run.log")
+
+
+def verilator(package, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", "optrx_model_tb",
+               "-Mdir", "obj", str(package)] + [str(s) for s in SOURCES]
+    run(command, folder, "compile.log")
+    return run(["./obj/Voptrx_model_tb"], folder, "run.log")
+
+
+def model_figures(output, simulator):
+    found = figures(output, simulator)
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise BenchError(f"{simulator} printed no " + ", ".join(missing))
+    return found
+
+
+def main():
+    try:
+        env = environment()
+        work = Path(env["SIGNOFF_DIR"])
+
+        # Block benches, then the parameters of both ranges
+        runs = {deck: spice(deck, env)[0] for deck in BLOCKS}
+        params = {tag: model_params.block_parameters(runs, tag) for tag in ("l", "s")}
+        package = work / "optrx_params.sv"
+        model_params.write_package(params, package, env["SIGNOFF_CORNER"])
+
+        # The model in both simulators
+        results = {
+            "icarus": model_figures(icarus(package, work / "icarus"), "icarus"),
+            "verilator": model_figures(verilator(package, work / "verilator"), "verilator"),
+        }
+        spread = max(abs(results["icarus"][n] - results["verilator"][n]) / abs(results["icarus"][n]) * 100
+                     for n in FIGURES)
+        if spread > AGREEMENT_PCT:
+            raise BenchError(f"Icarus and Verilator differ by {spread:.3g}%, more than {AGREEMENT_PCT}%")
+
+        # The transistor chain in range L
+        _, chain = spice("ac_l", env)
+        if "bw_mhz" not in chain:
+            raise BenchError("ac_l printed no bw_mhz")
+    except (BenchError, wrdata.DataError, model_params.FitError, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+
+    bw_chain = chain["bw_mhz"]
+    errors = [abs(r["bw_l_mhz"] - bw_chain) / bw_chain * 100 for r in results.values()]
+    print(f"bw_err_pct = {max(errors):.4g}")
+    print(f"chain_bw_l_mhz = {bw_chain:.6g}")
+    for simulator, found in results.items():
+        suffix = "" if simulator == "icarus" else "_verilator"
+        for name in FIGURES:
+            print(f"model_{name}{suffix} = {found[name]:.6g}")
+    print(f"simulator_spread_pct = {spread:.3g}")
+    for tag in ("l", "s"):
+        print(f"model_zin_{tag}_ohm = {params[tag]['ZIN_R0']:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

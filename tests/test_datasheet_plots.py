@@ -1,0 +1,302 @@
+"""Datasheet curves"""
+
+import re
+import struct
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import datasheet_plots
+
+ROOT = Path(__file__).resolve().parents[1]
+PLOTS = ["transimpedance_l", "transimpedance_s", "step_l", "step_s", "noise_l", "psrr", "zin"]
+NOISE_SCALE = {"tt": 1.0, "ss_cold": 0.9, "ss_hot": 1.2, "ff_cold": 0.8, "ff_hot": 1.1}
+POLE_HZ = 60e6
+
+
+def write_data(path, scale_name, scale, vectors):
+    """Write vectors as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
+    names, columns = [scale_name], [scale]
+    for name, values in vectors.items():
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(values)
+    rows = [" " + " ".join(f"{value: .10e}" for value in row) for row in zip(*columns)]
+    path.write_text(" " + " ".join(f"{name:<17}" for name in names) + "\n" + "\n".join(rows) + "\n")
+
+
+def one_pole(frequency, gain, pole):
+    return gain / (1 + 1j * frequency / pole)
+
+
+def write_run(runs, bench, corner, figures, view_line="* xstage, extracted by Magic"):
+    directory = runs / bench / "spec" / bench / corner
+    directory.mkdir(parents=True)
+    (directory / "run.sp").write_text(f"* run at {corner}, 1.8 V, 27 C\n.temp 27\n")
+    (directory / "cells.spice").write_text(f"* The cells of bench {bench}\n{view_line}\n"
+                                           ".subckt xstage vss x\n.ends\n")
+    (directory / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    (runs / bench / datasheet_plots.STAMP).touch()
+    return directory
+
+
+def build_case(runs):
+    """Write a run tree in the layout of build/datasheet with signals of known shape."""
+    frequency = np.logspace(5, 9, 201)
+    noise_frequency = np.logspace(3, 9, 301)
+    time = np.linspace(0, 420e-9, 2101)
+    pulse = np.where((time > 20.5e-9) & (time < 220e-9), 0.1, 0.0)
+
+    for corner in datasheet_plots.CORNERS:
+        directory = write_run(runs, "curve_ac", corner, {"zt_l_db": 80, "zt_s_db": 80})
+        for tag in "ls":
+            write_data(directory / f"curve_ac_{tag}.dat", "frequency", frequency,
+                       {"v(out)": one_pole(frequency, 1e4, POLE_HZ)})
+
+        directory = write_run(runs, "curve_step", corner, {"step_l_mv": 100, "step_s_mv": 100})
+        for tag in "ls":
+            write_data(directory / f"curve_step_{tag}.dat", "time", time, {"v(out)": 1.0 - pulse})
+
+        directory = write_run(runs, "curve_noise", corner, {"in_rms_na": 140})
+        density = np.full_like(noise_frequency, 20e-12 * NOISE_SCALE[corner])
+        write_data(directory / "curve_noise_l.dat", "frequency", noise_frequency,
+                   {"inoise_spectrum": density, "onoise_spectrum": density * 1e4})
+
+    directory = write_run(runs, "curve_psrr", "tt", {"psrr_l_db": 30, "psrr_s_db": 40})
+    for tag in "ls":
+        write_data(directory / f"curve_psrr_{tag}.dat", "frequency", frequency,
+                   {"v(out)": one_pole(frequency, 0.03, 10e6)})
+
+    directory = write_run(runs, "curve_zin", "tt", {"zin_l_1mhz_ohm": 130})
+    for tag in "ls":
+        write_data(directory / f"curve_zin_{tag}.dat", "frequency", frequency,
+                   {"v(in)": one_pole(frequency, 130, 300e6), "v(in0)": one_pole(frequency, 160, 300e6)})
+
+
+@pytest.fixture
+def runs(tmp_path):
+    runs = tmp_path / "runs"
+    build_case(runs)
+    return runs
+
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n", f"{path} is not a PNG"
+    return struct.unpack(">II", header[16:24])
+
+
+# Measurements
+
+def test_bandwidth_of_one_pole():
+    frequency = np.logspace(5, 9, 401)
+    gain = datasheet_plots.decibels(one_pole(frequency, 1e4, POLE_HZ))
+    measured = datasheet_plots.bandwidth(frequency, gain)
+
+    # 3 dB below the 1 MHz value, which already sits a little under the flat gain
+    drop = 3 + 10 * np.log10(1 + (1e6 / POLE_HZ) ** 2)
+    expected = POLE_HZ * np.sqrt(10 ** (drop / 10) - 1)
+    print(f"test_datasheet_plots: bandwidth {measured / 1e6:.3f} MHz, expected {expected / 1e6:.3f} MHz")
+    assert measured == pytest.approx(expected, rel=2e-3)
+
+
+def test_bandwidth_needs_a_fall():
+    frequency = np.logspace(5, 9, 401)
+    with pytest.raises(datasheet_plots.PlotError, match="never falls"):
+        datasheet_plots.bandwidth(frequency, np.full_like(frequency, 80.0))
+
+
+def test_band_rms_of_white_and_flicker_noise():
+    frequency = np.logspace(3, 9, 301)
+    white = datasheet_plots.band_rms(frequency, np.full_like(frequency, 20e-12), 1e3, 50e6)
+    assert white == pytest.approx(20e-12 * np.sqrt(50e6 - 1e3), rel=1e-9)
+
+    # a density of 1/sqrt(f) integrates to ln(f2/f1)
+    flicker = datasheet_plots.band_rms(frequency, 1e-9 / np.sqrt(frequency), 1e3, 50e6)
+    assert flicker == pytest.approx(1e-9 * np.sqrt(np.log(50e6 / 1e3)), rel=1e-3)
+
+
+def test_band_rms_refuses_a_short_sweep():
+    frequency = np.logspace(3, 7, 201)
+    with pytest.raises(datasheet_plots.PlotError, match="does not cover"):
+        datasheet_plots.band_rms(frequency, np.ones_like(frequency), 1e3, 50e6)
+
+
+def test_settled_level_on_uneven_steps():
+    time = np.array([0, 1e-9, 1.5e-9, 4e-9, 10e-9])
+    assert datasheet_plots.settled(time, 2 * time, 1e-9, 9e-9) == pytest.approx(10e-9)
+    assert datasheet_plots.settled(time, np.full(5, 1.2), 0.5e-9, 10e-9) == pytest.approx(1.2)
+    with pytest.raises(datasheet_plots.PlotError, match="outside"):
+        datasheet_plots.settled(time, time, 5e-9, 20e-9)
+
+
+def test_value_at_interpolates_on_log_frequency():
+    frequency = np.array([1e5, 1e6, 1e7])
+    assert datasheet_plots.value_at(frequency, np.array([0.0, 1.0, 2.0]), np.sqrt(1e11)) == pytest.approx(0.5)
+    with pytest.raises(datasheet_plots.PlotError, match="outside the sweep"):
+        datasheet_plots.value_at(frequency, np.zeros(3), 1e9)
+
+
+def test_view_from_cells_header(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* The cells of bench curve_ac\n* xstage, extracted by Magic\n.subckt xstage\n")
+    assert datasheet_plots.read_view(path) == "Extracted core (xstage), other cells schematic"
+    path.write_text("* The cells of bench curve_ac\n* bias\n.subckt bias\n")
+    assert datasheet_plots.read_view(path) == "Schematic"
+
+
+# Whole script
+
+def test_plots_from_case_runs(runs, tmp_path, capsys):
+    out = tmp_path / "plots"
+    assert datasheet_plots.main(["--runs", str(runs), "--out", str(out)]) == 0
+    printed = capsys.readouterr().out
+
+    # every run named, the worst noise corner found, small PNGs written
+    for bench, corners in datasheet_plots.BENCH_CORNERS.items():
+        for corner in corners:
+            assert f"read {runs / bench / 'spec' / bench / corner} " in printed
+    assert "worst noise corner ss_hot" in printed
+    for name in PLOTS:
+        path = out / f"{name}.png"
+        width, height = png_size(path)
+        print(f"test_datasheet_plots: {path.name} {width}x{height} px, {path.stat().st_size} bytes")
+        assert (width, height) == (600, 400)
+        assert path.stat().st_size < 100_000
+
+
+def damage_missing(directory):
+    (directory / "curve_ac_s.dat").unlink()
+
+
+def damage_text(directory):
+    path = directory / "curve_ac_s.dat"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def damage_short_row(directory):
+    path = directory / "curve_ac_s.dat"
+    lines = path.read_text().splitlines()
+    lines[7] = " ".join(lines[7].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def damage_nan(directory):
+    path = directory / "curve_ac_s.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[9].split()
+    fields[1] = "nan"
+    lines[9] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def damage_empty(directory):
+    (directory / "curve_ac_s.dat").write_text("")
+
+
+def damage_renamed(directory):
+    path = directory / "curve_ac_s.dat"
+    path.write_text(path.read_text().replace("v(out)", "v(tout)"))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (damage_missing, "no such file"),
+    (damage_text, "not a number"),
+    (damage_short_row, "fields, expected 3"),
+    (damage_nan, "not finite"),
+    (damage_empty, "fewer than two data rows"),
+    (damage_renamed, "no vector v\\(out\\)"),
+])
+def test_damaged_data_fails(runs, tmp_path, capsys, damage, message):
+    damage(runs / "curve_ac" / "spec" / "curve_ac" / "ff_hot")
+    out = tmp_path / "plots"
+    assert datasheet_plots.main(["--runs", str(runs), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    print(f"test_datasheet_plots: {error.strip()}")
+    assert "curve_ac_s.dat" in error and re.search(message, error)
+    assert not out.exists()
+
+
+def test_unfinished_runs_fail(runs, tmp_path, capsys):
+    out = tmp_path / "plots"
+
+    # no stamp from make
+    (runs / "curve_zin" / datasheet_plots.STAMP).unlink()
+    assert datasheet_plots.main(["--runs", str(runs), "--out", str(out)]) == 1
+    assert "no complete stamp" in capsys.readouterr().err
+    (runs / "curve_zin" / datasheet_plots.STAMP).touch()
+
+    # a log with no figure
+    (runs / "curve_psrr" / "spec" / "curve_psrr" / "tt" / "run.log").write_text("Circuit: curve_psrr\n")
+    assert datasheet_plots.main(["--runs", str(runs), "--out", str(out)]) == 1
+    assert "no figure printed" in capsys.readouterr().err
+
+    # a corner that never ran
+    build_case(runs.parent / "again")
+    missing = runs.parent / "again" / "curve_noise" / "spec" / "curve_noise" / "ss_cold"
+    for path in missing.iterdir():
+        path.unlink()
+    missing.rmdir()
+    assert datasheet_plots.main(["--runs", str(runs.parent / "again"), "--out", str(out)]) == 1
+    assert "ss_cold: no such run folder" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_step_must_match_the_deck(runs, tmp_path, capsys):
+    log = runs / "curve_step" / "spec" / "curve_step" / "ss_hot" / "run.log"
+    log.write_text("step_l_mv = 90\nstep_s_mv = 100\n")
+    assert datasheet_plots.main(["--runs", str(runs), "--out", str(tmp_path / "plots")]) == 1
+    assert "step_l_mv = 90" in capsys.readouterr().err
+
+
+def test_mixed_views_fail(runs, tmp_path, capsys):
+    cells = runs / "curve_zin" / "spec" / "curve_zin" / "tt" / "cells.spice"
+    cells.write_text("* The cells of bench curve_zin\n* xstage\n.subckt xstage vss x\n.ends\n")
+    assert datasheet_plots.main(["--runs", str(runs), "--out", str(tmp_path / "plots")]) == 1
+    assert "mix netlist views" in capsys.readouterr().err
+
+
+# Decks and configuration
+
+def subcircuit(text, name):
+    """Return the lines of one .subckt, with continuation lines joined."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            inside = True
+        if inside and fields and not line.startswith("*"):
+            lines.append(fields)
+        if inside and fields[:1] == [".ends"]:
+            return lines
+    raise AssertionError(f"no .subckt {name}")
+
+
+def test_copy_without_rcomp_follows_the_top():
+    top = subcircuit((ROOT / "spice" / "optrx.spice").read_text(), "optrx")
+    copy = subcircuit((ROOT / "benches" / "curve_zin.sp").read_text(), "optrx_norcomp")
+
+    # the top with xrcomp dropped and yc renamed vref
+    expected = [["optrx_norcomp" if field == "optrx" else "vref" if field == "yc" else field
+                 for field in line] for line in top if line[0] != "xrcomp"]
+    assert copy == expected
+
+
+def test_curves_configuration_copies_signoff():
+    curves = tomllib.loads((ROOT / "benches" / "curves.toml").read_text())
+    main = tomllib.loads((ROOT / "signoff" / "optrx.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff" / "optrx.limits.toml").read_text())
+    assert curves["corner"] == limits["corner"]
+    assert curves["library"] == main["library"]
+    assert curves["cell"] == main["cell"]
+    assert "spec" not in curves
+    assert [bench["name"] for bench in curves["bench"]] == list(datasheet_plots.BENCH_CORNERS)
+    for bench in curves["bench"]:
+        assert (ROOT / bench["deck"]).is_file()

@@ -1,0 +1,188 @@
+"""Model parameter fit tests"""
+
+import numpy as np
+import pytest
+
+import model_bench
+import model_params
+import wrdata
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+FREQUENCY = np.logspace(5, np.log10(2e9), 236)
+
+
+def zin(frequency, r0, r1, tau1, r2, tau2, cx):
+    s = 2j * np.pi * frequency
+    zx = r0 + r1 * s * tau1 / (1 + s * tau1) + r2 * s * tau2 / (1 + s * tau2)
+    return zx / (1 + s * cx * zx)
+
+
+def write_ac(path, names, vectors):
+    """Write a complex wrdata file as ngspice does with wr_singlescale and wr_vecnames."""
+    header = ["frequency"] + [name for name in names for _ in range(2)]
+    rows = [" ".join(header)]
+    for index, f in enumerate(FREQUENCY):
+        values = [f] + [part for v in vectors for part in (v[index].real, v[index].imag)]
+        rows.append(" ".join("%.9e" % value for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_dc(path, names, sweep, vectors):
+    rows = [" ".join(["v-sweep"] + names)]
+    for index, x in enumerate(sweep):
+        rows.append(" ".join("%.9e" % value for value in [x] + [v[index] for v in vectors]))
+    path.write_text("\n".join(rows) + "\n")
+
+
+# Zin with two branches
+def test_zin_two_branches_recovered():
+    truth = dict(R0=117.0, R1=140.0, TAU1=0.8e-9, R2=21.0, TAU2=4.7e-9, CX=0.8e-12)
+    fit = model_params.fit_zin(FREQUENCY, zin(FREQUENCY, *truth.values()))
+    assert fit["ERROR"] < 0.005
+    assert fit["R0"] == pytest.approx(117.0, rel=0.01)
+    assert fit["CX"] == pytest.approx(0.8e-12, rel=0.1)
+    assert fit["R1"] + fit["R2"] == pytest.approx(161.0, rel=0.05)
+
+
+def test_zin_scales_with_resistance():
+    low = model_params.fit_zin(FREQUENCY, zin(FREQUENCY, 60.0, 120.0, 0.9e-9, 5.0, 5e-9, 0.8e-12))
+    high = model_params.fit_zin(FREQUENCY, zin(FREQUENCY, 120.0, 120.0, 0.9e-9, 5.0, 5e-9, 0.8e-12))
+    assert high["R0"] / low["R0"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_zin_negative_resistance_fails():
+    with pytest.raises(model_params.FitError):
+        model_params.fit_zin(FREQUENCY, zin(FREQUENCY, -50.0, 120.0, 0.9e-9, 5.0, 5e-9, 0.8e-12))
+
+
+# Low passes
+def test_biquad_recovered():
+    s = 2j * np.pi * FREQUENCY
+    w0, q, tz = 2 * np.pi * 280e6, 0.45, -1.5e-10
+    h = -13900.0 * (1 + s * tz) / (1 + s / (w0 * q) + (s / w0) ** 2)
+    fit = model_params.fit_biquad(FREQUENCY, h)
+    assert fit["K"] == pytest.approx(-13900.0, rel=1e-4)
+    assert fit["F0"] == pytest.approx(280e6, rel=1e-3)
+    assert fit["Q"] == pytest.approx(0.45, rel=1e-3)
+    assert fit["TZ"] == pytest.approx(-1.5e-10, rel=1e-3)
+
+
+def test_lowpass2_recovered():
+    s = 2j * np.pi * FREQUENCY
+    w0 = 2 * np.pi * 290e6
+    fit = model_params.fit_lowpass2(FREQUENCY, 0.79 / (1 + s / (w0 * 0.59) + (s / w0) ** 2))
+    assert fit["F0"] == pytest.approx(290e6, rel=1e-3)
+    assert fit["Q"] == pytest.approx(0.59, rel=1e-3)
+
+
+def test_lowpass1_pole_not_doubled():
+    s = 2j * np.pi * FREQUENCY
+    fit = model_params.fit_lowpass1(FREQUENCY, 0.94 / (1 + s / (2 * np.pi * 500e6)))
+    assert fit["F0"] == pytest.approx(500e6, rel=1e-3)
+    assert fit["K"] == pytest.approx(0.94, rel=1e-4)
+
+
+def test_rising_response_fails():
+    s = 2j * np.pi * FREQUENCY
+    with pytest.raises(model_params.FitError):
+        model_params.fit_lowpass1(FREQUENCY, 1 + s / (2 * np.pi * 100e6))
+
+
+def test_band_too_narrow_fails():
+    with pytest.raises(model_params.FitError):
+        model_params.fit_lowpass1(np.array([1e3, 1e4, 1e5]), np.ones(3, dtype=complex))
+
+
+# Static curves
+def test_curve_signs_and_terms():
+    x = np.linspace(0, 40e-6, 41)
+    fit, dark = model_params.fit_curve(x, 0.93 - 13900.0 * x - 6e6 * x * x)
+    assert dark == pytest.approx(0.93)
+    assert fit["K1"] == pytest.approx(-13900.0, rel=1e-6)
+    assert fit["K2"] == pytest.approx(-6e6, rel=1e-4)
+
+
+def test_curve_must_start_at_zero():
+    with pytest.raises(model_params.FitError):
+        model_params.fit_curve(np.linspace(1e-6, 40e-6, 40), np.zeros(40))
+
+
+# Whole parameter set from run folders
+def make_runs(tmp_path):
+    s = 2j * np.pi * FREQUENCY
+    runs = {}
+    for bench in ("block_zin", "block_mirror", "block_tia"):
+        runs[bench] = tmp_path / bench
+        runs[bench].mkdir()
+    sweep = np.linspace(0, 40e-6, 41)
+    tout = -13900.0 / (1 + s / (2 * np.pi * 280e6 * 0.45) + (s / (2 * np.pi * 280e6)) ** 2)
+    out = tout * 0.94 / (1 + s / (2 * np.pi * 500e6))
+    for tag in ("l", "s"):
+        write_ac(runs["block_zin"] / f"zin_{tag}_ac.dat", ["v(in)"],
+                 [zin(FREQUENCY, 128.0, 120.0, 0.9e-9, 5.0, 5e-9, 0.8e-12)])
+        mirror = 0.79 / (1 + s / (2 * np.pi * 290e6 * 0.59) + (s / (2 * np.pi * 290e6)) ** 2)
+        write_ac(runs["block_mirror"] / f"mirror_{tag}_ac.dat", ["i(vzm)"], [mirror])
+        write_dc(runs["block_mirror"] / f"mirror_{tag}_dc.dat", ["i(vzm)"], sweep, [0.79 * sweep])
+        write_ac(runs["block_tia"] / f"tia_{tag}_ac.dat", ["v(x1.tout)", "v(out)"], [tout, out])
+        write_dc(runs["block_tia"] / f"tia_{tag}_dc.dat", ["v(x1.tout)", "v(out)"], sweep,
+                 [0.93 - 13900.0 * sweep, 1.33 - 0.94 * 13900.0 * sweep])
+    return runs
+
+
+def test_block_parameters_from_runs(tmp_path):
+    params = model_params.block_parameters(make_runs(tmp_path), "l")
+    assert params["ZIN_R0"] == pytest.approx(128.0, rel=0.01)
+    assert params["MIRROR_K1"] == pytest.approx(0.79, rel=1e-6)
+    assert params["TIA_K1"] == pytest.approx(-13900.0, rel=1e-6)
+    assert params["SF_K1"] == pytest.approx(0.94, rel=1e-6)
+    assert params["VOUT_DARK"] == pytest.approx(1.33)
+    assert params["SF_F0"] == pytest.approx(500e6, rel=1e-3)
+
+
+def test_package_names(tmp_path):
+    runs = make_runs(tmp_path)
+    params = {tag: model_params.block_parameters(runs, tag) for tag in ("l", "s")}
+    path = tmp_path / "optrx_params.sv"
+    model_params.write_package(params, path, "tt")
+    text = path.read_text()
+    assert "package optrx_params;" in text
+    for name in ("ZIN_L_R0", "ZIN_S_TAU2", "MIRROR_L_F0", "TIA_S_TZ", "SF_L_K3", "VOUT_S_DARK"):
+        assert f"localparam real {name} = " in text
+
+
+def test_missing_run_file_fails(tmp_path):
+    runs = make_runs(tmp_path)
+    (runs["block_tia"] / "tia_s_dc.dat").unlink()
+    with pytest.raises(wrdata.DataError):
+        model_params.block_parameters(runs, "s")
+
+
+def test_garbled_run_file_fails(tmp_path):
+    runs = make_runs(tmp_path)
+    (runs["block_zin"] / "zin_l_ac.dat").write_text((CASES / "garbled.dat").read_text())
+    with pytest.raises(wrdata.DataError):
+        model_params.block_parameters(runs, "l")
+
+
+# Figures printed by the simulators
+def test_figures_read():
+    found = model_bench.figures("model: compiling\nbw_l_mhz = 90.78\nzt_l_db = 80.28\n", "icarus")
+    assert found == {"bw_l_mhz": 90.78, "zt_l_db": 80.28}
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.figures("bw_l_mhz = 90.78\nbw_l_mhz = 91.0\n", "icarus")
+
+
+def test_missing_model_figure_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_figures("zt_l_db = 80.3\nbw_l_mhz = 90.8\n", "verilator")
+
+
+def test_environment_required(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SPICE_USERINIT_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.environment()

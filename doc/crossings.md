@@ -32,7 +32,7 @@ non-zero exit of signoff means a failed run, and `scripts/crossings.py` judges t
 
 Every figure is a schematic figure, with the estimated wire loads of the leaf cells and no
 extraction, and is the printed value rounded to four significant digits. This page was written at
-commit bf02652 plus uncommitted changes. A failed run, a missing or garbled log, or a figure that is
+commit 1e7251a plus uncommitted changes. A failed run, a missing or garbled log, or a figure that is
 missing at one crossing stops the target and leaves the page unchanged.
 
 | Bench | Deck | Post script |
@@ -62,153 +62,153 @@ The table below lists every value that misses a row.
 
 | Bench | Figure | Crossing | Value | Limit |
 |---|---|---|---|---|
-| stab | tia_pm_deg | ff_hot_rlow | 61.55 | at least 65 deg (stability_tia_wire2) |
-| ac_s | bw_mhz | ff_hot_lv | 99.8 | at least 100 MHz (bw_s) |
-| psrr | psrr_db | ff_hot_lv | 27.93 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ss_cold_rhigh | 24.58 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ss_hot_rhigh | 27.63 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ff_cold_rlow | 27.45 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ff_hot_rlow | 26.13 | at least 30 dB (psrr_stretch, stretch) |
+| stab | tia_pm_deg | ff_hot_rlow | 61.56 | at least 65 deg (stability_tia_wire2) |
+| ac_s | bw_mhz | ff_hot_lv | 99.91 | at least 100 MHz (bw_s) |
+| psrr | psrr_db | ff_hot_lv | 27.33 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ss_cold_rhigh | 24.68 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ss_hot_rhigh | 27.64 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ff_cold_rlow | 27.06 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ff_hot_rlow | 25.81 | at least 30 dB (psrr_stretch, stretch) |
 
 ## block_ccii_op
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| x_v |  | 0.9752 | 0.7329 | 0.8793 | 0.7999 | 0.911 | 0.8219 |
-| y_v |  | 0.9387 | 0.9798 | 0.8393 | 0.9148 | 1.008 | 1.075 |
-| m3_fx_mv |  | 483.4 | 351 | 487.9 | 414.7 | 415.3 | 340.6 |
-| m4_xdn_mv |  | 310 | 140.6 | 219.3 | 161.8 | 289.8 | 221.1 |
-| ixp_ratio | 0.18 to 0.22 (replica_ratio) | 0.1993 | 0.1999 | 0.1971 | 0.1981 | 0.2018 | 0.2012 |
-| x_stage_ua |  | 152.1 | 179.1 | 141.1 | 180.5 | 150.8 | 195 |
-| ms1_sat_mv |  | 217.9 | 324.6 | 119.8 | 210.7 | 336.4 | 418.6 |
-| ms2_sat_mv |  | 229.2 | 342 | 149.4 | 243.7 | 325.9 | 427 |
-| m1_sat_mv |  | 472.4 | 79.74 | 482.3 | 246.8 | 302.5 | 68.77 |
-| m3_sat_mv |  | 437.1 | 277.4 | 442.4 | 341 | 368.9 | 265.4 |
-| m4_sat_mv |  | 248.8 | 23.95 | 157.3 | 56.51 | 222.1 | 107.2 |
-| mfs_sat_mv |  | 314.5 | 438.6 | 227.2 | 324.3 | 432.6 | 538.7 |
-| mfg_sat_mv |  | 703.8 | 344.6 | 607.6 | 439.9 | 613.2 | 442.8 |
-| mrs_sat_mv |  | 237.1 | 321.8 | 159.1 | 224.9 | 342.9 | 403.3 |
-| mrg_sat_mv |  | 530.9 | 73.77 | 523 | 277.5 | 327.1 | 74.42 |
-| mfd_sat_mv |  | 574.9 | 435.4 | 576 | 479.3 | 530.3 | 431.7 |
-| mnd_sat_mv |  | 558 | 422.5 | 556.1 | 465.8 | 514.9 | 424.9 |
-| refbuf_sat_mv |  | 184.3 | 100.8 | 78.74 | 138.6 | 223.1 | 55.73 |
-| tia_sat_mv |  | 188.3 | 215.2 | 175.4 | 183.8 | 222.3 | 231.3 |
-| sf_sat_mv |  | 237.6 | 367.1 | 43.47 | 147.7 | 459.8 | 560.2 |
-| sat_margin_mv | at least 0 mV (sat_margin) | 184.3 | 23.95 | 43.47 | 56.51 | 222.1 | 55.73 |
+| x_v |  | 0.9756 | 0.7355 | 0.8801 | 0.8018 | 0.9116 | 0.8237 |
+| y_v |  | 0.9391 | 0.9827 | 0.8401 | 0.9168 | 1.009 | 1.077 |
+| m3_fx_mv |  | 483.4 | 350.5 | 487.8 | 414.4 | 415.2 | 340.4 |
+| m4_xdn_mv |  | 310.4 | 142.9 | 220 | 163.5 | 290.4 | 222.8 |
+| ixp_ratio | 0.18 to 0.22 (replica_ratio) | 0.1993 | 0.2 | 0.1971 | 0.1981 | 0.2018 | 0.2012 |
+| x_stage_ua |  | 152.1 | 179.7 | 141.1 | 180.8 | 150.8 | 195.2 |
+| ms1_sat_mv |  | 218.3 | 327.5 | 120.5 | 212.7 | 337 | 420.5 |
+| ms2_sat_mv |  | 228.8 | 339.3 | 148.6 | 241.8 | 325.2 | 425.3 |
+| m1_sat_mv |  | 472.4 | 79.28 | 482.2 | 246.5 | 302.4 | 68.48 |
+| m3_sat_mv |  | 437.1 | 276.9 | 442.3 | 340.7 | 368.8 | 265.1 |
+| m4_sat_mv |  | 249.2 | 26.36 | 158 | 58.29 | 222.7 | 108.9 |
+| mfs_sat_mv |  | 314.2 | 436.5 | 226.5 | 322.7 | 432 | 537.2 |
+| mfg_sat_mv |  | 704.3 | 347.8 | 608.4 | 442.1 | 613.9 | 444.7 |
+| mrs_sat_mv |  | 236.7 | 319 | 158.3 | 222.9 | 342.2 | 401.5 |
+| mrg_sat_mv |  | 530.9 | 73.76 | 523.8 | 277.4 | 327.1 | 74.41 |
+| mfd_sat_mv |  | 574.9 | 435.1 | 576 | 479.2 | 530.3 | 431.6 |
+| mnd_sat_mv |  | 558 | 422.5 | 556.1 | 465.9 | 514.9 | 425 |
+| refbuf_sat_mv |  | 159.5 | 132.6 | 53.92 | 132.2 | 247.4 | 62.24 |
+| tia_sat_mv |  | 188.3 | 215.1 | 175.4 | 183.7 | 222.3 | 231.3 |
+| sf_sat_mv |  | 237.6 | 366.9 | 43.33 | 147.4 | 459.7 | 560.2 |
+| sat_margin_mv | at least 0 mV (sat_margin) | 159.5 | 26.36 | 43.33 | 58.29 | 222.3 | 62.24 |
 
 ## block_zin
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| zin_l_1mhz_ohm |  | 122.4 | 142.8 | 125.1 | 137.9 | 124.1 | 126.7 |
-| zin_l_10mhz_ohm |  | 123.2 | 142.4 | 125.8 | 137.6 | 124.4 | 127.8 |
-| zin_l_100mhz_ohm |  | 156.7 | 191.9 | 165.7 | 187.1 | 159 | 178.6 |
-| zin_l_1mhz_deg |  | 0.4733 | 0.4615 | 1.539 | 0.8818 | 0.379 | 0.1816 |
-| zin_l_10mhz_deg |  | 1.753 | 2.796 | 1.668 | 2.344 | 1.997 | 4.855 |
-| zin_l_100mhz_deg |  | 13.51 | 12.88 | 15.38 | 14.21 | 13.37 | 13.79 |
-| zin_l_peak_ohm |  | 219 | 262.9 | 236.4 | 263.2 | 220.9 | 253.4 |
+| zin_l_1mhz_ohm |  | 120.6 | 139.8 | 123.2 | 135.5 | 122 | 123.9 |
+| zin_l_10mhz_ohm |  | 120.2 | 139.2 | 122.9 | 134.4 | 121.2 | 125.5 |
+| zin_l_100mhz_ohm |  | 156.7 | 191.2 | 165.5 | 186.6 | 159.1 | 178.5 |
+| zin_l_1mhz_deg |  | 0.005526 | 0.1866 | 1.214 | 0.6096 | -0.1081 | -0.4456 |
+| zin_l_10mhz_deg |  | 2.08 | 3.504 | 1.906 | 2.801 | 2.505 | 6.205 |
+| zin_l_100mhz_deg |  | 13.2 | 12.94 | 15.14 | 14.18 | 13.08 | 13.73 |
+| zin_l_peak_ohm |  | 219 | 263.3 | 236.3 | 263.3 | 220.9 | 253.4 |
 | zin_l_peak_mhz |  | 467.7 | 436.5 | 446.7 | 416.9 | 501.2 | 457.1 |
-| zin_l_re_min_ohm |  | 122 | 133.7 | 121.9 | 122 | 123.7 | 126 |
-| zin_s_1mhz_ohm |  | 127.4 | 149 | 131.4 | 144.1 | 129.1 | 131.7 |
-| zin_s_10mhz_ohm |  | 128.1 | 148.6 | 132 | 143.7 | 129.4 | 132.7 |
-| zin_s_100mhz_ohm |  | 158.6 | 192.9 | 167.7 | 188 | 161 | 179.6 |
-| zin_s_1mhz_deg |  | 0.4307 | 0.4108 | 1.437 | 0.8121 | 0.3403 | 0.1465 |
-| zin_s_10mhz_deg |  | 1.456 | 2.361 | 1.304 | 1.92 | 1.69 | 4.395 |
-| zin_s_100mhz_deg |  | 11.76 | 10.84 | 13.17 | 12.13 | 11.61 | 12.03 |
-| zin_s_peak_ohm |  | 212.8 | 252.8 | 228 | 253.8 | 214.1 | 244.7 |
+| zin_l_re_min_ohm |  | 120 | 133.8 | 120.5 | 122.1 | 121.1 | 122 |
+| zin_s_1mhz_ohm |  | 125.5 | 146.1 | 129.4 | 141.7 | 127 | 128.9 |
+| zin_s_10mhz_ohm |  | 125 | 145.3 | 129.1 | 140.5 | 126.2 | 130.4 |
+| zin_s_100mhz_ohm |  | 158.6 | 192.2 | 167.6 | 187.5 | 161.1 | 179.5 |
+| zin_s_1mhz_deg |  | -0.01951 | 0.1462 | 1.126 | 0.5504 | -0.1283 | -0.457 |
+| zin_s_10mhz_deg |  | 1.762 | 3.027 | 1.519 | 2.344 | 2.169 | 5.685 |
+| zin_s_100mhz_deg |  | 11.47 | 10.89 | 12.93 | 12.09 | 11.33 | 11.97 |
+| zin_s_peak_ohm |  | 212.8 | 253.1 | 228 | 253.9 | 214 | 244.7 |
 | zin_s_peak_mhz |  | 457.1 | 436.5 | 446.7 | 426.6 | 467.7 | 457.1 |
-| zin_s_re_min_ohm |  | 127 | 136 | 128.1 | 124.3 | 128.7 | 131 |
+| zin_s_re_min_ohm |  | 124.9 | 136.1 | 126.7 | 124.4 | 126.1 | 127 |
 
 ## block_zref
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| zref_l_1khz_ohm |  | 14.64 | 25.45 | 17.99 | 20.35 | 16.85 | 46.6 |
-| zref_l_1mhz_ohm |  | 25.28 | 39.24 | 28.43 | 32.06 | 28.7 | 69.39 |
-| zref_l_10mhz_ohm |  | 32.69 | 44.37 | 33.7 | 37.85 | 36.1 | 77.23 |
-| zref_l_100mhz_ohm |  | 21.6 | 15.05 | 15.73 | 15.12 | 21.32 | 18.13 |
-| zref_l_300mhz_ohm |  | 5.564 | 4.349 | 4.363 | 4.337 | 5.591 | 5.503 |
-| zref_l_peak_ohm |  | 43.47 | 44.39 | 39.16 | 43.94 | 40 | 79.19 |
-| zref_l_peak_mhz |  | 47.86 | 12.02 | 37.15 | 33.11 | 40.74 | 6.026 |
-| zref_s_1khz_ohm |  | 14.64 | 25.45 | 17.99 | 20.35 | 16.85 | 46.6 |
-| zref_s_1mhz_ohm |  | 25.27 | 39.24 | 28.43 | 32.05 | 28.7 | 69.39 |
-| zref_s_10mhz_ohm |  | 32.69 | 44.33 | 33.72 | 37.86 | 36.09 | 76.95 |
-| zref_s_100mhz_ohm |  | 21.54 | 15.1 | 15.75 | 15.2 | 21.24 | 18.18 |
-| zref_s_300mhz_ohm |  | 5.551 | 4.334 | 4.355 | 4.322 | 5.575 | 5.483 |
-| zref_s_peak_ohm |  | 42.77 | 44.34 | 39 | 43.56 | 39.54 | 79.1 |
-| zref_s_peak_mhz |  | 46.77 | 11.22 | 35.48 | 32.36 | 39.81 | 5.888 |
+| zref_l_1khz_ohm |  | 14.62 | 25.42 | 18.07 | 20.72 | 16.83 | 43.06 |
+| zref_l_1mhz_ohm |  | 36.27 | 52.4 | 39.31 | 44.2 | 40.77 | 84.65 |
+| zref_l_10mhz_ohm |  | 49.46 | 60.34 | 48.29 | 54.01 | 53.63 | 95.43 |
+| zref_l_100mhz_ohm |  | 19.34 | 14.22 | 14.61 | 14.2 | 19.28 | 17.61 |
+| zref_l_300mhz_ohm |  | 5.493 | 4.313 | 4.324 | 4.306 | 5.509 | 5.452 |
+| zref_l_peak_ohm |  | 53.2 | 60.77 | 49.23 | 55.32 | 54.05 | 100.2 |
+| zref_l_peak_mhz |  | 28.18 | 6.918 | 19.5 | 18.62 | 15.14 | 5.495 |
+| zref_s_1khz_ohm |  | 14.62 | 25.43 | 18.07 | 20.72 | 16.83 | 43.06 |
+| zref_s_1mhz_ohm |  | 36.27 | 52.4 | 39.3 | 44.2 | 40.77 | 84.65 |
+| zref_s_10mhz_ohm |  | 49.44 | 60.23 | 48.3 | 53.98 | 53.58 | 94.92 |
+| zref_s_100mhz_ohm |  | 19.34 | 14.27 | 14.64 | 14.27 | 19.26 | 17.68 |
+| zref_s_300mhz_ohm |  | 5.481 | 4.298 | 4.316 | 4.292 | 5.494 | 5.433 |
+| zref_s_peak_ohm |  | 52.76 | 60.72 | 49.21 | 55.11 | 53.9 | 100.1 |
+| zref_s_peak_mhz |  | 26.92 | 6.761 | 19.05 | 18.2 | 14.45 | 5.495 |
 
 ## stab
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| tia_pm_l_deg |  | 65.07 | 70.43 | 73.73 | 69.79 | 65.86 | 61.55 |
-| rcomp_gm_l_db |  | 18.66 | 18.1 | 16.95 | 17.65 | 18.61 | 19.19 |
-| refbuf_pm_l_deg |  | 53.26 | 67.44 | 58.29 | 57.84 | 60.27 | 78.45 |
-| tia_pm_s_deg |  | 65.51 | 71.05 | 74.03 | 70.48 | 66.25 | 62.25 |
-| rcomp_gm_s_db |  | 24.34 | 24.16 | 22.41 | 23.29 | 24.45 | 25.26 |
-| refbuf_pm_s_deg |  | 54.15 | 67.99 | 58.85 | 58.47 | 61.17 | 78.88 |
-| tia_pm_deg | at least 65 deg (stability_tia_wire2), at least 60 deg (stability_tia) | 65.07 | 70.43 | 73.73 | 69.79 | 65.86 | **61.55** missed |
-| rcomp_gm_db | at least 6 dB (stability_rcomp) | 18.66 | 18.1 | 16.95 | 17.65 | 18.61 | 19.19 |
-| refbuf_pm_deg | at least 45 deg (stability_refbuf) | 53.26 | 67.44 | 58.29 | 57.84 | 60.27 | 78.45 |
+| tia_pm_l_deg |  | 65.07 | 70.42 | 73.73 | 69.8 | 65.86 | 61.56 |
+| rcomp_gm_l_db |  | 18.7 | 18.07 | 16.97 | 17.63 | 18.67 | 19.22 |
+| refbuf_pm_l_deg |  | 61.28 | 70.83 | 64.7 | 63.69 | 66.81 | 78.15 |
+| tia_pm_s_deg |  | 65.51 | 71.04 | 74.03 | 70.48 | 66.25 | 62.25 |
+| rcomp_gm_s_db |  | 24.34 | 24.09 | 22.41 | 23.26 | 24.44 | 25.25 |
+| refbuf_pm_s_deg |  | 61.93 | 71.21 | 64.99 | 64.12 | 67.44 | 78.48 |
+| tia_pm_deg | at least 65 deg (stability_tia_wire2), at least 60 deg (stability_tia) | 65.07 | 70.42 | 73.73 | 69.8 | 65.86 | **61.56** missed |
+| rcomp_gm_db | at least 6 dB (stability_rcomp) | 18.7 | 18.07 | 16.97 | 17.63 | 18.67 | 19.22 |
+| refbuf_pm_deg | at least 45 deg (stability_refbuf) | 61.28 | 70.83 | 64.7 | 63.69 | 66.81 | 78.15 |
 
 ## ac_l
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| zt_ref |  | 78.74 | 81.65 | 80.68 | 81.47 | 78.86 | 79.11 |
-| f_3db |  | 1.005e+08 | 7.467e+07 | 8.622e+07 | 7.827e+07 | 9.883e+07 | 9.153e+07 |
-| zt_db | 78 to 82 dBohm (zt_l) | 78.74 | 81.65 | 80.68 | 81.47 | 78.86 | 79.11 |
-| bw_mhz | at least 50 MHz (bw_l) | 100.5 | 74.67 | 86.22 | 78.27 | 98.83 | 91.53 |
+| zt_ref |  | 78.74 | 81.65 | 80.67 | 81.47 | 78.86 | 79.11 |
+| f_3db |  | 1.001e+08 | 7.468e+07 | 8.579e+07 | 7.813e+07 | 9.842e+07 | 9.145e+07 |
+| zt_db | 78 to 82 dBohm (zt_l) | 78.74 | 81.65 | 80.67 | 81.47 | 78.86 | 79.11 |
+| bw_mhz | at least 50 MHz (bw_l) | 100.1 | 74.68 | 85.79 | 78.13 | 98.42 | 91.45 |
 
 ## ac_s
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| zt_ref |  | 78.74 | 81.65 | 80.68 | 81.47 | 78.86 | 79.11 |
-| f_3db |  | 1.545e+08 | 9.98e+07 | 1.13e+08 | 1.041e+08 | 1.518e+08 | 1.415e+08 |
-| zt_db | 78 to 82 dBohm (zt_s) | 78.74 | 81.65 | 80.68 | 81.47 | 78.86 | 79.11 |
-| bw_mhz | at least 100 MHz (bw_s) | 154.5 | **99.8** missed | 113 | 104.1 | 151.8 | 141.5 |
+| zt_ref |  | 78.74 | 81.65 | 80.67 | 81.47 | 78.86 | 79.11 |
+| f_3db |  | 1.544e+08 | 9.991e+07 | 1.128e+08 | 1.041e+08 | 1.518e+08 | 1.415e+08 |
+| zt_db | 78 to 82 dBohm (zt_s) | 78.74 | 81.65 | 80.67 | 81.47 | 78.86 | 79.11 |
+| bw_mhz | at least 100 MHz (bw_s) | 154.4 | **99.91** missed | 112.8 | 104.1 | 151.8 | 141.5 |
 
 ## step_l
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| v_dark |  | 1.533 | 1.151 | 1.549 | 1.388 | 1.295 | 1.137 |
+| v_dark |  | 1.533 | 1.151 | 1.549 | 1.389 | 1.295 | 1.137 |
 | v_lit |  | 1.447 | 1.031 | 1.436 | 1.269 | 1.208 | 1.047 |
-| v_end |  | 1.533 | 1.151 | 1.548 | 1.388 | 1.295 | 1.137 |
+| v_end |  | 1.533 | 1.151 | 1.549 | 1.388 | 1.295 | 1.137 |
 | v_low |  | 1.444 | 1.028 | 1.434 | 1.266 | 1.205 | 1.043 |
-| v_high |  | 1.536 | 1.154 | 1.551 | 1.391 | 1.298 | 1.14 |
-| overshoot_on |  | 3.053 | 2.194 | 2.285 | 2.591 | 2.98 | 3.662 |
-| overshoot_off |  | 3.09 | 2.224 | 2.326 | 2.657 | 2.999 | 3.743 |
-| overshoot_pct | at most 5 % (overshoot_l) | 3.09 | 2.224 | 2.326 | 2.657 | 2.999 | 3.743 |
+| v_high |  | 1.536 | 1.154 | 1.551 | 1.392 | 1.298 | 1.14 |
+| overshoot_on |  | 3.263 | 2.377 | 2.506 | 2.763 | 3.196 | 3.766 |
+| overshoot_off |  | 3.293 | 2.408 | 2.515 | 2.823 | 3.212 | 3.851 |
+| overshoot_pct | at most 5 % (overshoot_l) | 3.293 | 2.408 | 2.515 | 2.823 | 3.212 | 3.851 |
 
 ## step_s
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| v_dark |  | 1.533 | 1.151 | 1.549 | 1.388 | 1.295 | 1.137 |
+| v_dark |  | 1.533 | 1.151 | 1.549 | 1.389 | 1.295 | 1.137 |
 | v_lit |  | 1.447 | 1.031 | 1.436 | 1.269 | 1.208 | 1.047 |
-| v_end |  | 1.533 | 1.151 | 1.548 | 1.388 | 1.295 | 1.137 |
+| v_end |  | 1.533 | 1.151 | 1.549 | 1.388 | 1.295 | 1.137 |
 | v_low |  | 1.445 | 1.031 | 1.436 | 1.269 | 1.206 | 1.045 |
-| v_high |  | 1.535 | 1.151 | 1.548 | 1.388 | 1.297 | 1.139 |
-| overshoot_on |  | 1.798 | 0.07134 | 0.006228 | 0.1604 | 1.624 | 2.128 |
-| overshoot_off |  | 1.882 | 0.1253 | 0.005342 | 0.2429 | 1.684 | 2.332 |
-| overshoot_pct | at most 5 % (overshoot_s) | 1.882 | 0.1253 | 0.006228 | 0.2429 | 1.684 | 2.332 |
+| v_high |  | 1.535 | 1.152 | 1.549 | 1.389 | 1.297 | 1.139 |
+| overshoot_on |  | 1.821 | 0.1195 | 0.007119 | 0.2016 | 1.649 | 2.139 |
+| overshoot_off |  | 1.904 | 0.1735 | 0.007124 | 0.2824 | 1.709 | 2.344 |
+| overshoot_pct | at most 5 % (overshoot_s) | 1.904 | 0.1735 | 0.007124 | 0.2824 | 1.709 | 2.344 |
 
 ## noise_l
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| in_rms_na | at most 160 nA (noise_l) | 129.6 | 152 | 125.3 | 154.8 | 127.9 | 151.6 |
+| in_rms_na | at most 160 nA (noise_l) | 130.7 | 154 | 126.2 | 155.4 | 129.3 | 154.7 |
 
 ## psrr
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| psrr_l_db |  | 32.82 | 27.93 | 29.24 | 35.05 | 27.45 | 26.13 |
-| psrr_s_db |  | 39.88 | 37.21 | 24.58 | 27.63 | 33.26 | 32.22 |
-| psrr_db | at least 20 dB (psrr), at least 30 dB (psrr_stretch, stretch) | 32.82 | 27.93 stretch | 24.58 stretch | 27.63 stretch | 27.45 stretch | 26.13 stretch |
+| psrr_l_db |  | 32.16 | 27.33 | 30.69 | 37.16 | 27.06 | 25.81 |
+| psrr_s_db |  | 40.21 | 37.06 | 24.68 | 27.64 | 33.04 | 32.05 |
+| psrr_db | at least 20 dB (psrr), at least 30 dB (psrr_stretch, stretch) | 32.16 | 27.33 stretch | 24.68 stretch | 27.64 stretch | 27.06 stretch | 25.81 stretch |
 
 ## startup
 
@@ -216,4 +216,4 @@ The table below lists every value that misses a row.
 |---|---|---|---|---|---|---|---|
 | v_peak |  | 1.89 | 1.71 | 1.71 | 1.71 | 1.89 | 1.89 |
 | t_supply |  | 9e-07 | 9e-07 | 9e-07 | 9e-07 | 9e-07 | 9e-07 |
-| settle_us | at most 5 us (startup) | 2.703 | 3.958 | 4.353 | 4.143 | 2.478 | 2.422 |
+| settle_us | at most 5 us (startup) | 2.592 | 3.973 | 4.362 | 4.157 | 2.308 | 2.397 |
