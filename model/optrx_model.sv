@@ -30,20 +30,30 @@ module optrx_model
   // Parameters of the selected range
   real r0, r1, tau1, r2, tau2, cx, wm, qm, wt, qt, tz, wf;
 
-  // Static transfer of each block, relative to the dark level
+  // Static transfer of a block, relative to the dark level, in u = x / SCALE of its sweep
+  function automatic real curve(input real u, input real c1, c2, c3, c4, c5, c6, c7);
+    return u * (c1 + u * (c2 + u * (c3 + u * (c4 + u * (c5 + u * (c6 + u * c7))))));
+  endfunction
+
   function automatic real mirror_curve(input real i, input logic s);
-    if (s) return MIRROR_S_K1 * i + MIRROR_S_K2 * i * i + MIRROR_S_K3 * i * i * i;
-    return MIRROR_L_K1 * i + MIRROR_L_K2 * i * i + MIRROR_L_K3 * i * i * i;
+    if (s) return curve(i / MIRROR_S_SCALE,
+      MIRROR_S_C1, MIRROR_S_C2, MIRROR_S_C3, MIRROR_S_C4, MIRROR_S_C5, MIRROR_S_C6, MIRROR_S_C7);
+    return curve(i / MIRROR_L_SCALE,
+      MIRROR_L_C1, MIRROR_L_C2, MIRROR_L_C3, MIRROR_L_C4, MIRROR_L_C5, MIRROR_L_C6, MIRROR_L_C7);
   endfunction
 
   function automatic real tia_curve(input real i, input logic s);
-    if (s) return TIA_S_K1 * i + TIA_S_K2 * i * i + TIA_S_K3 * i * i * i;
-    return TIA_L_K1 * i + TIA_L_K2 * i * i + TIA_L_K3 * i * i * i;
+    if (s) return curve(i / TIA_S_SCALE,
+      TIA_S_C1, TIA_S_C2, TIA_S_C3, TIA_S_C4, TIA_S_C5, TIA_S_C6, TIA_S_C7);
+    return curve(i / TIA_L_SCALE,
+      TIA_L_C1, TIA_L_C2, TIA_L_C3, TIA_L_C4, TIA_L_C5, TIA_L_C6, TIA_L_C7);
   endfunction
 
   function automatic real sf_curve(input real v, input logic s);
-    if (s) return SF_S_K1 * v + SF_S_K2 * v * v + SF_S_K3 * v * v * v;
-    return SF_L_K1 * v + SF_L_K2 * v * v + SF_L_K3 * v * v * v;
+    if (s) return curve(v / SF_S_SCALE,
+      SF_S_C1, SF_S_C2, SF_S_C3, SF_S_C4, SF_S_C5, SF_S_C6, SF_S_C7);
+    return curve(v / SF_L_SCALE,
+      SF_L_C1, SF_L_C2, SF_L_C3, SF_L_C4, SF_L_C5, SF_L_C6, SF_L_C7);
   endfunction
 
   // Start at the dark output

@@ -92,6 +92,17 @@ def verilator(package, folder):
     return run(["./obj/Voptrx_model_tb"], folder, "run.log")
 
 
+def spread_pct(first, second):
+    """Difference of two simulators' figures in percent of the larger one.
+
+    Figures that differ by less than the last printed digit (1e-4) agree, so an overshoot of
+    zero in both is no division by zero.
+    """
+    if abs(first - second) < 1e-4:
+        return 0.0
+    return abs(first - second) / max(abs(first), abs(second)) * 100
+
+
 def model_figures(output, simulator):
     found = figures(output, simulator)
     missing = [name for name in FIGURES if name not in found]
@@ -116,8 +127,7 @@ def main():
             "icarus": model_figures(icarus(package, work / "icarus"), "icarus"),
             "verilator": model_figures(verilator(package, work / "verilator"), "verilator"),
         }
-        spread = max(abs(results["icarus"][n] - results["verilator"][n]) / abs(results["icarus"][n]) * 100
-                     for n in FIGURES)
+        spread = max(spread_pct(results["icarus"][n], results["verilator"][n]) for n in FIGURES)
         if spread > AGREEMENT_PCT:
             raise BenchError(f"Icarus and Verilator differ by {spread:.3g}%, more than {AGREEMENT_PCT}%")
 

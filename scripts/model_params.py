@@ -129,15 +129,28 @@ def fit_lowpass1(frequency, response):
     return {"K": 1 / c0, "F0": 1 / (2 * np.pi * a1)}
 
 
+# Order of the static curves. The mirror and TIA curves bend most near the dark level, and a
+# cubic fit over the whole sweep misses that bend, which sets the distortion at 10 uA.
+CURVE_ORDER = 7
+
+
 def fit_curve(x, y):
-    """Fit y - y(0) = K1 x + K2 x^2 + K3 x^3 over a static sweep that starts at x = 0."""
+    """Fit y - y(0) = C1 u + ... + C7 u^7 with u = x / SCALE over a static sweep from x = 0.
+
+    SCALE is the end of the sweep, so the columns stay of one size. The curve holds only
+    inside the sweep.
+    """
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
-    if x.size < 6 or x[0] != 0:
-        raise FitError("a static sweep needs six points and must start at 0")
-    columns = np.vstack([x, x**2, x**3]).T
-    k, *_ = np.linalg.lstsq(columns, y - y[0], rcond=None)
-    return {"K1": k[0], "K2": k[1], "K3": k[2]}, y[0]
+    if x.size < 2 * CURVE_ORDER or x[0] != 0:
+        raise FitError(f"a static sweep needs {2 * CURVE_ORDER} points and must start at 0")
+    scale = np.max(np.abs(x))
+    u = x / scale
+    columns = np.vstack([u**k for k in range(1, CURVE_ORDER + 1)]).T
+    c, *_ = np.linalg.lstsq(columns, y - y[0], rcond=None)
+    fit = {"SCALE": scale}
+    fit.update({f"C{k}": c[k - 1] for k in range(1, CURVE_ORDER + 1)})
+    return fit, y[0]
 
 
 def block_parameters(runs, tag):

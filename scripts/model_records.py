@@ -420,7 +420,7 @@ def write_page(path, plot_folder, thd, check, eyes, version, params):
         paragraph(f"""The records on this page come from the real-number model of laith-optrx, not
             from transistors. The model (`model/optrx_model.sv`) follows the receiver block by block:
             the input impedance that the photodiode sees, the Z mirror, the TIA and the source
-            follower, each a small linear filter on a cubic static curve. Its parameters are fitted to
+            follower, each a small linear filter on a static curve, a polynomial of order 7. Its parameters are fitted to
             the block benches at one corner, and here that corner is tt. They are read from
             `{params_path}`, which the model bench writes. Verilator {version} runs the testbench
             `model/optrx_records_tb.sv` around the model at the model's own 2 ps step."""),
@@ -440,12 +440,12 @@ def write_page(path, plot_folder, thd, check, eyes, version, params):
             by ngspice's `fourier`. Applied to the model's record at {CHECK_AMPLITUDE_UA} uA in range
             L, that method gives {bench:.4g}%, against {figure:.4g}% from {MEASURED_PERIODS}
             periods."""),
-        paragraph("""Note that the static curves of the model are cubic fits to the block benches'
-            DC sweeps, which reach 45 uA into the mirror and 40 uA out of Z into the TIA. The mirror
+        paragraph("""Note that the static curves of the model are fits to the block benches' DC
+            sweeps, which reach 45 uA into the mirror and 40 uA out of Z into the TIA. The mirror
             passes about four fifths of the photocurrent to Z, so the 40 uA record stays inside both
-            sweeps. The distortion is that of the cubic fits, however, and the thd bench remains the
-            figure for the transistors. The quadratic and cubic terms of the fits partly cancel in
-            the second harmonic near 10 uA, so THD does not grow steadily with A."""),
+            sweeps, and the model must not be driven beyond them. The distortion is that of the
+            fits, so the thd bench on the transistors remains the figure for the receiver, and the
+            datasheet gives both."""),
         "## Eye",
         paragraph(f"""A PRBS-15 pattern (x^15 + x^14 + 1, {PRBS15_LENGTH} bits, with its first
             {TAIL_BITS} bits repeated at the end) keys the photocurrent between 0 and 10 uA with 1 ns

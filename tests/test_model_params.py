@@ -99,8 +99,10 @@ def test_curve_signs_and_terms():
     x = np.linspace(0, 40e-6, 41)
     fit, dark = model_params.fit_curve(x, 0.93 - 13900.0 * x - 6e6 * x * x)
     assert dark == pytest.approx(0.93)
-    assert fit["K1"] == pytest.approx(-13900.0, rel=1e-6)
-    assert fit["K2"] == pytest.approx(-6e6, rel=1e-4)
+    assert fit["SCALE"] == pytest.approx(40e-6)
+    assert fit["C1"] / fit["SCALE"] == pytest.approx(-13900.0, rel=1e-6)
+    assert fit["C2"] / fit["SCALE"] ** 2 == pytest.approx(-6e6, rel=1e-4)
+    assert abs(fit["C3"]) < 1e-9
 
 
 def test_curve_must_start_at_zero():
@@ -133,9 +135,9 @@ def make_runs(tmp_path):
 def test_block_parameters_from_runs(tmp_path):
     params = model_params.block_parameters(make_runs(tmp_path), "l")
     assert params["ZIN_R0"] == pytest.approx(128.0, rel=0.01)
-    assert params["MIRROR_K1"] == pytest.approx(0.79, rel=1e-6)
-    assert params["TIA_K1"] == pytest.approx(-13900.0, rel=1e-6)
-    assert params["SF_K1"] == pytest.approx(0.94, rel=1e-6)
+    assert params["MIRROR_C1"] / params["MIRROR_SCALE"] == pytest.approx(0.79, rel=1e-6)
+    assert params["TIA_C1"] / params["TIA_SCALE"] == pytest.approx(-13900.0, rel=1e-6)
+    assert params["SF_C1"] / params["SF_SCALE"] == pytest.approx(0.94, rel=1e-6)
     assert params["VOUT_DARK"] == pytest.approx(1.33)
     assert params["SF_F0"] == pytest.approx(500e6, rel=1e-3)
 
@@ -147,7 +149,7 @@ def test_package_names(tmp_path):
     model_params.write_package(params, path, "tt")
     text = path.read_text()
     assert "package optrx_params;" in text
-    for name in ("ZIN_L_R0", "ZIN_S_TAU2", "MIRROR_L_F0", "TIA_S_TZ", "SF_L_K3", "VOUT_S_DARK"):
+    for name in ("ZIN_L_R0", "ZIN_S_TAU2", "MIRROR_L_F0", "TIA_S_TZ", "SF_L_C7", "VOUT_S_DARK"):
         assert f"localparam real {name} = " in text
 
 
@@ -186,3 +188,10 @@ def test_environment_required(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(model_bench.BenchError):
         model_bench.environment()
+
+
+def test_spread_of_zero_figures():
+    assert model_bench.spread_pct(0.0, 0.0) == 0.0
+    assert model_bench.spread_pct(90.0, 91.0) == pytest.approx(100 / 91)
+    assert model_bench.spread_pct(91.0, 90.0) == pytest.approx(100 / 91)
+    assert model_bench.spread_pct(0.0, 0.5) == pytest.approx(100.0)

@@ -13,8 +13,8 @@ T {30 uA/um, sets tout
 and the output level} 700 145 0 0 0.25 0.25 {}
 T {Rf: about 15 kohm, centres
 80 dBohm over the corners} 100 180 0 0 0.25 0.25 {}
-T {Cf: about 64 fF,
-damps range S} 340 180 0 0 0.25 0.25 {}
+T {Cf: about 74 fF,
+damps the loop} 340 180 0 0 0.25 0.25 {}
 T {wire load} 428 -78 0 1 0.2 0.2 {}
 N 60 -260 680 -260 {lab=vdd}
 N 560 -260 560 -190 {lab=vdd}
@@ -99,7 +99,7 @@ L=63.3
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 110 2 1 {name=Cf model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 110 2 1 {name=Cf model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
 C {devices/capa.sym} 440 -70 0 0 {name=Cw_s
 m=1
 value=5f}

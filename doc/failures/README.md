@@ -29,3 +29,8 @@ the state after a fix name the signoff run that made them.
 | [tia-phase-margin](tia-phase-margin.md) | tia, ccii | The TIA lost its phase margin |
 | [startup-filter-charge](startup-filter-charge.md) | refbuf | The reference filter charged too slowly at power-up |
 | [refbuf-level-shift](refbuf-level-shift.md) | refbuf | The level shift of the reference buffer sat in triode |
+| [noise-band-edge](noise-band-edge.md) | benches | The noise bench stopped short of 50 MHz |
+| [noise-ss-hot](noise-ss-hot.md) | ccii, refbuf | The input-referred noise was over its limit at ss_hot |
+| [range-s-low-supply](range-s-low-supply.md) | rcomp, tia | Range S lost its bandwidth at low supply |
+| [follower-bias-margin](follower-bias-margin.md) | ccii, sf | The follower's bias device had little room at ss_cold with high passives |
+| [m4-crossing-margin](m4-crossing-margin.md) | xstage, ccii | M4 has little room at ff, 85 C and 1.71 V |
