@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work started, and a second reading of the plan added case S1.
 Each row gives the failing case, its severity, the fix that the design carries (or the reason for
 none) and the test or run that covers it. Rows named in the last column are the locked rows of the
-specification unless they are marked as the project's own. A run that has not been made yet is
-said so.
+specification unless they are marked as the project's own. Unless a row names another run, the
+figures in its fix column come from the signoff run at commit c8f7db9 recorded in the README, with
+the drawn core extracted, and the crossing figures from ``make crossings`` at the same commit
+(doc/crossings.md).
 
 Changes made since the review are listed after the table. They were not reviewed by anyone who
 had no part in them.
@@ -44,10 +46,10 @@ had no part in them.
      - With Ai' = 1 the Rcomp and Zref lines ask for a few ohms up to 300 MHz, and the gain margin
        of the Rcomp loop falls to 5.8 dB.
      - high
-     - The replica is one finger in five, so Rcomp is about 200 ohm (range L) and 140 ohm
-       (range S). vref has 108 pF of MIM decoupling. The gain margin of the Rcomp loop is at least
-       13.8 dB. |Zref| is 13 ohm to 97 ohm below 300 MHz, over the 14 ohm line of the plan, and is
-       recorded in doc/blocks.md.
+     - The replica is one finger in five, so Rcomp is about 140 ohm (range L) and 130 ohm
+       (range S) at tt. vref has 108 pF of MIM decoupling. The gain margin of the Rcomp loop is at
+       least 17.7 dB (ff_cold). The magnitude of Zref is 13 ohm to 97 ohm below 300 MHz, over the
+       14 ohm line of the plan, and is recorded in doc/blocks.md (schematic, an earlier commit).
      - row stability_rcomp, ``make blocks`` (block_zref)
    * - R5
      - vbp and vbpc decoupled to vss inject ripple through every PMOS source.
@@ -110,7 +112,7 @@ had no part in them.
      - high
      - Ms2 is one L 2 um source on vbp, M1 and M2 run at lower density, the M4 mirror input runs
        at lower density, and the reference target sits a little above the middle of the window.
-       The worst margin over the signal path is 50.5 mV (ff_hot) on the extracted core.
+       The worst margin over the signal path is 52.7 mV (ss_cold) on the extracted core.
      - project row sat_margin (block_ccii_op), row psrr, ``make crossings``
    * - F2
      - The fold source and its return into z had different drain voltages (0.36 V against 0.67 V
@@ -120,20 +122,23 @@ had no part in them.
        with its gate on y, so rg follows y as f does. rg sits 68 mV (ss_cold) to 108 mV (ff_hot)
        above f, because Mrg carries the whole fold current at the width of Mfg. A Mrg wide
        enough to match the two drains put too much capacitance on z for the TIA
-       (doc/failures/tia-phase-margin.md). The worst rejection is 24.9 dB (ff_hot).
+       (doc/failures/tia-phase-margin.md). The worst rejection is 24.9 dB (ff_hot), and 21.1 dB at
+       the crossing ss, -40 C, 1.71 V with high passives.
      - row psrr
    * - F3
      - The output follower's bias device had 0.218 V across it at ss_cold and gave 0.076 V/V of
        output ripple.
      - medium-high
-     - Mb is two L 1.5 um devices and the TIA input device is wider, so the output sits lower. Mb
-       has 0.18 V and 66 mV of margin at ss_cold. The 0.3 V of the fix direction is not met,
-       because a lower output needs a wider Ms or Mt, and both cost TIA phase margin (see
-       doc/failures/tia-phase-margin.md). The rejection is 27.6 dB at ss_cold.
+     - Mb is two L 1.5 um devices and the TIA input device is wider, so the output sits lower. The
+       M4 mirror output Mno is trimmed to 9.875 um, which takes most of the dark offset current off
+       z and lowers the output further (doc/failures/follower-bias-margin.md). Mb has 81 mV of
+       margin at ss_cold and 64 mV at the crossing with high passives. The 0.3 V of the fix
+       direction is not met, because a lower output needs a wider Ms or Mt, and both cost TIA phase
+       margin. The rejection is 25.1 dB at ss_cold.
      - row psrr, psrr_stretch printed
    * - F4
      - The level shift of the reference buffer had 27 mV across it at ss_cold through the body
-       effect of its shield, and |Zref| reached 97.5 ohm.
+       effect of its shield, and the magnitude of Zref reached 97.5 ohm.
      - high
      - The shield Mlc sits in its own p-well on dl, and the follower's source is one long device.
      - project row sat_margin (the reference buffer's devices are in it), rows stability_refbuf
@@ -142,9 +147,10 @@ had no part in them.
      - The top cell carried no wire load, and with estimated loads the TIA phase margin fell to
        59.3 deg at ss_hot.
      - high
-     - Every net of the top cell carries an estimated load scaled by a parameter wire. The margin
-       is 61.5 deg with the loads and 60.6 deg with twice the loads, both at ss_hot on the extracted
-       core. The 65 deg aim with twice the loads is not met and is listed in signoff/pending.
+     - Every net of the top cell carries an estimated load scaled by a parameter wire. A 2.6 kohm
+       gate resistor in front of the follower device Ms cancels its negative input resistance,
+       and Cf is 5.9 um square (doc/failures/tia-phase-margin.md). The margin is 70.2 deg with
+       the loads and 66.7 deg with twice the loads, both at ss_hot.
      - rows stability_tia and overshoot_s, project row stability_tia_wire2 (wire = 2)
 
 Review of the changed input branch
@@ -168,23 +174,26 @@ it at the corners. The plan it read still had Mrg at 190 um, Ms at 600 um and Mt
      - The TIA phase margin was 44 to 52 deg at every corner, from the Mrg drains on z and the
        wide Ms gate on tout.
      - high
-     - Fixed before the review ended: Mrg is 60 um in four fingers, Ms 200 um and Mt 17 um. The
-       margin is 61.5 deg at ss_hot on the extracted core.
+     - Fixed before the review ended: Mrg is 60 um in four fingers, Ms 200 um and Mt 17 um. With
+       the later gate resistor of Ms (F5), the margin is 70.2 deg at ss_hot.
      - rows stability_tia, project row stability_tia_wire2 (listed)
    * - C2
      - Rcomp acts weakly. X' carries a fifth, so Rcomp referred is about 26 ohm against rx near
        160 ohm, and Zin falls by only about 15%.
      - medium
-     - No change. The bandwidth rows are met with 61% (range L) and 4% (range S) of margin, and
-       a larger Rcomp raises the range L overshoot, which is 4.01% with mismatch against the 4%
-       aim. Rl was shortened from 2.3 to 1.6 um for that reason.
+     - No change to the ratio. The bandwidth rows are met with 58% (range L) and 8% (range S) of
+       margin, and a larger Rcomp raises the range L overshoot. Rl was shortened from 2.3 to 1.6
+       um and then to 1.2 um (doc/failures/range-s-low-supply.md), and the range L overshoot is
+       3.32% with mismatch.
      - rows bw_l, overshoot_l_mismatch, stability_rcomp
    * - C3
      - M4 and M17 keep 56 mV at ff, 85 C, 1.71 V and M1 57 mV at ff_hot, because the x offset
        from y moves by 0.3 V over the corners and the target ignores it.
      - low
      - The target was raised a little above the middle of the window, and dn was lowered with a
-       wider Mnd. The worst margin is 50.5 mV at ff_hot on the extracted core.
+       wider Mnd. M4 keeps 56.5 mV at ss_hot, but 26 mV at ff, 85 C, 1.71 V with high passives,
+       under the 50 mV aim. Three attempts to raise it broke noise_l, bw_s or the rejection
+       (doc/failures/m4-crossing-margin.md), and the aim is listed in signoff/pending.
      - project row sat_margin, ``make crossings``
    * - C4
      - With 10 uA flowing into x the output rises to 1.485 V at ss_cold and Mb keeps 0.225 V.
@@ -202,7 +211,8 @@ it at the corners. The plan it read still had Mrg at 190 um, Ms at 600 um and Mt
    * - C6
      - Mf1 of the reference buffer is close to triode at ff_hot (17 mV in the reviewer's model).
      - low
-     - Mls runs dense with its body on vss, which lifts d. Mf1 keeps 51 mV at ff_hot.
+     - Mls runs dense with its body on vss, which lifts d, and Mf1 is now 400 um. The reference
+       buffer keeps 56.8 mV at ff_hot.
      - project row sat_margin
 
 Changes since the review
@@ -216,3 +226,59 @@ Changes since the review
   virtual ground of the TIA and the NMOS outputs are referenced to vss.
 * The X stage with its replica fingers is the drawn leaf xstage, instantiated from the top beside
   the ccii.
+* The leaf schematics are drawn by hand in xschem. Their netlists were compared with those of the
+  earlier generated sheets by netgen, and they match.
+* The source follower has a gate resistor Rg in front of Ms, inside the sf cell, so its ports
+  are unchanged.
+
+Findings of the model and datasheet stage
+-----------------------------------------
+
+These were found while the model, the datasheet and the crossings were built. They were not read
+by anyone who had no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - N1
+     - The noise deck's decade sweep ended at 47.9 MHz, so its integral left out the top of the
+       band. Integrated to exactly 50 MHz, noise_l was 162.7 nA at ss_hot, over the limit.
+     - high
+     - The deck integrates the density to 50 MHz itself (doc/failures/noise-band-edge.md), and
+       Mf1 of the reference buffer is twice as wide (doc/failures/noise-ss-hot.md). noise_l is
+       158.8 nA at ss_hot. The 152 nA aim is listed in signoff/pending.
+     - row noise_l
+   * - N2
+     - bw_s was 98.8 MHz at ff, 85 C, 1.71 V with high passives, and the range L overshoot with
+       mismatch was 4.09% against the 4% aim.
+     - medium
+     - Rl 1.2 um, Rs 30 um and Cf 5.9 um square with the follower's gate resistor
+       (doc/failures/range-s-low-supply.md). bw_s is 103.7 MHz at that crossing and the mismatch
+       overshoot 3.32%.
+     - rows bw_s and overshoot_l_mismatch, ``make crossings``
+   * - N3
+     - With twice the wire loads the TIA phase margin was 60.65 deg at ss_hot, under the 65 deg
+       aim, because the follower's input showed a negative resistance near crossover.
+     - medium
+     - See F5. 66.7 deg at ss_hot with twice the loads.
+     - project row stability_tia_wire2
+   * - N4
+     - The follower's bias device kept 43.5 mV at ss, -40 C, 1.71 V with high passives.
+     - low
+     - See F3. 64 mV at that crossing.
+     - ``make crossings`` (block_ccii_op)
+   * - N5
+     - A real-number model built from one fit of the whole chain would hide which block moved.
+     - medium
+     - The model takes each block from its own bench (block_zin, block_mirror, block_tia) at the
+       corner of the run, and the model bench holds its range L bandwidth to the chain's. The
+       worst error is 5.0% (ff_hot). A planted Rcomp leg of twice its length is caught by the
+       model's predicted overshoot (fault_rcomp_leg).
+     - rows model_bw and model_overshoot_l (own), fault_rcomp_leg
+

@@ -8,7 +8,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
-from block_tables import STAMP, TableError, read_figures, rounded
+from block_tables import STAMP, TableError, commit, read_figures, rounded
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -221,15 +221,6 @@ def skipped_text(skipped):
         names = ", ".join(skipped["samples"])
         parts.append(f"Mismatch rows ({names}) are not applied, because the crossings run no samples.")
     return " ".join(parts)
-
-
-def commit():
-    def git(*words):
-        return subprocess.run(["git", *words], cwd=ROOT, check=True, capture_output=True,
-                              text=True).stdout.strip()
-
-    head = git("rev-parse", "--short", "HEAD")
-    return head + (" plus uncommitted changes" if git("status", "--porcelain") else "")
 
 
 def wrapped(text):

@@ -16,7 +16,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import eye  # noqa: E402
-import wrdata  # noqa: E402
+import wrdata
+from block_tables import commit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "optrx_model.sv"
@@ -58,7 +59,7 @@ PRBS15_LENGTH = 32767
 # Eye plots and page
 WIDTH_IN, HEIGHT_IN, DPI = 6.0, 4.0, 100
 PAGE_WIDTH = 100
-COMMIT_PHRASE = "the run of `make model-records` at commit COMMIT"
+COMMIT_PHRASE = "the run of `make model-records` at commit {commit}"
 TRACE_RESOLUTION_V = 1e-5
 
 
@@ -394,6 +395,8 @@ def paragraph(text):
 
 
 def write_page(path, plot_folder, thd, check, eyes, version, params):
+    global COMMIT_PHRASE
+    COMMIT_PHRASE = COMMIT_PHRASE.format(commit=commit())
     params_path = params.relative_to(ROOT) if params.is_relative_to(ROOT) else params
     figure, bench = check
 

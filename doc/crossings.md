@@ -32,8 +32,8 @@ non-zero exit of signoff means a failed run, and `scripts/crossings.py` judges t
 
 Every figure is a schematic figure, with the estimated wire loads of the leaf cells and no
 extraction, and is the printed value rounded to four significant digits. This page was written at
-commit 9db8eef plus uncommitted changes. A failed run, a missing or garbled log, or a figure that is
-missing at one crossing stops the target and leaves the page unchanged.
+commit c8f7db9. A failed run, a missing or garbled log, or a figure that is missing at one crossing
+stops the target and leaves the page unchanged.
 
 | Bench | Deck | Post script |
 |---|---|---|
@@ -62,12 +62,11 @@ The table below lists every value that misses a row.
 
 | Bench | Figure | Crossing | Value | Limit |
 |---|---|---|---|---|
-| psrr | psrr_db | ff_hot_lv | 28.01 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ss_cold_rhigh | 19.27 | at least 20 dB (psrr) |
-| psrr | psrr_db | ss_cold_rhigh | 19.27 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ss_hot_rhigh | 25.08 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ff_cold_rlow | 27.68 | at least 30 dB (psrr_stretch, stretch) |
-| psrr | psrr_db | ff_hot_rlow | 26.26 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ff_hot_lv | 27.82 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ss_cold_rhigh | 21.12 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ss_hot_rhigh | 26.1 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ff_cold_rlow | 27.43 | at least 30 dB (psrr_stretch, stretch) |
+| psrr | psrr_db | ff_hot_rlow | 26.1 | at least 30 dB (psrr_stretch, stretch) |
 
 ## block_ccii_op
 
@@ -87,127 +86,127 @@ The table below lists every value that misses a row.
 | mfs_sat_mv |  | 314.1 | 436.5 | 226.5 | 322.6 | 431.9 | 537.1 |
 | mfg_sat_mv |  | 704.3 | 347.9 | 608.4 | 442.2 | 614 | 444.8 |
 | mrs_sat_mv |  | 236.7 | 318.9 | 158.2 | 222.8 | 342.1 | 401.4 |
-| mrg_sat_mv |  | 530.9 | 73.76 | 522 | 277.4 | 327.1 | 74.41 |
+| mrg_sat_mv |  | 530.9 | 73.76 | 522.9 | 277.4 | 327.1 | 74.41 |
 | mfd_sat_mv |  | 574.9 | 435.1 | 576 | 479.2 | 530.3 | 431.6 |
 | mnd_sat_mv |  | 558 | 422.6 | 556.1 | 465.9 | 514.9 | 425 |
 | refbuf_sat_mv |  | 159.5 | 132.6 | 53.92 | 132.2 | 247.4 | 62.24 |
-| tia_sat_mv |  | 190.2 | 220.3 | 178.4 | 188.4 | 224.4 | 234.8 |
-| sf_sat_mv |  | 272.4 | 423.1 | 84.8 | 204 | 494.1 | 605.7 |
+| tia_sat_mv |  | 189.3 | 217.8 | 176.9 | 186.1 | 223.3 | 233.1 |
+| sf_sat_mv |  | 255 | 395 | 63.87 | 175.7 | 476.9 | 582.9 |
 | sat_margin_mv | at least 0 mV (sat_margin) | 159.5 | 26.41 | 53.92 | 58.33 | 222.8 | 62.24 |
 
 ## block_zin
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| zin_l_1mhz_ohm |  | 124.2 | 144.6 | 128 | 140.3 | 125.6 | 127.7 |
-| zin_l_10mhz_ohm |  | 123.6 | 143.9 | 127.4 | 139.1 | 124.7 | 129.2 |
-| zin_l_100mhz_ohm |  | 158.5 | 192.5 | 167.2 | 187.6 | 160.9 | 179.7 |
-| zin_l_1mhz_deg |  | -0.04301 | 0.133 | 0.7393 | 0.4251 | -0.1344 | -0.4677 |
-| zin_l_10mhz_deg |  | 1.878 | 3.179 | 1.958 | 2.587 | 2.279 | 5.836 |
-| zin_l_100mhz_deg |  | 11.92 | 11.3 | 12.99 | 12.39 | 11.81 | 12.37 |
-| zin_l_peak_ohm |  | 215 | 255.6 | 230.5 | 256.1 | 216.8 | 247.4 |
+| zin_l_1mhz_ohm |  | 124.1 | 144.6 | 127.9 | 140.3 | 125.6 | 127.6 |
+| zin_l_10mhz_ohm |  | 123.6 | 143.9 | 127.4 | 139.1 | 124.8 | 129.2 |
+| zin_l_100mhz_ohm |  | 158.5 | 192.5 | 167.5 | 187.8 | 160.9 | 179.7 |
+| zin_l_1mhz_deg |  | -0.02805 | 0.1442 | 0.9086 | 0.4846 | -0.1279 | -0.4606 |
+| zin_l_10mhz_deg |  | 1.869 | 3.168 | 1.825 | 2.534 | 2.275 | 5.831 |
+| zin_l_100mhz_deg |  | 11.93 | 11.3 | 13.15 | 12.41 | 11.82 | 12.37 |
+| zin_l_peak_ohm |  | 214.9 | 255.5 | 230.4 | 256 | 216.8 | 247.4 |
 | zin_l_peak_mhz |  | 467.7 | 416.9 | 446.7 | 407.4 | 478.6 | 436.5 |
-| zin_l_re_min_ohm |  | 123.5 | 135.1 | 126.2 | 123.6 | 124.6 | 125.7 |
-| zin_s_1mhz_ohm |  | 125.8 | 146.7 | 130.1 | 142.4 | 127.3 | 129.3 |
-| zin_s_10mhz_ohm |  | 125.3 | 146 | 129.5 | 141.2 | 126.4 | 130.8 |
-| zin_s_100mhz_ohm |  | 158.9 | 192.6 | 167.6 | 187.7 | 161.5 | 179.9 |
-| zin_s_1mhz_deg |  | -0.05177 | 0.1191 | 0.7157 | 0.4064 | -0.1417 | -0.4718 |
-| zin_s_10mhz_deg |  | 1.763 | 3.011 | 1.809 | 2.421 | 2.161 | 5.659 |
-| zin_s_100mhz_deg |  | 11.34 | 10.64 | 12.26 | 11.71 | 11.23 | 11.8 |
-| zin_s_peak_ohm |  | 213.1 | 253 | 228.4 | 253.8 | 214.7 | 245 |
+| zin_l_re_min_ohm |  | 123.5 | 135 | 125.7 | 123.5 | 124.6 | 125.7 |
+| zin_s_1mhz_ohm |  | 125.8 | 146.7 | 130 | 142.4 | 127.3 | 129.3 |
+| zin_s_10mhz_ohm |  | 125.3 | 145.9 | 129.5 | 141.2 | 126.4 | 130.8 |
+| zin_s_100mhz_ohm |  | 159 | 192.6 | 167.9 | 187.8 | 161.5 | 179.9 |
+| zin_s_1mhz_deg |  | -0.037 | 0.13 | 0.8822 | 0.4651 | -0.1353 | -0.4647 |
+| zin_s_10mhz_deg |  | 1.754 | 3.001 | 1.679 | 2.37 | 2.157 | 5.654 |
+| zin_s_100mhz_deg |  | 11.35 | 10.63 | 12.42 | 11.74 | 11.23 | 11.8 |
+| zin_s_peak_ohm |  | 213.1 | 252.9 | 228.2 | 253.7 | 214.7 | 245 |
 | zin_s_peak_mhz |  | 467.7 | 416.9 | 457.1 | 407.4 | 478.6 | 446.7 |
-| zin_s_re_min_ohm |  | 125.2 | 135.8 | 128.3 | 124.2 | 126.3 | 127.4 |
+| zin_s_re_min_ohm |  | 125.2 | 135.8 | 127.8 | 124.2 | 126.3 | 127.4 |
 
 ## block_zref
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
 | zref_l_1khz_ohm |  | 14.62 | 25.42 | 18.07 | 20.72 | 16.83 | 43.06 |
-| zref_l_1mhz_ohm |  | 36.27 | 52.4 | 39.3 | 44.2 | 40.77 | 84.65 |
-| zref_l_10mhz_ohm |  | 49.46 | 60.34 | 48.31 | 54.02 | 53.63 | 95.43 |
+| zref_l_1mhz_ohm |  | 36.27 | 52.4 | 39.31 | 44.2 | 40.77 | 84.65 |
+| zref_l_10mhz_ohm |  | 49.46 | 60.34 | 48.3 | 54.01 | 53.63 | 95.43 |
 | zref_l_100mhz_ohm |  | 19.34 | 14.22 | 14.6 | 14.21 | 19.28 | 17.62 |
 | zref_l_300mhz_ohm |  | 5.495 | 4.313 | 4.326 | 4.306 | 5.51 | 5.452 |
-| zref_l_peak_ohm |  | 53.2 | 60.77 | 49.33 | 55.35 | 54.05 | 100.2 |
-| zref_l_peak_mhz |  | 28.18 | 6.918 | 19.95 | 18.62 | 15.14 | 5.495 |
+| zref_l_peak_ohm |  | 53.2 | 60.77 | 49.28 | 55.34 | 54.05 | 100.2 |
+| zref_l_peak_mhz |  | 28.18 | 6.918 | 19.5 | 18.62 | 15.14 | 5.495 |
 | zref_s_1khz_ohm |  | 14.62 | 25.43 | 18.07 | 20.72 | 16.83 | 43.06 |
 | zref_s_1mhz_ohm |  | 36.27 | 52.4 | 39.3 | 44.2 | 40.77 | 84.65 |
 | zref_s_10mhz_ohm |  | 49.44 | 60.23 | 48.3 | 53.98 | 53.58 | 94.91 |
-| zref_s_100mhz_ohm |  | 19.34 | 14.27 | 14.63 | 14.26 | 19.26 | 17.68 |
+| zref_s_100mhz_ohm |  | 19.34 | 14.27 | 14.64 | 14.27 | 19.26 | 17.68 |
 | zref_s_300mhz_ohm |  | 5.481 | 4.297 | 4.316 | 4.291 | 5.493 | 5.431 |
-| zref_s_peak_ohm |  | 52.76 | 60.72 | 49.23 | 55.12 | 53.9 | 100.1 |
+| zref_s_peak_ohm |  | 52.76 | 60.72 | 49.22 | 55.12 | 53.9 | 100.1 |
 | zref_s_peak_mhz |  | 26.92 | 6.761 | 19.05 | 18.2 | 14.45 | 5.495 |
 
 ## stab
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| tia_pm_l_deg |  | 78.06 | 88.51 | 93.01 | 83.12 | 84.38 | 74.84 |
+| tia_pm_l_deg |  | 77.93 | 88 | 93.03 | 82.94 | 84.13 | 74.57 |
 | rcomp_gm_l_db |  | 19.99 | 19.44 | 18.34 | 19.01 | 19.96 | 20.54 |
-| refbuf_pm_l_deg |  | 61.27 | 70.82 | 64.59 | 63.66 | 66.8 | 78.14 |
-| tia_pm_s_deg |  | 78.55 | 89.7 | 93.42 | 84.12 | 84.92 | 75.78 |
-| rcomp_gm_s_db |  | 24.49 | 24.3 | 22.57 | 23.48 | 24.59 | 25.43 |
-| refbuf_pm_s_deg |  | 61.92 | 71.21 | 64.96 | 64.11 | 67.44 | 78.48 |
-| tia_pm_deg | at least 65 deg (stability_tia_wire2), at least 60 deg (stability_tia) | 78.06 | 88.51 | 93.01 | 83.12 | 84.38 | 74.84 |
+| refbuf_pm_l_deg |  | 61.27 | 70.82 | 64.62 | 63.67 | 66.8 | 78.14 |
+| tia_pm_s_deg |  | 78.43 | 89.17 | 93.43 | 83.95 | 84.67 | 75.53 |
+| rcomp_gm_s_db |  | 24.49 | 24.31 | 22.58 | 23.49 | 24.59 | 25.43 |
+| refbuf_pm_s_deg |  | 61.93 | 71.21 | 64.97 | 64.12 | 67.44 | 78.48 |
+| tia_pm_deg | at least 65 deg (stability_tia_wire2), at least 60 deg (stability_tia) | 77.93 | 88 | 93.03 | 82.94 | 84.13 | 74.57 |
 | rcomp_gm_db | at least 6 dB (stability_rcomp) | 19.99 | 19.44 | 18.34 | 19.01 | 19.96 | 20.54 |
-| refbuf_pm_deg | at least 45 deg (stability_refbuf) | 61.27 | 70.82 | 64.59 | 63.66 | 66.8 | 78.14 |
+| refbuf_pm_deg | at least 45 deg (stability_refbuf) | 61.27 | 70.82 | 64.62 | 63.67 | 66.8 | 78.14 |
 
 ## ac_l
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| zt_ref |  | 78.64 | 81.54 | 80.9 | 81.43 | 78.76 | 79 |
-| f_3db |  | 9.895e+07 | 7.313e+07 | 8.154e+07 | 7.611e+07 | 9.756e+07 | 9.239e+07 |
-| zt_db | 78 to 82 dBohm (zt_l) | 78.64 | 81.54 | 80.9 | 81.43 | 78.76 | 79 |
-| bw_mhz | at least 50 MHz (bw_l) | 98.95 | 73.13 | 81.54 | 76.11 | 97.56 | 92.39 |
+| zt_ref |  | 78.69 | 81.59 | 80.82 | 81.46 | 78.81 | 79.06 |
+| f_3db |  | 9.906e+07 | 7.323e+07 | 8.178e+07 | 7.624e+07 | 9.765e+07 | 9.25e+07 |
+| zt_db | 78 to 82 dBohm (zt_l) | 78.69 | 81.59 | 80.82 | 81.46 | 78.81 | 79.06 |
+| bw_mhz | at least 50 MHz (bw_l) | 99.06 | 73.23 | 81.78 | 76.24 | 97.65 | 92.5 |
 
 ## ac_s
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| zt_ref |  | 78.65 | 81.54 | 80.9 | 81.43 | 78.76 | 79 |
-| f_3db |  | 1.608e+08 | 1.035e+08 | 1.11e+08 | 1.071e+08 | 1.597e+08 | 1.548e+08 |
-| zt_db | 78 to 82 dBohm (zt_s) | 78.65 | 81.54 | 80.9 | 81.43 | 78.76 | 79 |
-| bw_mhz | at least 100 MHz (bw_s) | 160.8 | 103.5 | 111 | 107.1 | 159.7 | 154.8 |
+| zt_ref |  | 78.69 | 81.59 | 80.82 | 81.46 | 78.81 | 79.06 |
+| f_3db |  | 1.61e+08 | 1.037e+08 | 1.111e+08 | 1.072e+08 | 1.599e+08 | 1.55e+08 |
+| zt_db | 78 to 82 dBohm (zt_s) | 78.69 | 81.59 | 80.82 | 81.46 | 78.81 | 79.06 |
+| bw_mhz | at least 100 MHz (bw_s) | 161 | 103.7 | 111.1 | 107.2 | 159.9 | 155 |
 
 ## step_l
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| v_dark |  | 1.498 | 1.095 | 1.507 | 1.332 | 1.261 | 1.091 |
-| v_lit |  | 1.413 | 0.9763 | 1.394 | 1.214 | 1.175 | 1.003 |
-| v_end |  | 1.498 | 1.095 | 1.507 | 1.332 | 1.261 | 1.091 |
-| v_low |  | 1.41 | 0.9743 | 1.393 | 1.212 | 1.172 | 0.9995 |
-| v_high |  | 1.501 | 1.097 | 1.509 | 1.334 | 1.263 | 1.094 |
-| overshoot_on |  | 2.799 | 1.747 | 1.713 | 2.015 | 2.752 | 3.365 |
-| overshoot_off |  | 2.815 | 1.774 | 1.728 | 2.056 | 2.756 | 3.428 |
-| overshoot_pct | at most 5 % (overshoot_l) | 2.815 | 1.774 | 1.728 | 2.056 | 2.756 | 3.428 |
+| v_dark |  | 1.516 | 1.123 | 1.528 | 1.36 | 1.278 | 1.114 |
+| v_lit |  | 1.43 | 1.004 | 1.415 | 1.242 | 1.191 | 1.025 |
+| v_end |  | 1.516 | 1.123 | 1.528 | 1.36 | 1.278 | 1.114 |
+| v_low |  | 1.427 | 1.001 | 1.413 | 1.239 | 1.189 | 1.022 |
+| v_high |  | 1.518 | 1.125 | 1.53 | 1.363 | 1.281 | 1.117 |
+| overshoot_on |  | 2.802 | 1.764 | 1.723 | 2.038 | 2.756 | 3.376 |
+| overshoot_off |  | 2.819 | 1.789 | 1.749 | 2.084 | 2.761 | 3.44 |
+| overshoot_pct | at most 5 % (overshoot_l) | 2.819 | 1.789 | 1.749 | 2.084 | 2.761 | 3.44 |
 
 ## step_s
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| v_dark |  | 1.498 | 1.095 | 1.507 | 1.332 | 1.261 | 1.091 |
-| v_lit |  | 1.413 | 0.9763 | 1.394 | 1.214 | 1.175 | 1.003 |
-| v_end |  | 1.498 | 1.095 | 1.507 | 1.332 | 1.261 | 1.091 |
-| v_low |  | 1.411 | 0.9763 | 1.394 | 1.214 | 1.173 | 0.9999 |
-| v_high |  | 1.5 | 1.095 | 1.507 | 1.332 | 1.262 | 1.094 |
-| overshoot_on |  | 1.547 | 0.003953 | 0.005324 | 0.005089 | 1.363 | 2.898 |
-| overshoot_off |  | 1.62 | 0.00589 | 0.004439 | 0.003395 | 1.384 | 3.555 |
-| overshoot_pct | at most 5 % (overshoot_s) | 1.62 | 0.00589 | 0.005324 | 0.005089 | 1.384 | 3.555 |
+| v_dark |  | 1.516 | 1.123 | 1.528 | 1.36 | 1.278 | 1.114 |
+| v_lit |  | 1.43 | 1.004 | 1.415 | 1.242 | 1.191 | 1.025 |
+| v_end |  | 1.516 | 1.123 | 1.528 | 1.36 | 1.278 | 1.114 |
+| v_low |  | 1.428 | 1.004 | 1.415 | 1.242 | 1.19 | 1.022 |
+| v_high |  | 1.517 | 1.123 | 1.528 | 1.36 | 1.279 | 1.117 |
+| overshoot_on |  | 1.57 | 0.004176 | 0.006211 | 0.005062 | 1.383 | 2.968 |
+| overshoot_off |  | 1.655 | 0.008356 | 0.003551 | 0.003377 | 1.411 | 3.617 |
+| overshoot_pct | at most 5 % (overshoot_s) | 1.655 | 0.008356 | 0.006211 | 0.005062 | 1.411 | 3.617 |
 
 ## noise_l
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| in_rms_na | at most 160 nA (noise_l) | 130.9 | 154.5 | 126.5 | 155.9 | 129.5 | 155.2 |
+| in_rms_na | at most 160 nA (noise_l) | 130.9 | 154.3 | 126.4 | 155.8 | 129.5 | 155.1 |
 
 ## psrr
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rhigh | ss_hot_rhigh | ff_cold_rlow | ff_hot_rlow |
 |---|---|---|---|---|---|---|---|
-| psrr_l_db |  | 33 | 28.01 | 22.11 | 31.37 | 27.68 | 26.26 |
-| psrr_s_db |  | 36.52 | 37.09 | 19.27 | 25.08 | 34.11 | 32.83 |
-| psrr_db | at least 20 dB (psrr), at least 30 dB (psrr_stretch, stretch) | 33 | 28.01 stretch | **19.27** missed | 25.08 stretch | 27.68 stretch | 26.26 stretch |
+| psrr_l_db |  | 32.8 | 27.82 | 24.79 | 33.68 | 27.43 | 26.1 |
+| psrr_s_db |  | 38.37 | 37.58 | 21.12 | 26.1 | 33.65 | 32.53 |
+| psrr_db | at least 20 dB (psrr), at least 30 dB (psrr_stretch, stretch) | 32.8 | 27.82 stretch | 21.12 stretch | 26.1 stretch | 27.43 stretch | 26.1 stretch |
 
 ## startup
 
@@ -215,4 +214,4 @@ The table below lists every value that misses a row.
 |---|---|---|---|---|---|---|---|
 | v_peak |  | 1.89 | 1.71 | 1.71 | 1.71 | 1.89 | 1.89 |
 | t_supply |  | 9e-07 | 9e-07 | 9e-07 | 9e-07 | 9e-07 | 9e-07 |
-| settle_us | at most 5 us (startup) | 2.572 | 3.768 | 4.348 | 4.062 | 2.283 | 2.353 |
+| settle_us | at most 5 us (startup) | 2.583 | 3.877 | 4.362 | 4.112 | 2.292 | 2.377 |

@@ -73,13 +73,64 @@ bandwidth unused, and a photodiode larger than 3 pF in range S peaks.
 
 ## Electrical characteristics
 
-FIGURES_PLACEHOLDER
+Every figure below comes from `signoff run signoff/optrx.toml` at commit c8f7db9, the run that CI
+makes. The X stage (xstage) is simulated from its extracted layout and the other blocks from their
+schematics, with junction areas and estimated wire loads. Typical is tt (1.8 V, 27 C). Worst is
+the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -40 to
+85 C, passives at their low and high ends), and for the mismatch rows the worst of 30 fixed-seed
+samples at each corner. The photodiode is 10 pF in range L and 3 pF in range S, and out drives
+1 pF.
+
+### Range L (range_s low, 10 pF)
+
+| Parameter | Conditions | Typical | Worst | Limit | Unit |
+|---|---|---|---|---|---|
+| Transimpedance | 1 MHz | 80.26 | 78.38 (ss_cold), 81.62 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
+| Bandwidth | -3 dB from 1 MHz | 86.8 | 79.1 (ff_hot) | at least 50 | MHz |
+| Step overshoot | 10 uA pulse, 0.5 ns edges | 3.01 | 3.01 (tt) | at most 5 | % |
+| Step overshoot with mismatch | 30 samples a corner | | 3.32 (tt, sample 5) | at most 5 | % |
+| Input-referred noise | 1 kHz to 50 MHz | 145.3 | 158.8 (ss_hot) | at most 160 | nA rms |
+| Supply rejection | 10 MHz, vdd to out | 30.3 | 24.9 (ff_hot) | at least 20 | dB |
+| Eye opening | PRBS-7, 0 and 10 uA, 100 Mb/s | 99.4 | 99.1 (ss_cold) | at least 70 typical, 50 | % |
+| THD | 1 MHz sine from 0 to 10 uA | 0.058 | 0.26 (ss_cold) | at most 1 (stretch) | % |
+| TIA phase margin | | 82.8 | 70.2 (ss_hot) | at least 60 | deg |
+| TIA phase margin, twice the wire loads | | 76.7 | 66.7 (ss_hot) | at least 65 (own row) | deg |
+| Rcomp loop gain margin | | 19.3 | 17.7 (ff_cold) | at least 6 | dB |
+
+### Range S (range_s high, 3 pF)
+
+| Parameter | Conditions | Typical | Worst | Limit | Unit |
+|---|---|---|---|---|---|
+| Transimpedance | 1 MHz | 80.26 | 78.38 (ss_cold), 81.62 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
+| Bandwidth | -3 dB from 1 MHz | 131.3 | 108.5 (ff_hot) | at least 100 | MHz |
+| Step overshoot | 10 uA pulse, 0.5 ns edges | 1.01 | 3.77 (ss_hot) | at most 5 | % |
+| Step overshoot with mismatch | 30 samples a corner | | 4.22 (ss_hot, sample 23) | at most 5 | % |
+| Supply rejection | 10 MHz, vdd to out | 39.6 | 25.1 (ss_cold) | at least 20 | dB |
+| Eye opening | PRBS-7, 0 and 10 uA, 200 Mb/s | 98.5 | 90.2 (ff_hot) | at least 70 typical, 50 | % |
+| TIA phase margin | | 83.5 | 71.0 (ss_hot) | at least 60 | deg |
+| Rcomp loop gain margin | | 23.9 | 22.1 (ff_cold) | at least 6 | dB |
+
+### Both ranges
+
+| Parameter | Conditions | Typical | Worst | Limit | Unit |
+|---|---|---|---|---|---|
+| Supply power | dark, with the 20 uA reference | 3.49 | | at most 7.2 (typical) | mW |
+| Start-up | vdd ramp of 1 us, to within 2 mV of the final output | 3.22 | 3.92 (ff_cold) | at most 5 | us |
+| Reference buffer phase margin | | 64.4 | 62.8 (ss_hot) | at least 45 | deg |
+| Replica share I(X')/Ix | small signal | 0.1998 | 0.1972 (ss_cold), 0.2018 (ff_cold) | 0.18 to 0.22 (own row) | |
+| Saturation margin | worst device of the signal path, dark | 136 | 52.7 (ss_cold) | at least 0 (own row) | mV |
+| Output level in the dark | | 1.31 | | | V |
+| Model bandwidth error | range L, model against transistors | 3.2 | 5.0 (ff_hot) | at most 15 | % |
+
+The figures in the first two tables come from transistors. The model bandwidth error compares the
+SystemVerilog model with the transistors at each corner, in Icarus Verilog and in Verilator, which
+agree to the printed digit.
 
 ## Curves
 
 The curves come from `make datasheet`, which runs the curve decks in `benches/` through
 `signoff sim` and draws them with `scripts/datasheet_plots.py`. Each plot's caption names the
-view. PLOTS_RUN_PLACEHOLDER
+view. The plots on this page were made by `make datasheet` on the design of commit c8f7db9.
 
 ![Transimpedance in range L at the five corners](plots/transimpedance_l.png)
 ![Transimpedance in range S at the five corners](plots/transimpedance_s.png)
@@ -114,10 +165,11 @@ at a fixed 2 ps step and runs in Icarus Verilog and Verilator. The equations fol
 The parameters are fitted to block benches (block_zin, block_mirror, block_tia) at one corner and
 written as the package `optrx_params`. `make model` writes the package for tt under
 `build/model/spec/model/tt/`, and `make model MODEL_CORNER=ss_hot` for another corner. In the
-signoff run, the model's range L bandwidth agrees with the transistors within MODEL_BW_PLACEHOLDER
-at every corner. The static curves hold from 0 to 40 uA of photocurrent, so never drive the model
-outside that range. The model's distortion is lower than that of the transistors (THD at 10 uA is
-MODEL_THD_PLACEHOLDER). The records of `make model-records` are on the
+signoff run, the model's range L bandwidth agrees with the transistors within 5.0%
+at every corner (ff_hot is the worst). The static curves hold from 0 to 40 uA of photocurrent, so never drive the model
+outside that range. The model's distortion follows its fitted static curves, so it differs a little from that of the
+transistors (THD at 10 uA in range L is 0.069% in the model against 0.058% on the transistors at
+tt). The records of `make model-records` are on the
 [model records](model_records.md) page.
 
 ## Schematics and layout
@@ -137,4 +189,15 @@ netlist is what every row simulates. `make schematic-png` and `make layout-png` 
 
 ## Known limits
 
-LIMITS_PLACEHOLDER
+Every row of the specification is met in the signoff run above. Two aims of the project, which
+leave room beyond the limits, are not met and stay listed in `signoff/pending`:
+
+- The input-referred noise is 158.8 nA at ss_hot, against the 160 nA limit and the 152 nA aim.
+  Keep the noise of your own circuit on in small, because the margin is thin.
+- At ff, 85 C and 1.71 V with high passives (a crossing of the supply and temperature ranges), M4
+  of the X stage keeps 26 mV of saturation margin, against a 50 mV aim. Every row still holds
+  there (see doc/crossings.md).
+
+The supply rejection at 10 MHz is 24.9 dB at its worst, so the 30 dB stretch row is missed. At tt
+the rejection falls below 0 dB from about 55 MHz (range L) or 90 MHz (range S) up to about 500 MHz
+(see the supply rejection curve), so keep the receiver's supply clean in that band.

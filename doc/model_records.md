@@ -3,12 +3,12 @@
 The records on this page come from the real-number model of laith-optrx, not from transistors. The
 model (`model/optrx_model.sv`) follows the receiver block by block: the input impedance that the
 photodiode sees, the Z mirror, the TIA and the source follower, each a small linear filter on a
-cubic static curve. Its parameters are fitted to the block benches at one corner, and here that
-corner is tt. They are read from `build/model/spec/model/tt/optrx_params.sv`, which the model bench
-writes. Verilator 5.046 runs the testbench `model/optrx_records_tb.sv` around the model at the
-model's own 2 ps step.
+static curve, a polynomial of order 7. Its parameters are fitted to the block benches at one corner,
+and here that corner is tt. They are read from `build/model/spec/model/tt/optrx_params.sv`, which
+the model bench writes. Verilator 5.046 runs the testbench `model/optrx_records_tb.sv` around the
+model at the model's own 2 ps step.
 
-The figures below are from the run of `make model-records` at commit COMMIT. You can remake them
+The figures below are from the run of `make model-records` on the design of commit c8f7db9. You can remake them
 with `make model-records`, which runs the model bench at tt
 (`signoff sim signoff/optrx.toml model --corner tt --samples 0 --out build/model`) and then
 `scripts/model_records.py`. The script keeps one run folder for each record under
@@ -24,24 +24,23 @@ over the fundamental, in percent. The table also gives the amplitude of the outp
 
 | A (uA) | Fundamental, range L (mV) | THD, range L (%) | Fundamental, range S (mV) | THD, range S (%) |
 |---|---|---|---|---|
-| 1 | 5.16 | 0.00588 | 5.16 | 0.00589 |
-| 2 | 10.33 | 0.0107 | 10.33 | 0.0107 |
-| 5 | 25.83 | 0.0189 | 25.83 | 0.0189 |
-| 10 | 51.68 | 0.0142 | 51.68 | 0.0142 |
-| 20 | 103.21 | 0.0906 | 103.21 | 0.0905 |
-| 30 | 154.19 | 0.294 | 154.19 | 0.294 |
-| 40 | 204.22 | 0.607 | 204.22 | 0.607 |
+| 1 | 5.15 | 0.00297 | 5.15 | 0.00303 |
+| 2 | 10.30 | 0.00731 | 10.31 | 0.00741 |
+| 5 | 25.75 | 0.0262 | 25.75 | 0.0263 |
+| 10 | 51.43 | 0.0687 | 51.43 | 0.0688 |
+| 20 | 102.50 | 0.177 | 102.50 | 0.177 |
+| 30 | 153.04 | 0.341 | 153.04 | 0.341 |
+| 40 | 202.72 | 0.616 | 202.72 | 0.616 |
 
 The thd bench takes only the last period, interpolated onto 1000 points by ngspice's `fourier`.
-Applied to the model's record at 10 uA in range L, that method gives 0.01414%, against 0.01416% from
+Applied to the model's record at 10 uA in range L, that method gives 0.06864%, against 0.0687% from
 4 periods.
 
-Note that the static curves of the model are cubic fits to the block benches' DC sweeps, which reach
-45 uA into the mirror and 40 uA out of Z into the TIA. The mirror passes about four fifths of the
-photocurrent to Z, so the 40 uA record stays inside both sweeps. The distortion is that of the cubic
-fits, however, and the thd bench remains the figure for the transistors. The quadratic and cubic
-terms of the fits partly cancel in the second harmonic near 10 uA, so THD does not grow steadily
-with A.
+Note that the static curves of the model are fits to the block benches' DC sweeps, which reach 45 uA
+into the mirror and 40 uA out of Z into the TIA. The mirror passes about four fifths of the
+photocurrent to Z, so the 40 uA record stays inside both sweeps, and the model must not be driven
+beyond them. The distortion is that of the fits, so the thd bench on the transistors remains the
+figure for the receiver, and the datasheet gives both.
 
 ## Eye
 
@@ -54,10 +53,10 @@ the phase step of the sweep in eye.py, so the decimation does not change the ope
 
 | Range | Bit rate (Mb/s) | Bits measured | 10 uA step (mV) | Eye opening (%) |
 |---|---|---|---|---|
-| L | 100 | 32767 | 103.34 | 99.96 |
-| L | 200 | 32767 | 103.34 | 80.94 |
-| S | 100 | 32767 | 103.35 | 100.00 |
-| S | 200 | 32767 | 103.35 | 99.77 |
+| L | 100 | 32767 | 102.85 | 99.91 |
+| L | 200 | 32767 | 102.85 | 74.59 |
+| S | 100 | 32767 | 102.85 | 100.00 |
+| S | 200 | 32767 | 102.85 | 96.96 |
 
 Each plot draws every two-bit trace of the pattern from the photocurrent's mid-level crossing, with
 the settled dark and 10 uA levels dashed.

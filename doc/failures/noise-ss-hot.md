@@ -15,7 +15,7 @@ density rises with frequency.
 (40 um), so the follower's gm rises at the same current. That alone gave 158.4 nA at ss_hot, and
 the reference buffer's phase margin rose from 56 to 63 deg. With the later changes of
 [range-s-low-supply](range-s-low-supply.md), [tia-phase-margin](tia-phase-margin.md) and
-[follower-bias-margin](follower-bias-margin.md), noise_l is 158.9 nA at ss_hot in the signoff run
+[follower-bias-margin](follower-bias-margin.md), noise_l is 158.8 nA at ss_hot in the signoff run
 recorded in the README.
 The 152 nA aim is not reached and stays listed in signoff/pending.
 
