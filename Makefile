@@ -12,17 +12,17 @@ MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle func
 all: typical
 
 # Python for the measurement scripts
-# A Debian Python refuses pip installs, so a missing numpy or pytest goes into a venv under build/,
+# A Debian Python refuses pip installs, so a missing numpy, pytest or matplotlib goes into a venv under build/,
 # and that venv comes first on PATH for every command that make runs, signoff's scripts included.
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 python:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || { \
-		echo "python: installing numpy and pytest into $(VENV)"; \
-		$(PYTHON) -m venv --system-site-packages $(VENV) && \
-		$(VENV)/bin/python3 -m pip install --quiet numpy pytest; }
-	@$(PYTHON) -c 'import numpy, pytest'
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || { \
+		echo "python: installing numpy, pytest and matplotlib into $(VENV)"; \
+		{ test -x $(VENV)/bin/python3 || $(PYTHON) -m venv --system-site-packages $(VENV); } && \
+		$(VENV)/bin/python3 -m pip install --quiet numpy pytest matplotlib; }
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib'
 
 # Run the receiver at tt and print its main figures
 typical: python netlist
@@ -147,7 +147,7 @@ model: python netlist layout
 	@echo "model: parameters in $(MODEL_RUNS)/spec/model/$(MODEL_CORNER)/optrx_params.sv"
 
 # Long records of the model at tt (THD against amplitude, PRBS-15 eyes), too long for CI
-model-records: plot-python
+model-records: python
 	$(MAKE) model MODEL_CORNER=tt
 	$(PYTHON) scripts/model_records.py --params $(MODEL_RUNS)/spec/model/tt/optrx_params.sv
 
@@ -158,15 +158,7 @@ DATASHEET_BENCHES := curve_ac curve_step curve_noise
 DATASHEET_TYPICAL_BENCHES := curve_psrr curve_zin
 DATASHEET_RUNS := build/datasheet
 
-.PHONY: datasheet plot-python
-
-# Matplotlib for the plot scripts, from PyPI into the venv
-plot-python: python
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || { \
-		echo "plot-python: installing matplotlib into $(VENV)"; \
-		test -x $(VENV)/bin/python3 || $(PYTHON) -m venv --system-site-packages $(VENV); \
-		$(VENV)/bin/python3 -m pip install --quiet matplotlib; }
-	@$(PYTHON) -c 'import matplotlib'
+.PHONY: datasheet
 
 # Run curve decks (1) at corners (2) on the drawn core, each into its own folder
 # The stamp is written only after a clean run, and the plot script refuses a folder without it.
@@ -179,7 +171,7 @@ define run_curves
 endef
 
 # Run the curve decks and draw the datasheet plots in doc/plots
-datasheet: plot-python netlist layout
+datasheet: python netlist layout
 	$(call run_curves,$(DATASHEET_BENCHES),$(DATASHEET_CORNERS))
 	$(call run_curves,$(DATASHEET_TYPICAL_BENCHES),tt)
 	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET_RUNS) --out doc/plots

@@ -112,9 +112,9 @@ To run one bench at one corner, use `signoff sim signoff/optrx.toml BENCH --corn
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Verilator and the SKY130A PDK under
-PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The measurement and
-model scripts need Python 3 with numpy and pytest, which make installs from PyPI into `build/venv`
-when they are missing, and the plot targets add matplotlib there. `make schematic-png` needs
+PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The measurement,
+model and plot scripts need Python 3 with numpy, pytest and matplotlib, which make installs from
+PyPI into `build/venv` when they are missing. `make schematic-png` needs
 rsvg-convert (Debian package librsvg2-bin) and ImageMagick.
 
 ## Files
