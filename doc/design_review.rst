@@ -278,7 +278,7 @@ by anyone who had no part in them.
      - medium
      - The model takes each block from its own bench (block_zin, block_mirror, block_tia) at the
        corner of the run, and the model bench holds its range L bandwidth to the chain's. The
-       worst error is 5.0% (ff_hot). A planted Rcomp leg of twice its length is caught by the
+       worst error is 5.0% (ff_hot). A planted Rcomp leg of three times its length is caught by the
        model's predicted overshoot (fault_rcomp_leg).
      - rows model_bw and model_overshoot_l (own), fault_rcomp_leg
 

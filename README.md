@@ -73,7 +73,7 @@ The run ends SIGNOFF PASS. The drawn core alone is judged by `signoff run signof
 capacitance extraction on it and holds the replica fingers' share of the x current (replica_share)
 within 10% of 1/5. That run also ends SIGNOFF PASS. Three planted faults are caught: M17 drawn with
 half its width moves replica_ratio out of its band (fault_replica_width), the range L leg of Rcomp
-drawn at twice its length moves the model's predicted overshoot over 5% (fault_rcomp_leg), and X'
+drawn at three times its length moves the model's predicted overshoot over 5% (fault_rcomp_leg), and X'
 wired into X in the drawing fails LVS (fault_layout_xp).
 
 The crossings that the supply and temperature ranges allow are run by `make crossings` and recorded
