@@ -60,6 +60,23 @@ their sources, because the unit tests compare each with its generator's output.
 | `prbs7.inc` | `python3 scripts/prbs7.py benches/prbs7.inc` |
 | `optrx_probe.inc` | `python3 scripts/probe_top.py spice/optrx.spice benches/optrx_probe.inc` |
 
+## Model and block benches
+
+The model bench is a command bench (`scripts/model_bench.py`) that runs three block decks on the
+corner's models and netlists, fits the model's parameters to them, runs the model in Icarus Verilog
+and in Verilator, and runs ac_l on the transistors. It prints bw_err_pct (the figure of model_bw), the
+model's figures from both simulators, and the model's predicted range L overshoot.
+
+| Deck | What it measures | Data files |
+|---|---|---|
+| block_zin | Zin at X in both ranges, a unit current pushed into in with no photodiode capacitance | `zin_l_ac.dat`, `zin_s_ac.dat` |
+| block_mirror | The ccii's current gain from the X node into z, with z held at its dark level by a source that is switched in after the operating point | `mirror_l_ac.dat`, `mirror_l_dc.dat` and the same for S |
+| block_tia | The TIA and follower driven by a current pushed into z beside the ccii, with the photodiode of the range on in | `tia_l_ac.dat`, `tia_l_dc.dat` and the same for S |
+
+The datasheet curves have decks of their own (`curve_ac`, `curve_step`, `curve_noise`,
+`curve_psrr` and `curve_zin`) in the configuration `benches/curves.toml`, which `make datasheet`
+runs.
+
 ## Running
 
 Run one bench at one corner with
