@@ -103,6 +103,13 @@ def spread_pct(first, second):
     return abs(first - second) / max(abs(first), abs(second)) * 100
 
 
+def bandwidth_error_pct(results, bw_chain):
+    """The worse simulator's range L bandwidth error against the chain's, in percent."""
+    if bw_chain <= 0:
+        raise BenchError(f"the chain's bandwidth is {bw_chain} MHz")
+    return max(abs(found["bw_l_mhz"] - bw_chain) / bw_chain * 100 for found in results.values())
+
+
 def model_figures(output, simulator):
     found = figures(output, simulator)
     missing = [name for name in FIGURES if name not in found]
@@ -140,8 +147,7 @@ def main():
         return 1
 
     bw_chain = chain["bw_mhz"]
-    errors = [abs(r["bw_l_mhz"] - bw_chain) / bw_chain * 100 for r in results.values()]
-    print(f"bw_err_pct = {max(errors):.4g}")
+    print(f"bw_err_pct = {bandwidth_error_pct(results, bw_chain):.4g}")
     print(f"chain_bw_l_mhz = {bw_chain:.6g}")
     for simulator, found in results.items():
         suffix = "" if simulator == "icarus" else "_verilator"

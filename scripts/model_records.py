@@ -16,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import eye  # noqa: E402
+import prbs7  # noqa: E402
 import wrdata
 from block_tables import commit  # noqa: E402
 
@@ -90,15 +91,7 @@ def say(text):
 
 def prbs15(seed=0x7FFF):
     """Return one period of the x^15 + x^14 + 1 sequence as a list of 0 and 1."""
-    state = seed & 0x7FFF
-    if state == 0:
-        raise ValueError("a PRBS-15 seed must not be zero")
-    bits = []
-    for _ in range(PRBS15_LENGTH):
-        feedback = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | feedback) & 0x7FFF
-        bits.append(feedback)
-    return bits
+    return prbs7.prbs(15, seed)
 
 
 def eye_pattern(ui_ps, period):

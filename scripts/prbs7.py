@@ -10,17 +10,23 @@ LEAD_BITS = 2
 TAIL_BITS = 4
 
 
-def prbs7(seed=0x7F):
-    """Return one period of the x^7 + x^6 + 1 sequence as a list of 0 and 1."""
-    state = seed & 0x7F
+def prbs(order, seed):
+    """Return one period of the x^order + x^(order-1) + 1 sequence as a list of 0 and 1."""
+    mask = (1 << order) - 1
+    state = seed & mask
     if state == 0:
-        raise ValueError("a PRBS-7 seed must not be zero")
+        raise ValueError(f"a PRBS-{order} seed must not be zero")
     bits = []
-    for _ in range(LENGTH):
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | feedback) & 0x7F
+    for _ in range(mask):
+        feedback = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | feedback) & mask
         bits.append(feedback)
     return bits
+
+
+def prbs7(seed=0x7F):
+    """Return one period of the x^7 + x^6 + 1 sequence as a list of 0 and 1."""
+    return prbs(7, seed)
 
 
 def stimulus_bits(seed=0x7F):

@@ -195,3 +195,15 @@ def test_spread_of_zero_figures():
     assert model_bench.spread_pct(90.0, 91.0) == pytest.approx(100 / 91)
     assert model_bench.spread_pct(91.0, 90.0) == pytest.approx(100 / 91)
     assert model_bench.spread_pct(0.0, 0.5) == pytest.approx(100.0)
+
+
+def test_bandwidth_error_takes_the_worse_simulator():
+    low, high = {"bw_l_mhz": 84.0}, {"bw_l_mhz": 90.0}
+    assert model_bench.bandwidth_error_pct({"icarus": low, "verilator": high}, 80.0) == pytest.approx(12.5)
+    assert model_bench.bandwidth_error_pct({"icarus": high, "verilator": low}, 80.0) == pytest.approx(12.5)
+    assert model_bench.bandwidth_error_pct({"icarus": {"bw_l_mhz": 72.0}}, 80.0) == pytest.approx(10.0)
+
+
+def test_bandwidth_error_without_chain_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.bandwidth_error_pct({"icarus": {"bw_l_mhz": 90.0}}, 0.0)

@@ -17,8 +17,9 @@ connect.
 | L | low | up to 10 pF | at least 50 MHz | Large-area photodiodes, links up to 100 Mb/s |
 | S | high | up to 3 pF | at least 100 MHz | Small photodiodes, links up to 200 Mb/s |
 
-The transimpedance is the same in both ranges. A smaller photodiode in range L is stable but leaves
-bandwidth unused, and a photodiode larger than 3 pF in range S peaks.
+The transimpedance is the same in both ranges. The figures below hold for 10 pF in range L and
+3 pF in range S. Other photodiode capacitances were not simulated, so check them with the model or
+the benches before you rely on them.
 
 ## Block diagram
 
