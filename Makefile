@@ -25,7 +25,8 @@ python:
 	@$(PYTHON) -c 'import numpy, pytest, matplotlib'
 
 # Run the receiver at tt and print its main figures
-typical: python netlist
+# The rows simulate the extracted core, so the layout is drawn before the benches run.
+typical: python netlist layout
 	@for bench in $(MAIN_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
