@@ -103,11 +103,11 @@ def spread_pct(first, second):
     return abs(first - second) / max(abs(first), abs(second)) * 100
 
 
-def bandwidth_error_pct(results, bw_chain):
-    """The worse simulator's range L bandwidth error against the chain's, in percent."""
+def bandwidth_error_pct(results, bw_chain, name="bw_l_mhz"):
+    """The worse simulator's bandwidth error (range L by default) against the chain's, in percent."""
     if bw_chain <= 0:
         raise BenchError(f"the chain's bandwidth is {bw_chain} MHz")
-    return max(abs(found["bw_l_mhz"] - bw_chain) / bw_chain * 100 for found in results.values())
+    return max(abs(found[name] - bw_chain) / bw_chain * 100 for found in results.values())
 
 
 def model_figures(output, simulator):
@@ -138,17 +138,21 @@ def main():
         if spread > AGREEMENT_PCT:
             raise BenchError(f"Icarus and Verilator differ by {spread:.3g}%, more than {AGREEMENT_PCT}%")
 
-        # The transistor chain in range L
-        _, chain = spice("ac_l", env)
-        if "bw_mhz" not in chain:
-            raise BenchError("ac_l printed no bw_mhz")
+        # The transistor chain in both ranges
+        chain = {}
+        for tag in ("l", "s"):
+            _, found = spice(f"ac_{tag}", env)
+            if "bw_mhz" not in found:
+                raise BenchError(f"ac_{tag} printed no bw_mhz")
+            chain[tag] = found["bw_mhz"]
     except (BenchError, wrdata.DataError, model_params.FitError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 
-    bw_chain = chain["bw_mhz"]
-    print(f"bw_err_pct = {bandwidth_error_pct(results, bw_chain):.4g}")
-    print(f"chain_bw_l_mhz = {bw_chain:.6g}")
+    print(f"bw_err_pct = {bandwidth_error_pct(results, chain['l']):.4g}")
+    print(f"bw_s_err_pct = {bandwidth_error_pct(results, chain['s'], 'bw_s_mhz'):.4g}")
+    print(f"chain_bw_l_mhz = {chain['l']:.6g}")
+    print(f"chain_bw_s_mhz = {chain['s']:.6g}")
     for simulator, found in results.items():
         suffix = "" if simulator == "icarus" else "_verilator"
         for name in FIGURES:

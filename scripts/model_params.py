@@ -9,9 +9,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import wrdata  # noqa: E402
 
-# Band of the dynamic fits: from well below the poles to about twice the range L bandwidth
+# Band of the dynamic fits: from well below the poles to two to three times each range's own
+# bandwidth (range L near 50 to 80 MHz, range S near 100 to 130 MHz)
 FIT_LOW_HZ = 1e6
-FIT_HIGH_HZ = 2e8
+FIT_HIGH_HZ = {"l": 2e8, "s": 4e8}
 
 # Frequency that normalises s, to keep the least-squares columns of one size
 NORMAL_HZ = 1e8
@@ -30,12 +31,12 @@ def _solve(columns, target, weight):
     return solution
 
 
-def _band(frequency, response):
+def _band(frequency, response, high):
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    keep = (frequency >= FIT_LOW_HZ) & (frequency <= FIT_HIGH_HZ)
+    keep = (frequency >= FIT_LOW_HZ) & (frequency <= high)
     if keep.sum() < 8:
-        raise FitError(f"fewer than 8 points between {FIT_LOW_HZ:g} and {FIT_HIGH_HZ:g} Hz")
+        raise FitError(f"fewer than 8 points between {FIT_LOW_HZ:g} and {high:g} Hz")
     return 2j * np.pi * frequency[keep] / (2 * np.pi * NORMAL_HZ), response[keep]
 
 
@@ -64,7 +65,7 @@ def _zin_search(s, z, capacitances, fast_taus, slow_taus):
     return best
 
 
-def fit_zin(frequency, impedance):
+def fit_zin(frequency, impedance, high=FIT_HIGH_HZ["l"]):
     """Fit Zin = R0 + (R1 || L1) + (R2 || L2) in parallel with Cx, with Lk = Rk tauk.
 
     One branch is the rise that the replica path loses at high frequency. The second takes a
@@ -72,7 +73,7 @@ def fit_zin(frequency, impedance):
     the two branches may share a time constant. A coarse grid is searched first, then a finer
     one around its best point.
     """
-    s, z = _band(frequency, impedance)
+    s, z = _band(frequency, impedance, high)
     s = s * 2 * np.pi * NORMAL_HZ
     # Keep tau1 at 0.1 ns or more, 50 steps of the model's integration, so that its explicit
     # step stays accurate. Range S, with the smaller Rcomp, drives the fit to that bound.
@@ -94,9 +95,9 @@ def fit_zin(frequency, impedance):
     return {"R0": r[0], "R1": r[1], "TAU1": tau1, "R2": r[2], "TAU2": tau2, "CX": cx, "ERROR": error}
 
 
-def fit_lowpass2(frequency, response):
+def fit_lowpass2(frequency, response, high=FIT_HIGH_HZ["l"]):
     """Fit H = K / (1 + s / (w0 Q) + s^2 / w0^2) as 1/H = c0 + c1 s + c2 s^2."""
-    s, h = _band(frequency, response)
+    s, h = _band(frequency, response, high)
     w = 2 * np.pi * NORMAL_HZ
     c0, c1, c2 = _solve([np.ones_like(s), s, s * s], 1 / h, np.abs(h))
     a1, a2 = c1 / c0 / w, c2 / c0 / w**2
@@ -106,9 +107,9 @@ def fit_lowpass2(frequency, response):
     return {"K": 1 / c0, "F0": w0 / (2 * np.pi), "Q": 1 / (w0 * a1)}
 
 
-def fit_biquad(frequency, response):
+def fit_biquad(frequency, response, high=FIT_HIGH_HZ["l"]):
     """Fit H = K (1 + s tz) / (1 + s / (w0 Q) + s^2 / w0^2) as H = K + K tz s - a1 s H - a2 s^2 H."""
-    s, h = _band(frequency, response)
+    s, h = _band(frequency, response, high)
     w = 2 * np.pi * NORMAL_HZ
     k, ktz, a1, a2 = _solve([np.ones_like(s), s, -s * h, -s * s * h], h, 1 / np.abs(h))
     a1, a2 = a1 / w, a2 / w**2
@@ -118,9 +119,9 @@ def fit_biquad(frequency, response):
     return {"K": k, "F0": w0 / (2 * np.pi), "Q": 1 / (w0 * a1), "TZ": ktz / k / w}
 
 
-def fit_lowpass1(frequency, response):
+def fit_lowpass1(frequency, response, high=FIT_HIGH_HZ["l"]):
     """Fit H = K / (1 + s / w0) as 1/H = c0 + c1 s."""
-    s, h = _band(frequency, response)
+    s, h = _band(frequency, response, high)
     w = 2 * np.pi * NORMAL_HZ
     c0, c1 = _solve([np.ones_like(s), s], 1 / h, np.abs(h))
     a1 = c1 / c0 / w
@@ -163,11 +164,11 @@ def block_parameters(runs, tag):
 
     frequency, vectors = wrdata.read(runs["block_zin"] / f"zin_{tag}_ac.dat", complex_values=True)
     zin = wrdata.column(vectors, "v(in)", "zin")
-    zin_fit = fit_zin(frequency, zin)
+    zin_fit = fit_zin(frequency, zin, FIT_HIGH_HZ[tag])
     params.update({f"ZIN_{k}": zin_fit[k] for k in ("R0", "R1", "TAU1", "R2", "TAU2", "CX")})
 
     frequency, vectors = wrdata.read(runs["block_mirror"] / f"mirror_{tag}_ac.dat", complex_values=True)
-    mirror = fit_lowpass2(frequency, wrdata.column(vectors, "i(vzm)", "mirror"))
+    mirror = fit_lowpass2(frequency, wrdata.column(vectors, "i(vzm)", "mirror"), FIT_HIGH_HZ[tag])
     params["MIRROR_F0"], params["MIRROR_Q"] = mirror["F0"], mirror["Q"]
     sweep, vectors = wrdata.read(runs["block_mirror"] / f"mirror_{tag}_dc.dat")
     curve, _ = fit_curve(sweep, wrdata.column(vectors, "i(vzm)", "mirror dc"))
@@ -176,8 +177,8 @@ def block_parameters(runs, tag):
     frequency, vectors = wrdata.read(runs["block_tia"] / f"tia_{tag}_ac.dat", complex_values=True)
     tout = wrdata.column(vectors, "v(x1.tout)", "tia")
     out = wrdata.column(vectors, "v(out)", "tia")
-    tia = fit_biquad(frequency, tout)
-    follower = fit_lowpass1(frequency, out / tout)
+    tia = fit_biquad(frequency, tout, FIT_HIGH_HZ[tag])
+    follower = fit_lowpass1(frequency, out / tout, FIT_HIGH_HZ[tag])
     params["TIA_F0"], params["TIA_Q"], params["TIA_TZ"] = tia["F0"], tia["Q"], tia["TZ"]
     params["SF_F0"] = follower["F0"]
     sweep, vectors = wrdata.read(runs["block_tia"] / f"tia_{tag}_dc.dat")

@@ -204,6 +204,33 @@ def test_bandwidth_error_takes_the_worse_simulator():
     assert model_bench.bandwidth_error_pct({"icarus": {"bw_l_mhz": 72.0}}, 80.0) == pytest.approx(10.0)
 
 
+def test_bandwidth_error_of_range_s():
+    results = {"icarus": {"bw_l_mhz": 80.0, "bw_s_mhz": 95.0}, "verilator": {"bw_l_mhz": 80.0, "bw_s_mhz": 104.0}}
+    assert model_bench.bandwidth_error_pct(results, 100.0, "bw_s_mhz") == pytest.approx(5.0)
+    assert model_bench.bandwidth_error_pct(results, 80.0) == pytest.approx(0.0)
+
+
+def test_fit_band_reaches_past_each_range():
+    frequency = np.logspace(5, 9, 401)
+    response = np.ones(frequency.size, dtype=complex)
+    for tag in ("l", "s"):
+        s, _ = model_params._band(frequency, response, model_params.FIT_HIGH_HZ[tag])
+        top = s.imag.max() * model_params.NORMAL_HZ
+        assert top == pytest.approx(model_params.FIT_HIGH_HZ[tag], rel=0.03)
+    assert model_params.FIT_HIGH_HZ["s"] >= 3e8
+    assert model_params.FIT_HIGH_HZ["l"] >= 1.5e8
+
+
+def test_range_s_pole_above_the_range_l_band():
+    # A second pole at 300 MHz lies outside the range L band and inside the range S band
+    s = 2j * np.pi * FREQUENCY
+    w0 = 2 * np.pi * 300e6
+    h = 0.9 / (1 + s / (w0 * 0.7) + (s / w0) ** 2)
+    fit = model_params.fit_lowpass2(FREQUENCY, h, model_params.FIT_HIGH_HZ["s"])
+    assert fit["F0"] == pytest.approx(300e6, rel=1e-3)
+    assert fit["Q"] == pytest.approx(0.7, rel=1e-3)
+
+
 def test_bandwidth_error_without_chain_fails():
     with pytest.raises(model_bench.BenchError):
         model_bench.bandwidth_error_pct({"icarus": {"bw_l_mhz": 90.0}}, 0.0)

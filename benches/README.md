@@ -64,8 +64,10 @@ their sources, because the unit tests compare each with its generator's output.
 
 The model bench is a command bench (`scripts/model_bench.py`) that runs three block decks on the
 corner's models and netlists, fits the model's parameters to them, runs the model in Icarus Verilog
-and in Verilator, and runs ac_l on the transistors. It prints bw_err_pct (the figure of model_bw), the
-model's figures from both simulators, and the model's predicted range L overshoot.
+and in Verilator, and runs ac_l and ac_s on the transistors. It prints bw_err_pct and bw_s_err_pct (the
+figures of model_bw and model_bw_s), the model's figures from both simulators, and the model's
+predicted range L overshoot. Each range is fitted up to two to three times its own bandwidth
+(200 MHz for range L, 400 MHz for range S).
 
 | Deck | What it measures | Data files |
 |---|---|---|
