@@ -5,6 +5,7 @@ XSCHEM_HOME := build/xschem_home
 LEAF_CELLS := bias ccii xstage rcomp refbuf tia sf
 CONFIG := signoff/optrx.toml
 CORE_CONFIG := signoff/optrx_core.toml
+SCHEMATIC_CONFIG := signoff/optrx_schematic.toml
 PYTHON ?= python3
 MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle func
 
@@ -51,10 +52,12 @@ test: python
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Sign off every configuration; signoff/optrx_core.toml judges the drawn core alone
+# Sign off every configuration; signoff/optrx_core.toml judges the drawn core alone, and
+# signoff/optrx_schematic.toml the noise with every leaf on its schematic
 signoff:
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
+	signoff run $(SCHEMATIC_CONFIG)
 
 # Block benches
 BLOCK_BENCHES := block_ccii_op block_zin block_zref
@@ -137,6 +140,11 @@ doc/schematics/%.png: xschem/%.sch xschem/xschemrc
 	@test -s $(SCHEMATIC_DIR)/$*.svg || { echo "schematic-png: xschem wrote no $(SCHEMATIC_DIR)/$*.svg"; exit 1; }
 	rsvg-convert -w 1200 -b white $(SCHEMATIC_DIR)/$*.svg -o $(SCHEMATIC_DIR)/$*.png
 	convert $(SCHEMATIC_DIR)/$*.png -trim -bordercolor white -border 20 -colors 32 PNG8:$@
+
+# Rcomp sweep of each range's leg at its own photodiode, outside CI
+.PHONY: rcomp-sweep
+rcomp-sweep: python netlist layout
+	$(PYTHON) scripts/rcomp_sweep.py -j 2
 
 # Real-number model at one corner, as the model bench runs it in signoff
 MODEL_RUNS := build/model
