@@ -281,7 +281,7 @@ def subcircuit(text, name):
 
 def test_copy_without_rcomp_follows_the_top():
     top = subcircuit((ROOT / "spice" / "optrx.spice").read_text(), "optrx")
-    copy = subcircuit((ROOT / "benches" / "curve_zin.sp").read_text(), "optrx_norcomp")
+    copy = subcircuit((ROOT / "benches" / "optrx_norcomp.inc").read_text(), "optrx_norcomp")
 
     # the top with xrcomp dropped and yc renamed vref
     expected = [["optrx_norcomp" if field == "optrx" else "vref" if field == "yc" else field

@@ -1,0 +1,22 @@
+* laith-optrx top cell without Rcomp
+* The comparison case is a copy of the top cell without xrcomp, in which the
+* net yc is renamed vref. X' and Y then sit on the node that refbuf holds, so
+* Rcomp is taken out of the X'-Y path and the photodiode sees the bare conveyor.
+* tests/test_datasheet_plots.py fails when this copy drifts from spice/optrx.spice.
+.subckt optrx_norcomp vdd vss in out range_s ibias wire=1
+xbias vdd vss ibias vbn vbp vbpc bias
+xccii vdd vss vref vref z p2 n1 f f1 dn dn1 vbn vbp ccii
+xcore vss in p2 n1 f f1 dn dn1 xstage
+xref vdd vss vref vbn vbp refbuf
+xtia vdd vss z tout vbp vbpc tia
+xsf vdd vss tout out vbp sf
+cw_in in vss {50f*wire}
+cw_yc vref vss {30f*wire}
+cw_vref vref vss {30f*wire}
+cw_z z vss {30f*wire}
+cw_tout tout vss {30f*wire}
+cw_out out vss {20f*wire}
+cw_vbn vbn vss {40f*wire}
+cw_vbp vbp vss {40f*wire}
+cw_vbpc vbpc vss {20f*wire}
+.ends
