@@ -9,11 +9,11 @@ T {tia: shunt-feedback transimpedance stage} 60 -340 0 0 0.5 0.5 {}
 T {0.5 mA, 25 PMOS units} 700 -175 0 0 0.25 0.25 {}
 T {cascode keeps vdd
 ripple off out} 700 -15 0 0 0.25 0.25 {}
-T {30 uA/um, sets tout
-and the output level} 700 145 0 0 0.25 0.25 {}
+T {20 uA/um, a low Vgs keeps
+the dark output down} 700 145 0 0 0.25 0.25 {}
 T {Rf: about 15 kohm, centres
 80 dBohm over the corners} 100 180 0 0 0.25 0.25 {}
-T {Cf: about 74 fF,
+T {Cf: about 69 fF,
 damps the loop} 340 180 0 0 0.25 0.25 {}
 T {wire load} 428 -78 0 1 0.2 0.2 {}
 N 60 -260 680 -260 {lab=vdd}
@@ -82,7 +82,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 160 0 0 {name=Mt
 L=0.5
-W=17
+W=25
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -99,7 +99,7 @@ L=63.3
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 110 2 1 {name=Cf model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 110 2 1 {name=Cf model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
 C {devices/capa.sym} 440 -70 0 0 {name=Cw_s
 m=1
 value=5f}

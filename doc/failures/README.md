@@ -34,3 +34,5 @@ the state after a fix name the signoff run that made them.
 | [range-s-low-supply](range-s-low-supply.md) | rcomp, tia | Range S lost its bandwidth at low supply |
 | [follower-bias-margin](follower-bias-margin.md) | ccii, sf | The follower's bias device had little room at ss_cold with high passives |
 | [m4-crossing-margin](m4-crossing-margin.md) | xstage, ccii | M4 has little room at ff, 85 C and 1.71 V |
+| [dark-output-spread](dark-output-spread.md) | ccii, tia | The dark output spread took the follower's bias device out of saturation |
+| [z-noise-degeneration](z-noise-degeneration.md) | ccii, tia | The bias currents summed at z set most of the noise |
