@@ -36,7 +36,7 @@ With these, Mb keeps 181 mV nominal and 131 mV at the worst seed at ss_cold, and
 over the seeds is 78.41 to 78.62 dBohm there. Supply rejection over the seeds at ss_cold is at
 least 21.8 dB in range L and 25.7 dB in range S. The corner figures are in the table of
 [z-noise-degeneration](z-noise-degeneration.md). They come from runs of `signoff sim` with the
-extracted core, the schematic leaves and a copy of the ccii netlist in the worktree wip-z.
+extracted core, the schematic leaves and an intermediate copy of the ccii netlist.
 
 ## Attempts not kept
 

@@ -31,7 +31,7 @@ have 5.0 kohm (1p41, 20.47 um) under each device, because df has about 0.4 V to 
 degenerations also cut the mirrors' offsets, as in [dark-output-spread](dark-output-spread.md).
 
 The figures after the fix come from `signoff sim` runs of every bench at each corner with the
-extracted core, the schematic leaves and a copy of the ccii netlist in the worktree wip-z, with
+extracted core, the schematic leaves and an intermediate copy of the ccii netlist, with
 30 samples for the sampled benches (the worst sample in brackets).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -48,10 +48,9 @@ sources are untouched.
 
 ## Attempts not kept
 
-The attempts were run with `signoff sim` on copies of the ccii and tia netlists in the worktree
-wip-z. The variants of attempt 1 started from the ccii netlist as it stood. Attempts 2 and 3
-started from attempt 1 as kept, with Mfg at 20 um, the output trims, Mt at 25 um and Cf at 5.8 um.
-None of the copies is kept.
+The attempts were run with `signoff sim` on copies of the ccii and tia netlists. The variants of
+attempt 1 started from the ccii netlist as it stood. Attempts 2 and 3 started from attempt 1 as
+kept, with Mfg at 20 um, the output trims, Mt at 25 um and Cf at 5.8 um. None of the copies is kept.
 
 | Attempt | noise_l at ss_hot | Why it was not kept |
 |---|---|---|
