@@ -74,11 +74,11 @@ foreach dev ms2 m2 mfs[0] mfs[1] mfs[2] mfs[3] mfg[0] mfg[1] mfg[2] mfg[3] mfs1 
   echo instance ccii.$dev >> ccii_op_devices.txt
   show m.x1.xccii.x{$dev}.msky130_fd_pr__pfet_01v8_lvt : id vds vdsat >> ccii_op_devices.txt
 end
-foreach dev mak mb mr mrk mf1 mf2 mls mlc mlk
+foreach dev mak mb mr mrk mf1 mf2 mdk mdd
   echo instance ref.$dev >> ccii_op_devices.txt
   show m.x1.xref.x{$dev}.msky130_fd_pr__nfet_01v8_lvt : id vds vdsat >> ccii_op_devices.txt
 end
-foreach dev ma mbs mrs mfs
+foreach dev ma mbs mrs mfs mpc
   echo instance ref.$dev >> ccii_op_devices.txt
   show m.x1.xref.x{$dev}.msky130_fd_pr__pfet_01v8_lvt : id vds vdsat >> ccii_op_devices.txt
 end

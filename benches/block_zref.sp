@@ -26,6 +26,10 @@ iref 0 x1.vref dc 0 ac 1
 set num_threads=1
 echo "block_zref measures" > block_zref_meas.txt
 
+* each range's peak is kept as a variable, because every analysis opens a new plot
+set peak_l = -1
+set peak_s = -1
+
 foreach code 0 1
   if $code eq 0
     set tag = l
@@ -81,7 +85,23 @@ foreach code 0 1
     let zref_{$tag}_peak_ohm = zpeak
     let zref_{$tag}_peak_mhz = fpeak/1e6
     print zref_{$tag}_peak_ohm zref_{$tag}_peak_mhz
+    if $code eq 0
+      set peak_l = "$&zpeak"
+    else
+      set peak_s = "$&zpeak"
+    end
   end
+end
+
+* the larger peak of the two ranges, printed only when both were measured
+let peak_l = $peak_l
+let peak_s = $peak_s
+if (peak_l gt 0) and (peak_s gt 0)
+  let zref_peak_ohm = peak_l
+  if peak_s gt peak_l
+    let zref_peak_ohm = peak_s
+  end
+  print zref_peak_ohm
 end
 .endc
 .end

@@ -35,7 +35,7 @@ GROUPS = {
     "mrg": cell("ccii", fingers("mrg") + ["mrg1"]),
     "mfd": cell("ccii", fingers("mfd") + fingers("mfo") + ["mfd1", "mfo1"]),
     "mnd": cell("ccii", fingers("mnd") + fingers("mno") + ["mnd1", "mno1"]),
-    "refbuf": cell("ref", ["mak", "mb", "mr", "mrk", "mf1", "mf2", "mls", "mlc", "mlk", "ma", "mbs", "mrs", "mfs"]),
+    "refbuf": cell("ref", ["mak", "mb", "mr", "mrk", "mf1", "mf2", "mdk", "mdd", "ma", "mbs", "mrs", "mfs", "mpc"]),
     "tia": cell("tia", ["mt", "ml", "mc"]),
     "sf": cell("sf", ["mb[0]", "mb[1]", "ms"]),
 }

@@ -43,7 +43,7 @@ series voltage source and a shunt current source) between X' and yc. The Rcomp l
 feedback, so rcomp_gm_db is taken from the peak of |T| over the sweep. That bound never exceeds the
 classic gain margin.
 
-The TIA loop and the flipped voltage follower of refbuf close inside their own cells, where no
+The TIA loop and the folded follower of refbuf close inside their own cells, where no
 probe can be placed. For these the deck pushes a unit current into each net of the loop in turn
 (z and tout for the TIA, vref, d and e for refbuf) and `scripts/loop_gain.py` forms the admittance
 matrix of those nets. The non-reciprocal part between the gate and the drain of the loop device

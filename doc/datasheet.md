@@ -36,7 +36,7 @@ the benches before you rely on them.
                                   |
                 range_s -->     rcomp   (res_high_po legs, transmission gate)
                                   |
-                                vref <-- refbuf (flipped voltage follower, 108 pF)
+                                vref <-- refbuf (folded follower, 108 pF MIM, 380 pF MOS)
 ```
 
 | Block | Function |

@@ -36,3 +36,4 @@ the state after a fix name the signoff run that made them.
 | [m4-crossing-margin](m4-crossing-margin.md) | xstage, ccii | M4 has little room at ff, 85 C and 1.71 V |
 | [dark-output-spread](dark-output-spread.md) | ccii, tia | The dark output spread took the follower's bias device out of saturation |
 | [z-noise-degeneration](z-noise-degeneration.md) | ccii, tia | The bias currents summed at z set most of the noise |
+| [refbuf-impedance](refbuf-impedance.md) | refbuf | The reference buffer broke its impedance line |
