@@ -10,13 +10,14 @@ T {input branch} 140 -780 0 0 0.4 0.4 {}
 T {two gate drops and two sources, so the Y window stays open at 1.71 V} 140 -745 0 0 0.25 0.25 {}
 T {fold of the M3 side} 720 -780 0 0 0.4 0.4 {}
 T {f sits one Vsg above y and follows it, not vdd} 720 -745 0 0 0.25 0.25 {}
-T {fold return} 1700 -780 0 0 0.4 0.4 {}
+T {fold return} 1760 -780 0 0 0.4 0.4 {}
 T {rg follows y as f does, so the return
-ripple cancels most of the fold's} 1700 -745 0 0 0.25 0.25 {}
+ripple cancels most of the fold's} 1760 -745 0 0 0.25 0.25 {}
 T {NMOS mirrors} 1000 -225 0 0 0.4 0.4 {}
-T {no output cascode, z is the virtual ground of the TIA} 1000 -185 0 0 0.25 0.25 {}
-T {X' mirrors} 2300 -225 0 0 0.4 0.4 {}
-T {one finger of each Z mirror, into the Rcomp node} 2300 -185 0 0 0.25 0.25 {}
+T {no output cascode, z is the virtual ground of the TIA
+source degeneration halves their noise and offset} 1000 -185 0 0 0.25 0.25 {}
+T {X' mirrors} 2360 -225 0 0 0.4 0.4 {}
+T {one finger of each Z mirror, into the Rcomp node} 2360 -185 0 0 0.25 0.25 {}
 T {8 PMOS units at L 2,
 no cascode} 235 -530 0 0 0.2 0.2 {}
 T {wire load} 335 -408 0 0 0.15 0.15 {}
@@ -32,56 +33,67 @@ T {150 uA, 8 NMOS units} 495 -70 0 0 0.2 0.2 {}
 T {1.5 times the M3 finger,
 no cascode} 835 -530 0 0 0.2 0.2 {}
 T {wire load} 915 -418 0 0 0.15 0.15 {}
-T {common gate on y,
-own n-well} 835 -330 0 0 0.2 0.2 {}
+T {common gate on y, own n-well,
+Mrg's density, so f sits at rg} 835 -330 0 0 0.2 0.2 {}
 T {wire load} 915 -108 0 0 0.15 0.15 {}
 T {fold mirror input,
 high Vov for noise} 805 30 0 1 0.2 0.2 {}
-T {fold mirror output
-to z} 1115 30 0 0 0.2 0.2 {}
-T {dn low enough for
-M4 at ss_hot} 1345 30 0 1 0.2 0.2 {}
+T {fold mirror output,
+2.96 um trims z above df} 1115 30 0 0 0.2 0.2 {}
+T {W 28 L 0.5 over 2 kohm,
+low Vgs holds dn} 1405 30 0 1 0.2 0.2 {}
 T {wire load} 1245 -28 0 0 0.15 0.15 {}
-T {M4 mirror output to z,
-trimmed for its higher Vds} 1655 30 0 0 0.2 0.2 {}
-T {matches Mfs} 1655 -530 0 0 0.2 0.2 {}
-T {wire load} 1735 -418 0 0 0.15 0.15 {}
-T {as Mfg, keeps z
-light for the TIA} 1655 -330 0 0 0.2 0.2 {}
-T {replica finger of the fold} 2805 -530 0 1 0.2 0.2 {}
-T {wire load} 2725 -418 0 1 0.15 0.15 {}
-T {replica finger of the fold} 2805 -330 0 1 0.2 0.2 {}
-T {wire load} 2725 -108 0 1 0.15 0.15 {}
-T {matches Mfd} 2835 30 0 0 0.2 0.2 {}
-T {matches Mfo} 2525 30 0 1 0.2 0.2 {}
-T {matches Mnd} 2295 30 0 0 0.2 0.2 {}
-T {wire load} 2395 -28 0 1 0.15 0.15 {}
-T {matches Mno} 1985 30 0 1 0.2 0.2 {}
-T {matches Mfs1} 1985 -530 0 1 0.2 0.2 {}
-T {wire load} 1905 -418 0 1 0.15 0.15 {}
+T {27.2 um trims z above dn,
+two fingers halve the
+drain area on z} 1715 30 0 0 0.2 0.2 {}
+T {matches Mfs} 1715 -530 0 0 0.2 0.2 {}
+T {wire load} 1795 -418 0 0 0.15 0.15 {}
+T {keeps z light
+for the TIA} 1715 -330 0 0 0.2 0.2 {}
+T {replica finger of the fold} 2925 -530 0 1 0.2 0.2 {}
+T {wire load} 2845 -418 0 1 0.15 0.15 {}
+T {replica finger of the fold} 2925 -330 0 1 0.2 0.2 {}
+T {wire load} 2845 -108 0 1 0.15 0.15 {}
+T {matches Mfd} 2955 30 0 0 0.2 0.2 {}
+T {matches Mfo} 2645 30 0 1 0.2 0.2 {}
+T {X' copy of Mnd} 2355 30 0 0 0.2 0.2 {}
+T {wire load} 2455 -28 0 1 0.15 0.15 {}
+T {X' copy of Mno,
+untrimmed} 2045 30 0 1 0.2 0.2 {}
+T {matches Mfs1} 2045 -530 0 1 0.2 0.2 {}
+T {wire load} 1965 -418 0 1 0.15 0.15 {}
 T {narrow, its Vds
-is its own Vsg} 1985 -330 0 1 0.2 0.2 {}
+is its own Vsg} 2045 -330 0 1 0.2 0.2 {}
+T {5.0 kohm, df has
+about 0.4 V to spare} 805 160 0 1 0.2 0.2 {}
+T {wire load} 895 142 0 0 0.15 0.15 {}
+T {matches Rfd} 1115 160 0 0 0.2 0.2 {}
+T {wire load} 1025 142 0 1 0.15 0.15 {}
+T {2.0 kohm, about 60 mV,
+1p41 wide for matching} 1405 160 0 1 0.2 0.2 {}
+T {wire load} 1495 142 0 0 0.15 0.15 {}
+T {matches Rnd} 1715 160 0 0 0.2 0.2 {}
+T {wire load} 1625 142 0 1 0.15 0.15 {}
+T {matches Rno} 2045 160 0 1 0.2 0.2 {}
+T {wire load} 2135 142 0 0 0.15 0.15 {}
+T {matches Rnd} 2355 160 0 0 0.2 0.2 {}
+T {wire load} 2265 142 0 1 0.15 0.15 {}
+T {matches Rfo} 2645 160 0 1 0.2 0.2 {}
+T {wire load} 2735 142 0 0 0.15 0.15 {}
+T {matches Rfd} 2955 160 0 0 0.2 0.2 {}
+T {wire load} 2865 142 0 1 0.15 0.15 {}
 N 60 -660 220 -660 {lab=vdd}
 N 220 -660 480 -660 {lab=vdd}
 N 480 -660 820 -660 {lab=vdd}
-N 820 -660 1640 -660 {lab=vdd}
-N 1640 -660 2000 -660 {lab=vdd}
-N 2000 -660 2820 -660 {lab=vdd}
-N 60 110 480 110 {lab=vss}
-N 480 110 820 110 {lab=vss}
-N 820 110 1100 110 {lab=vss}
-N 1100 110 1360 110 {lab=vss}
-N 1360 110 1640 110 {lab=vss}
-N 1640 110 2000 110 {lab=vss}
-N 2000 110 2280 110 {lab=vss}
-N 2280 110 2540 110 {lab=vss}
-N 2540 110 2820 110 {lab=vss}
+N 820 -660 1700 -660 {lab=vdd}
+N 1700 -660 2060 -660 {lab=vdd}
+N 2060 -660 2940 -660 {lab=vdd}
 N 40 -250 180 -250 {lab=y}
 N 180 -250 440 -250 {lab=y}
 N 440 -250 780 -250 {lab=y}
-N 780 -250 1600 -250 {lab=y}
-N 1600 -250 2040 -250 {lab=y}
-N 2040 -250 2860 -250 {lab=y}
+N 780 -250 1660 -250 {lab=y}
+N 1660 -250 2100 -250 {lab=y}
+N 2100 -250 2980 -250 {lab=y}
 N 220 -660 220 -590 {lab=vdd}
 N 220 -560 230 -560 {lab=vdd}
 N 230 -590 230 -560 {lab=vdd}
@@ -114,7 +126,7 @@ N 410 -100 440 -100 {lab=vbn}
 N 480 -100 490 -100 {lab=vss}
 N 490 -100 490 -70 {lab=vss}
 N 480 -70 490 -70 {lab=vss}
-N 480 -70 480 110 {lab=vss}
+N 480 -70 480 220 {lab=vss}
 N 820 -660 820 -590 {lab=vdd}
 N 820 -560 830 -560 {lab=vdd}
 N 830 -590 830 -560 {lab=vdd}
@@ -137,123 +149,180 @@ N 820 -50 880 -50 {lab=df}
 N 880 -50 880 0 {lab=df}
 N 860 0 880 0 {lab=df}
 N 880 0 1060 0 {lab=df}
-N 810 0 820 0 {lab=vss}
-N 810 0 810 30 {lab=vss}
-N 810 30 820 30 {lab=vss}
-N 820 30 820 110 {lab=vss}
 N 1100 -130 1100 -30 {lab=z}
-N 1100 -130 1640 -130 {lab=z}
-N 1100 0 1110 0 {lab=vss}
-N 1110 0 1110 30 {lab=vss}
-N 1100 30 1110 30 {lab=vss}
-N 1100 30 1100 110 {lab=vss}
+N 1100 -130 1700 -130 {lab=z}
 N 1160 -100 1230 -100 {lab=dn}
-N 1230 -100 1360 -100 {lab=dn}
-N 1360 -100 1360 -50 {lab=dn}
-N 1360 -50 1360 -30 {lab=dn}
-N 1360 -50 1420 -50 {lab=dn}
-N 1420 -50 1420 0 {lab=dn}
-N 1400 0 1420 0 {lab=dn}
-N 1420 0 1600 0 {lab=dn}
-N 1350 0 1360 0 {lab=vss}
-N 1350 0 1350 30 {lab=vss}
-N 1350 30 1360 30 {lab=vss}
-N 1360 30 1360 110 {lab=vss}
-N 1640 0 1650 0 {lab=vss}
-N 1650 0 1650 30 {lab=vss}
-N 1640 30 1650 30 {lab=vss}
-N 1640 30 1640 110 {lab=vss}
-N 1640 -660 1640 -590 {lab=vdd}
-N 1640 -560 1650 -560 {lab=vdd}
-N 1650 -590 1650 -560 {lab=vdd}
-N 1640 -590 1650 -590 {lab=vdd}
-N 1570 -560 1600 -560 {lab=vbp}
-N 1640 -530 1640 -490 {lab=rg}
-N 1640 -490 1640 -390 {lab=rg}
-N 1640 -490 1720 -490 {lab=rg}
-N 1640 -360 1650 -360 {lab=rg}
-N 1650 -390 1650 -360 {lab=rg}
-N 1640 -390 1650 -390 {lab=rg}
-N 1600 -360 1600 -250 {lab=y}
-N 1640 -330 1640 -200 {lab=z}
-N 1640 -200 1640 -130 {lab=z}
-N 1640 -130 1640 -30 {lab=z}
-N 1520 -200 1640 -200 {lab=z}
-N 2820 -660 2820 -590 {lab=vdd}
-N 2810 -560 2820 -560 {lab=vdd}
-N 2810 -590 2810 -560 {lab=vdd}
-N 2810 -590 2820 -590 {lab=vdd}
-N 2860 -560 2890 -560 {lab=vbp}
-N 2820 -530 2820 -490 {lab=f1}
-N 2820 -490 2820 -440 {lab=f1}
-N 2820 -440 2820 -390 {lab=f1}
-N 2820 -440 2940 -440 {lab=f1}
-N 2740 -490 2820 -490 {lab=f1}
-N 2810 -360 2820 -360 {lab=f1}
-N 2810 -390 2810 -360 {lab=f1}
-N 2810 -390 2820 -390 {lab=f1}
-N 2860 -360 2860 -250 {lab=y}
-N 2820 -330 2820 -180 {lab=df1}
-N 2820 -180 2820 -50 {lab=df1}
-N 2820 -50 2820 -30 {lab=df1}
-N 2740 -180 2820 -180 {lab=df1}
-N 2760 -50 2820 -50 {lab=df1}
-N 2760 -50 2760 0 {lab=df1}
-N 2760 0 2780 0 {lab=df1}
-N 2580 0 2760 0 {lab=df1}
-N 2820 0 2830 0 {lab=vss}
-N 2830 0 2830 30 {lab=vss}
-N 2820 30 2830 30 {lab=vss}
-N 2820 30 2820 110 {lab=vss}
-N 2540 -130 2540 -30 {lab=xp}
-N 2000 -130 2540 -130 {lab=xp}
-N 2530 0 2540 0 {lab=vss}
-N 2530 0 2530 30 {lab=vss}
-N 2530 30 2540 30 {lab=vss}
-N 2540 30 2540 110 {lab=vss}
-N 2410 -100 2480 -100 {lab=dn1}
-N 2280 -100 2410 -100 {lab=dn1}
-N 2280 -100 2280 -50 {lab=dn1}
-N 2280 -50 2280 -30 {lab=dn1}
-N 2220 -50 2280 -50 {lab=dn1}
-N 2220 -50 2220 0 {lab=dn1}
-N 2220 0 2240 0 {lab=dn1}
-N 2040 0 2220 0 {lab=dn1}
-N 2280 0 2290 0 {lab=vss}
-N 2290 0 2290 30 {lab=vss}
-N 2280 30 2290 30 {lab=vss}
-N 2280 30 2280 110 {lab=vss}
-N 1990 0 2000 0 {lab=vss}
-N 1990 0 1990 30 {lab=vss}
-N 1990 30 2000 30 {lab=vss}
-N 2000 30 2000 110 {lab=vss}
-N 2000 -660 2000 -590 {lab=vdd}
-N 1990 -560 2000 -560 {lab=vdd}
-N 1990 -590 1990 -560 {lab=vdd}
-N 1990 -590 2000 -590 {lab=vdd}
-N 2040 -560 2070 -560 {lab=vbp}
-N 2000 -530 2000 -490 {lab=rg1}
-N 2000 -490 2000 -390 {lab=rg1}
-N 1920 -490 2000 -490 {lab=rg1}
-N 1990 -360 2000 -360 {lab=rg1}
-N 1990 -390 1990 -360 {lab=rg1}
-N 1990 -390 2000 -390 {lab=rg1}
-N 2040 -360 2040 -250 {lab=y}
-N 2000 -330 2000 -200 {lab=xp}
-N 2000 -200 2000 -130 {lab=xp}
-N 2000 -130 2000 -30 {lab=xp}
-N 2000 -200 2120 -200 {lab=xp}
+N 1230 -100 1420 -100 {lab=dn}
+N 1420 -100 1420 -50 {lab=dn}
+N 1420 -50 1420 -30 {lab=dn}
+N 1420 -50 1480 -50 {lab=dn}
+N 1480 -50 1480 0 {lab=dn}
+N 1460 0 1480 0 {lab=dn}
+N 1480 0 1660 0 {lab=dn}
+N 1700 -660 1700 -590 {lab=vdd}
+N 1700 -560 1710 -560 {lab=vdd}
+N 1710 -590 1710 -560 {lab=vdd}
+N 1700 -590 1710 -590 {lab=vdd}
+N 1630 -560 1660 -560 {lab=vbp}
+N 1700 -530 1700 -490 {lab=rg}
+N 1700 -490 1700 -390 {lab=rg}
+N 1700 -490 1780 -490 {lab=rg}
+N 1700 -360 1710 -360 {lab=rg}
+N 1710 -390 1710 -360 {lab=rg}
+N 1700 -390 1710 -390 {lab=rg}
+N 1660 -360 1660 -250 {lab=y}
+N 1700 -330 1700 -200 {lab=z}
+N 1700 -200 1700 -130 {lab=z}
+N 1700 -130 1700 -30 {lab=z}
+N 1580 -200 1700 -200 {lab=z}
+N 2940 -660 2940 -590 {lab=vdd}
+N 2930 -560 2940 -560 {lab=vdd}
+N 2930 -590 2930 -560 {lab=vdd}
+N 2930 -590 2940 -590 {lab=vdd}
+N 2980 -560 3010 -560 {lab=vbp}
+N 2940 -530 2940 -490 {lab=f1}
+N 2940 -490 2940 -440 {lab=f1}
+N 2940 -440 2940 -390 {lab=f1}
+N 2940 -440 3060 -440 {lab=f1}
+N 2860 -490 2940 -490 {lab=f1}
+N 2930 -360 2940 -360 {lab=f1}
+N 2930 -390 2930 -360 {lab=f1}
+N 2930 -390 2940 -390 {lab=f1}
+N 2980 -360 2980 -250 {lab=y}
+N 2940 -330 2940 -180 {lab=df1}
+N 2940 -180 2940 -50 {lab=df1}
+N 2940 -50 2940 -30 {lab=df1}
+N 2860 -180 2940 -180 {lab=df1}
+N 2880 -50 2940 -50 {lab=df1}
+N 2880 -50 2880 0 {lab=df1}
+N 2880 0 2900 0 {lab=df1}
+N 2700 0 2880 0 {lab=df1}
+N 2660 -130 2660 -30 {lab=xp}
+N 2060 -130 2660 -130 {lab=xp}
+N 2470 -100 2540 -100 {lab=dn1}
+N 2340 -100 2470 -100 {lab=dn1}
+N 2340 -100 2340 -50 {lab=dn1}
+N 2340 -50 2340 -30 {lab=dn1}
+N 2280 -50 2340 -50 {lab=dn1}
+N 2280 -50 2280 0 {lab=dn1}
+N 2280 0 2300 0 {lab=dn1}
+N 2100 0 2280 0 {lab=dn1}
+N 2060 -660 2060 -590 {lab=vdd}
+N 2050 -560 2060 -560 {lab=vdd}
+N 2050 -590 2050 -560 {lab=vdd}
+N 2050 -590 2060 -590 {lab=vdd}
+N 2100 -560 2130 -560 {lab=vbp}
+N 2060 -530 2060 -490 {lab=rg1}
+N 2060 -490 2060 -390 {lab=rg1}
+N 1980 -490 2060 -490 {lab=rg1}
+N 2050 -360 2060 -360 {lab=rg1}
+N 2050 -390 2050 -360 {lab=rg1}
+N 2050 -390 2060 -390 {lab=rg1}
+N 2100 -360 2100 -250 {lab=y}
+N 2060 -330 2060 -200 {lab=xp}
+N 2060 -200 2060 -130 {lab=xp}
+N 2060 -130 2060 -30 {lab=xp}
+N 2060 -200 2180 -200 {lab=xp}
+N 820 0 730 0 {lab=vss}
+N 820 30 820 60 {lab=sfd}
+N 820 60 820 90 {lab=sfd}
+N 820 60 880 60 {lab=sfd}
+N 880 60 880 90 {lab=sfd}
+N 820 150 820 220 {lab=vss}
+N 840 120 840 220 {lab=vss}
+N 880 150 880 220 {lab=vss}
+N 1100 0 1190 0 {lab=vss}
+N 1100 30 1100 60 {lab=sfo}
+N 1100 60 1100 90 {lab=sfo}
+N 1100 60 1040 60 {lab=sfo}
+N 1040 60 1040 90 {lab=sfo}
+N 1100 150 1100 220 {lab=vss}
+N 1080 120 1080 220 {lab=vss}
+N 1040 150 1040 220 {lab=vss}
+N 1420 0 1330 0 {lab=vss}
+N 1420 30 1420 60 {lab=snd}
+N 1420 60 1420 90 {lab=snd}
+N 1420 60 1480 60 {lab=snd}
+N 1480 60 1480 90 {lab=snd}
+N 1420 150 1420 220 {lab=vss}
+N 1440 120 1440 220 {lab=vss}
+N 1480 150 1480 220 {lab=vss}
+N 1700 0 1790 0 {lab=vss}
+N 1700 30 1700 60 {lab=sno}
+N 1700 60 1700 90 {lab=sno}
+N 1700 60 1640 60 {lab=sno}
+N 1640 60 1640 90 {lab=sno}
+N 1700 150 1700 220 {lab=vss}
+N 1680 120 1680 220 {lab=vss}
+N 1640 150 1640 220 {lab=vss}
+N 2060 0 1970 0 {lab=vss}
+N 2060 30 2060 60 {lab=sno1}
+N 2060 60 2060 90 {lab=sno1}
+N 2060 60 2120 60 {lab=sno1}
+N 2120 60 2120 90 {lab=sno1}
+N 2060 150 2060 220 {lab=vss}
+N 2080 120 2080 220 {lab=vss}
+N 2120 150 2120 220 {lab=vss}
+N 2340 0 2430 0 {lab=vss}
+N 2340 30 2340 60 {lab=snd1}
+N 2340 60 2340 90 {lab=snd1}
+N 2340 60 2280 60 {lab=snd1}
+N 2280 60 2280 90 {lab=snd1}
+N 2340 150 2340 220 {lab=vss}
+N 2320 120 2320 220 {lab=vss}
+N 2280 150 2280 220 {lab=vss}
+N 2660 0 2570 0 {lab=vss}
+N 2660 30 2660 60 {lab=sfo1}
+N 2660 60 2660 90 {lab=sfo1}
+N 2660 60 2720 60 {lab=sfo1}
+N 2720 60 2720 90 {lab=sfo1}
+N 2660 150 2660 220 {lab=vss}
+N 2680 120 2680 220 {lab=vss}
+N 2720 150 2720 220 {lab=vss}
+N 2940 0 3030 0 {lab=vss}
+N 2940 30 2940 60 {lab=sfd1}
+N 2940 60 2940 90 {lab=sfd1}
+N 2940 60 2880 60 {lab=sfd1}
+N 2880 60 2880 90 {lab=sfd1}
+N 2940 150 2940 220 {lab=vss}
+N 2920 120 2920 220 {lab=vss}
+N 2880 150 2880 220 {lab=vss}
+N 60 220 480 220 {lab=vss}
+N 480 220 820 220 {lab=vss}
+N 820 220 840 220 {lab=vss}
+N 840 220 880 220 {lab=vss}
+N 880 220 1040 220 {lab=vss}
+N 1040 220 1080 220 {lab=vss}
+N 1080 220 1100 220 {lab=vss}
+N 1100 220 1420 220 {lab=vss}
+N 1420 220 1440 220 {lab=vss}
+N 1440 220 1480 220 {lab=vss}
+N 1480 220 1640 220 {lab=vss}
+N 1640 220 1680 220 {lab=vss}
+N 1680 220 1700 220 {lab=vss}
+N 1700 220 2060 220 {lab=vss}
+N 2060 220 2080 220 {lab=vss}
+N 2080 220 2120 220 {lab=vss}
+N 2120 220 2280 220 {lab=vss}
+N 2280 220 2320 220 {lab=vss}
+N 2320 220 2340 220 {lab=vss}
+N 2340 220 2660 220 {lab=vss}
+N 2660 220 2680 220 {lab=vss}
+N 2680 220 2720 220 {lab=vss}
+N 2720 220 2880 220 {lab=vss}
+N 2880 220 2920 220 {lab=vss}
+N 2920 220 2940 220 {lab=vss}
 C {devices/iopin.sym} 60 -660 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} 60 110 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} 60 220 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -250 0 0 {name=p3 lab=y}
-C {devices/opin.sym} 2120 -200 0 0 {name=p4 lab=xp}
-C {devices/opin.sym} 1520 -200 0 1 {name=p5 lab=z}
+C {devices/opin.sym} 2180 -200 0 0 {name=p4 lab=xp}
+C {devices/opin.sym} 1580 -200 0 1 {name=p5 lab=z}
 C {devices/opin.sym} 100 -480 0 1 {name=p6 lab=p2}
 C {devices/opin.sym} 640 -200 0 0 {name=p7 lab=n1}
 C {devices/ipin.sym} 700 -440 0 0 {name=p8 lab=f}
-C {devices/ipin.sym} 2940 -440 0 1 {name=p9 lab=f1}
+C {devices/ipin.sym} 3060 -440 0 1 {name=p9 lab=f1}
 C {devices/ipin.sym} 1160 -100 0 0 {name=p10 lab=dn}
-C {devices/ipin.sym} 2480 -100 0 1 {name=p11 lab=dn1}
+C {devices/ipin.sym} 2540 -100 0 1 {name=p11 lab=dn1}
 C {devices/ipin.sym} 410 -100 0 0 {name=p12 lab=vbn}
 C {devices/ipin.sym} 150 -560 0 0 {name=p13 lab=vbp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -560 0 0 {name=Ms2
@@ -342,7 +411,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -360 0 0 {name=Mfg[3:0]
 L=0.35
-W=60
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -354,7 +423,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2840 -560 0 1 {name=Mfs1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 -560 0 1 {name=Mfs1
 L=2
 W=176
 nf=4
@@ -368,9 +437,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2840 -360 0 1 {name=Mfg1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 -360 0 1 {name=Mfg1
 L=0.35
-W=60
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -398,7 +467,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 0 0 0 {name=Mfo[3:0]
 L=1
-W=3
+W=2.96
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -410,9 +479,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 0 0 1 {name=Mnd[3:0]
-L=1
-W=10
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 1 {name=Mnd[3:0]
+L=0.5
+W=28
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -424,10 +493,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 0 0 0 {name=Mno[3:0]
-L=1
-W=9.875
-nf=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 0 0 0 {name=Mno[3:0]
+L=0.5
+W=27.2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -438,21 +507,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=Mfd1
-L=1
-W=3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 0 0 1 {name=Mfo1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 0 0 0 {name=Mfd1
 L=1
 W=3
 nf=1
@@ -466,9 +521,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 0 0 0 {name=Mnd1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2680 0 0 1 {name=Mfo1
 L=1
-W=10
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -480,9 +535,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 0 0 1 {name=Mno1
-L=1
-W=10
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2320 0 0 0 {name=Mnd1
+L=0.5
+W=28
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -494,7 +549,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -560 0 0 {name=Mrs[3:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 0 0 1 {name=Mno1
+L=0.5
+W=28
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -560 0 0 {name=Mrs[3:0]
 L=2
 W=176
 nf=4
@@ -508,7 +577,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -360 0 0 {name=Mrg[3:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -360 0 0 {name=Mrg[3:0]
 L=0.35
 W=60
 nf=4
@@ -522,7 +591,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -560 0 1 {name=Mrs1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -560 0 1 {name=Mrs1
 L=2
 W=176
 nf=4
@@ -536,7 +605,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -360 0 1 {name=Mrg1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -360 0 1 {name=Mrg1
 L=0.35
 W=60
 nf=1
@@ -562,25 +631,25 @@ value=20f}
 C {devices/capa.sym} 900 -460 0 0 {name=Cw_f
 m=1
 value=20f}
-C {devices/capa.sym} 2740 -460 0 1 {name=Cw_f1
+C {devices/capa.sym} 2860 -460 0 1 {name=Cw_f1
 m=1
 value=5f}
 C {devices/capa.sym} 900 -150 0 0 {name=Cw_df
 m=1
 value=20f}
-C {devices/capa.sym} 2740 -150 0 1 {name=Cw_df1
+C {devices/capa.sym} 2860 -150 0 1 {name=Cw_df1
 m=1
 value=5f}
 C {devices/capa.sym} 1230 -70 0 0 {name=Cw_dn
 m=1
 value=20f}
-C {devices/capa.sym} 2410 -70 0 1 {name=Cw_dn1
+C {devices/capa.sym} 2470 -70 0 1 {name=Cw_dn1
 m=1
 value=5f}
-C {devices/capa.sym} 1720 -460 0 0 {name=Cw_rg
+C {devices/capa.sym} 1780 -460 0 0 {name=Cw_rg
 m=1
 value=10f}
-C {devices/capa.sym} 1920 -460 0 1 {name=Cw_rg1
+C {devices/capa.sym} 1980 -460 0 1 {name=Cw_rg1
 m=1
 value=5f}
 C {devices/lab_pin.sym} 320 -420 0 1 {name=l1 lab=vss}
@@ -594,14 +663,94 @@ C {devices/lab_pin.sym} 900 -430 0 1 {name=l8 lab=vss}
 C {devices/lab_wire.sym} 870 -180 0 0 {name=l9 lab=df}
 C {devices/lab_pin.sym} 900 -120 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 1230 -40 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 1570 -560 0 0 {name=l12 lab=vbp}
-C {devices/lab_wire.sym} 1690 -490 0 0 {name=l13 lab=rg}
-C {devices/lab_pin.sym} 1720 -430 0 1 {name=l14 lab=vss}
-C {devices/lab_pin.sym} 2890 -560 0 1 {name=l15 lab=vbp}
-C {devices/lab_pin.sym} 2740 -430 0 0 {name=l16 lab=vss}
-C {devices/lab_wire.sym} 2770 -180 0 1 {name=l17 lab=df1}
-C {devices/lab_pin.sym} 2740 -120 0 0 {name=l18 lab=vss}
-C {devices/lab_pin.sym} 2410 -40 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 2070 -560 0 1 {name=l20 lab=vbp}
-C {devices/lab_wire.sym} 1950 -490 0 1 {name=l21 lab=rg1}
-C {devices/lab_pin.sym} 1920 -430 0 0 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 1630 -560 0 0 {name=l12 lab=vbp}
+C {devices/lab_wire.sym} 1750 -490 0 0 {name=l13 lab=rg}
+C {devices/lab_pin.sym} 1780 -430 0 1 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 3010 -560 0 1 {name=l15 lab=vbp}
+C {devices/lab_pin.sym} 2860 -430 0 0 {name=l16 lab=vss}
+C {devices/lab_wire.sym} 2890 -180 0 1 {name=l17 lab=df1}
+C {devices/lab_pin.sym} 2860 -120 0 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 2470 -40 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 2130 -560 0 1 {name=l20 lab=vbp}
+C {devices/lab_wire.sym} 2010 -490 0 1 {name=l21 lab=rg1}
+C {devices/lab_pin.sym} 1980 -430 0 0 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 730 0 0 0 {name=l23 lab=vss}
+C {devices/lab_wire.sym} 830 60 0 1 {name=l24 lab=sfd}
+C {sky130_fd_pr/res_high_po_1p41.sym} 820 120 2 0 {name=Rfd[3:0]
+L=20.47
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/capa.sym} 880 120 0 0 {name=Cw_sfd
+m=1
+value=10f}
+C {devices/lab_pin.sym} 1190 0 0 1 {name=l25 lab=vss}
+C {devices/lab_wire.sym} 1090 60 0 0 {name=l26 lab=sfo}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1100 120 2 1 {name=Rfo[3:0]
+L=20.47
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/capa.sym} 1040 120 0 1 {name=Cw_sfo
+m=1
+value=10f}
+C {devices/lab_pin.sym} 1330 0 0 0 {name=l27 lab=vss}
+C {devices/lab_wire.sym} 1430 60 0 1 {name=l28 lab=snd}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1420 120 2 0 {name=Rnd[3:0]
+L=7.47
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/capa.sym} 1480 120 0 0 {name=Cw_snd
+m=1
+value=10f}
+C {devices/lab_pin.sym} 1790 0 0 1 {name=l29 lab=vss}
+C {devices/lab_wire.sym} 1690 60 0 0 {name=l30 lab=sno}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1700 120 2 1 {name=Rno[3:0]
+L=7.47
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/capa.sym} 1640 120 0 1 {name=Cw_sno
+m=1
+value=10f}
+C {devices/lab_pin.sym} 1970 0 0 0 {name=l31 lab=vss}
+C {devices/lab_wire.sym} 2070 60 0 1 {name=l32 lab=sno1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2060 120 2 0 {name=Rno1
+L=7.47
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/capa.sym} 2120 120 0 0 {name=Cw_sno1
+m=1
+value=5f}
+C {devices/lab_pin.sym} 2430 0 0 1 {name=l33 lab=vss}
+C {devices/lab_wire.sym} 2330 60 0 0 {name=l34 lab=snd1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2340 120 2 1 {name=Rnd1
+L=7.47
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/capa.sym} 2280 120 0 1 {name=Cw_snd1
+m=1
+value=5f}
+C {devices/lab_pin.sym} 2570 0 0 0 {name=l35 lab=vss}
+C {devices/lab_wire.sym} 2670 60 0 1 {name=l36 lab=sfo1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2660 120 2 0 {name=Rfo1
+L=20.47
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/capa.sym} 2720 120 0 0 {name=Cw_sfo1
+m=1
+value=5f}
+C {devices/lab_pin.sym} 3030 0 0 1 {name=l37 lab=vss}
+C {devices/lab_wire.sym} 2930 60 0 0 {name=l38 lab=sfd1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2940 120 2 1 {name=Rfd1
+L=20.47
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/capa.sym} 2880 120 0 1 {name=Cw_sfd1
+m=1
+value=5f}
