@@ -18,7 +18,7 @@ SAMPLES = 30
 
 # Leg of each range and the lengths swept (um); the S leg sits across the L leg
 LEGS = {
-    "l": ("XRl", [0.6, 0.9, 1.2, 1.6, 2.0, 2.5, 3.0, 3.6]),
+    "l": ("XRl", [0.6, 1.2, 1.6, 2.0, 2.5, 3.0, 3.6, 4.4, 5.2]),
     "s": ("XRs", [3.0, 6.0, 10.0, 15.0, 30.0, 60.0]),
 }
 RANGE_NAMES = {"l": "range L (10 pF)", "s": "range S (3 pF)"}

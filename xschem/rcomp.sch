@@ -6,12 +6,14 @@ V {}
 S {}
 E {}
 T {rcomp: Rcomp with its range switch} 0 -390 0 0 0.5 0.5 {}
-T {Rs: about 1.8 kohm,
-adds range S} 330 -165 0 0 0.25 0.25 {}
-T {Rl: about 140 ohm,
-range L} 780 -165 0 0 0.25 0.25 {}
-T {about 2% of the Rs leg
-at ss_hot} 255 35 0 0 0.25 0.25 {}
+T {Rs: about 410 ohm, range S
+at about 130 ohm, under
+3.5% overshoot} 330 -165 0 0 0.25 0.25 {}
+T {Rl: about 186 ohm,
+longest leg under 3.5%
+overshoot, range L} 780 -165 0 0 0.25 0.25 {}
+T {under 10% of the Rs leg
+at ss_cold} 255 35 0 0 0.25 0.25 {}
 T {narrow, its n-well on
 vdd faces vref} 515 35 0 0 0.25 0.25 {}
 T {drives the PMOS switch} 1125 -135 0 0 0.25 0.25 {}
@@ -65,12 +67,12 @@ C {devices/ipin.sym} 0 -220 0 0 {name=p3 lab=top}
 C {devices/ipin.sym} 0 80 0 0 {name=p4 lab=ref}
 C {devices/ipin.sym} 0 0 0 0 {name=p5 lab=range_s}
 C {sky130_fd_pr/res_high_po_5p73.sym} 700 -140 2 0 {name=Rl
-L=1.2
+L=2.0
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_5p73.sym} 240 -140 2 0 {name=Rs
-L=30
+L=6
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
