@@ -48,8 +48,8 @@ had no part in them.
      - high
      - The replica is one finger in five, so Rcomp is about 140 ohm (range L) and 130 ohm
        (range S) at tt. vref has 108 pF of MIM decoupling. The gain margin of the Rcomp loop is at
-       least 17.7 dB (ff_cold). The magnitude of Zref is 13 ohm to 97 ohm below 300 MHz, over the
-       14 ohm line of the plan, and is recorded in doc/blocks.md (schematic, an earlier commit).
+       least 17.7 dB (ff_cold). The magnitude of Zref was 13 ohm to 97 ohm below 300 MHz, over the
+       14 ohm line of the plan, until G9 below brought it under the line.
      - row stability_rcomp, ``make blocks`` (block_zref)
    * - R5
      - vbp and vbpc decoupled to vss inject ripple through every PMOS source.
@@ -101,8 +101,8 @@ had no part in them.
        mirror diode and the near-triode source of M2 gave about half each. The M3 side is now
        folded onto a node that follows y, the drain of M1 is shielded by Mc1 with its gate on p2,
        the source of M2 is cascoded and has more room, and vbp and vbpc track vdd more closely.
-       The rejection is now 22.6 dB at tt (signoff run of commit faceaa8). The slow corners still
-       miss 20 dB and are listed in signoff/pending.
+       The rejection was 22.6 dB at tt in the signoff run of commit faceaa8, with the slow corners
+       still under 20 dB. With the changes of G1 and G9 every corner holds 30.9 dB or more.
      - row psrr, and the project's own row psrr_case_tt (range L at tt, at least 20 dB)
 
    * - F1
@@ -176,7 +176,7 @@ it at the corners. The plan it read still had Mrg at 190 um, Ms at 600 um and Mt
      - high
      - Fixed before the review ended: Mrg is 60 um in four fingers, Ms 200 um and Mt 17 um. With
        the later gate resistor of Ms (F5), the margin is 70.2 deg at ss_hot.
-     - rows stability_tia, project row stability_tia_wire2 (listed)
+     - rows stability_tia, project row stability_tia_wire2
    * - C2
      - Rcomp acts weakly. X' carries a fifth, so Rcomp referred is about 26 ohm against rx near
        160 ohm, and Zin falls by only about 15%.
@@ -226,8 +226,10 @@ Changes since the review
   virtual ground of the TIA and the NMOS outputs are referenced to vss.
 * The X stage with its replica fingers is the drawn leaf xstage, instantiated from the top beside
   the ccii.
-* The leaf schematics are drawn by hand in xschem. Their netlists were compared with those of the
-  earlier generated sheets by netgen, and they match.
+* Six leaf schematics (bias, xstage, rcomp, refbuf, tia and sf) were redrawn by hand in xschem,
+  and their netlists matched those of the earlier generated sheets in netgen. The ccii sheet
+  stayed the generated grid without wires until G7 below, although this page said until then
+  that every leaf was drawn by hand.
 * The source follower has a gate resistor Rg in front of Ms, inside the sf cell, so its ports
   are unchanged.
 
@@ -252,7 +254,8 @@ by anyone who had no part in them.
      - high
      - The deck integrates the density to 50 MHz itself (doc/failures/noise-band-edge.md), and
        Mf1 of the reference buffer is twice as wide (doc/failures/noise-ss-hot.md). noise_l is
-       158.8 nA at ss_hot. The 152 nA aim is listed in signoff/pending.
+       158.8 nA at ss_hot. The degenerated Z mirrors of G1 bring it to 136.4 nA, under the
+       152 nA aim.
      - row noise_l
    * - N2
      - bw_s was 98.8 MHz at ff, 85 C, 1.71 V with high passives, and the range L overshoot with
@@ -281,4 +284,97 @@ by anyone who had no part in them.
        worst error is 5.0% (ff_hot). A planted Rcomp leg of three times its length is caught by the
        model's predicted overshoot (fault_rcomp_leg).
      - rows model_bw and model_overshoot_l (own), fault_rcomp_leg
+
+Review of the drawn core
+------------------------
+
+The design with its X stage drawn and extracted was read by one reviewer with the
+specification, the netlists, the layout script, the extracted core, the model and the sign-off
+logs. G6 to G8 came from a clean clone run as a new user runs it and from reading the sources
+against the README, and G9 from the review of the plan of the pseudo-differential version. The
+figures in the fix column come from ``signoff sim`` runs of every bench at every corner on the
+design of commit be5efcb, with 30 fixed-seed samples for the sampled rows, the X stage extracted
+and the other leaves on their schematics. The README names the signoff run that repeats them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - G1
+     - Transimpedance with mismatch fell to 77.43 dB at ss_cold (seed 4), because the dark offset
+       current summed at z lifted the output by up to 77 mV and left the follower's bias device
+       Mb 3 mV of room.
+     - high
+     - Mfg is 20 um, so f sits at rg and the fold and return sources share their drain voltage.
+       The Z and X' mirrors are degenerated with res_high_po (2 kohm under the M4 mirror, 5 kohm
+       under the fold mirror) and their outputs are trimmed for the level of z. Mt is 25 um, which
+       lowers the dark output by about 60 mV (doc/failures/dark-output-spread.md). The
+       transimpedance over the samples is 78.41 to 81.62 dB, and the worst saturation margin over
+       the samples is 58.7 mV (ss_hot).
+     - project rows zt_l_mismatch, zt_s_mismatch and sat_margin_mismatch
+   * - G2
+     - The model's range S bandwidth was 8 to 12% low at every corner, because the fit band ended
+       at 200 MHz.
+     - medium
+     - Each range is fitted up to two to three times its own bandwidth (range S to 400 MHz). The
+       range S error is at most 3.5% (ss_cold), and range L at most 4.3% (ff_cold).
+     - project row model_bw_s
+   * - G3
+     - The two Rcomp settings barely differed, and Rcomp pulled Zin only 16% below the bare
+       conveyor's.
+     - medium
+     - Each leg was chosen from ``make rcomp-sweep`` (doc/rcomp_sweep.md) by one rule: the
+       highest worst-corner bandwidth that keeps 3.5% nominal overshoot and 8 dB of gain margin.
+       Rl is 2.0 um (about 186 ohm) and Rs 6 um, which puts range S at about 130 ohm. Rcomp buys
+       17 to 26% of range L bandwidth over the swept corners, under the 30% aim, because a longer
+       leg takes the overshoot over 4% first.
+     - rows bw_l, bw_s, overshoot rows, stability_rcomp, the sweep record (listed in
+       signoff/pending for the 30% aim)
+   * - G4
+     - The X-stage gates were contacted at one end, about 1.0 kohm per PMOS finger and 0.53 kohm
+       per NMOS finger.
+     - medium
+     - Every finger is contacted at both ends, about 250 ohm (PMOS) and 130 ohm (NMOS) per
+       finger, given beside the devices in layout/xstage.tcl. The cell is 33.25 um by 60.55 um.
+     - every row on the redrawn core, signoff/optrx_core.toml
+   * - G5
+     - signoff labels every row of the mixed run "schematic", and only the extracted noise was
+       held.
+     - low
+     - A pending row whose reason starts with 'tool:' records the label, and the README gives each
+       row's view. signoff/optrx_schematic.toml holds the noise with every leaf on its schematic
+       (136.0 nA at ss_hot against 136.4 nA extracted).
+     - own row noise_l_schematic, signoff/pending
+   * - G6
+     - ``make`` failed on a fresh clone, because the benches ran before the layout was drawn.
+     - high
+     - The typical benches depend on the layout, and .ci/run runs ``make`` and then ``make test``
+       on the clean clone.
+     - .ci/run
+   * - G7
+     - xschem/ccii.sch was still the generated grid with no wires.
+     - high
+     - The sheet is drawn by hand with wires and a size note beside each device. Before any size
+       change, its netlist was equal to the old one line for line, and netgen reported "Circuits
+       match uniquely" with no property errors. The degeneration of G1 was then put onto the
+       drawn sheet and matched to its prototype netlist the same way.
+     - netgen against the netlists, doc/schematics/ccii.png
+   * - G8
+     - The 4% overshoot aim with mismatch was missed (4.22%) and in no list.
+     - medium
+     - Every missed aim is in signoff/pending with its figure. The overshoot with mismatch is now
+       at most 3.56% (range S, ss_hot) and 3.21% (range L, tt).
+     - rows overshoot_l_mismatch and overshoot_s_mismatch, signoff/pending
+   * - G9
+     - abs(Zref) was 17 to 46 ohm at 1 kHz and peaked at up to 94 ohm near 4 MHz (ff_hot).
+     - medium
+     - The reference buffer is a folded flipped voltage follower with a MOS capacitor beside the
+       MIM on vref (doc/failures/refbuf-impedance.md). The largest abs(Zref) up to 300 MHz is
+       10.8 ohm (ff_hot), and the buffer's phase margin at least 63.1 deg.
+     - project row zref_peak, row stability_refbuf
 

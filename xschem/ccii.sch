@@ -40,7 +40,7 @@ T {fold mirror input,
 high Vov for noise} 805 30 0 1 0.2 0.2 {}
 T {fold mirror output,
 2.96 um trims z above df} 1115 30 0 0 0.2 0.2 {}
-T {W 28 L 0.5 over 2 kohm,
+T {W 28 L 0.5 over 1.5 kohm,
 low Vgs holds dn} 1405 30 0 1 0.2 0.2 {}
 T {wire load} 1245 -28 0 0 0.15 0.15 {}
 T {27.2 um trims z above dn,
@@ -69,8 +69,8 @@ about 0.4 V to spare} 805 160 0 1 0.2 0.2 {}
 T {wire load} 895 142 0 0 0.15 0.15 {}
 T {matches Rfd} 1115 160 0 0 0.2 0.2 {}
 T {wire load} 1025 142 0 1 0.15 0.15 {}
-T {2.0 kohm, about 60 mV,
-1p41 wide for matching} 1405 160 0 1 0.2 0.2 {}
+T {1.5 kohm, about 45 mV, M4 keeps
+its room at 1.71 V, 1p41 wide} 1405 160 0 1 0.2 0.2 {}
 T {wire load} 1495 142 0 0 0.15 0.15 {}
 T {matches Rnd} 1715 160 0 0 0.2 0.2 {}
 T {wire load} 1625 142 0 1 0.15 0.15 {}
@@ -697,7 +697,7 @@ value=10f}
 C {devices/lab_pin.sym} 1330 0 0 0 {name=l27 lab=vss}
 C {devices/lab_wire.sym} 1430 60 0 1 {name=l28 lab=snd}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1420 120 2 0 {name=Rnd[3:0]
-L=7.47
+L=5.2
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -707,7 +707,7 @@ value=10f}
 C {devices/lab_pin.sym} 1790 0 0 1 {name=l29 lab=vss}
 C {devices/lab_wire.sym} 1690 60 0 0 {name=l30 lab=sno}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1700 120 2 1 {name=Rno[3:0]
-L=7.47
+L=5.2
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -717,7 +717,7 @@ value=10f}
 C {devices/lab_pin.sym} 1970 0 0 0 {name=l31 lab=vss}
 C {devices/lab_wire.sym} 2070 60 0 1 {name=l32 lab=sno1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2060 120 2 0 {name=Rno1
-L=7.47
+L=5.2
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -727,7 +727,7 @@ value=5f}
 C {devices/lab_pin.sym} 2430 0 0 1 {name=l33 lab=vss}
 C {devices/lab_wire.sym} 2330 60 0 0 {name=l34 lab=snd1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2340 120 2 1 {name=Rnd1
-L=7.47
+L=5.2
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}

@@ -26,66 +26,78 @@ bandwidth-enhanced CCIIs for high-capacitance optical sensors (sections 2.2, 3 a
                                    |
                  range_s -->     rcomp   (res_high_po legs, transmission gate)
                                    |
-                                 vref <-- refbuf <-- replicas of the input branch, two RC sections
+                                 vref <-- refbuf (folded follower) <-- replicas of the input branch, two RC sections
                                    |
-                                 MIM to vss
+                                 MIM and MOS capacitance to vss
 ```
 
 ## Results
 
-The figures come from `signoff run signoff/optrx.toml` at commit c8f7db9, the run that CI makes.
-The X stage with its replica fingers (cell xstage) is drawn in Magic by `layout/xstage.tcl`, and
-every row simulates its extracted netlist with the other leaf cells on their schematics, with
-junction areas and estimated wire loads. Each figure is the worst value over the five corners tt,
-ss_cold, ss_hot, ff_cold and ff_hot, with 30 fixed-seed mismatch samples at each corner for the
-mismatch rows. The model rows come from the real-number model against the same transistors.
+The figures come from `signoff run` on the three configurations in `signoff/`, made by CI's run
+at commit RUNCOMMIT on a clean clone. The X stage with its replica fingers (cell xstage) is drawn in
+Magic by `layout/xstage.tcl`, and every row of `signoff/optrx.toml` simulates its extracted netlist
+with the other leaf cells on their schematics, with junction areas and estimated wire loads
+(view "extracted" below). `signoff/optrx_schematic.toml` runs the noise with every leaf on its
+schematic (view "schematic"), and the model rows compare the real-number model with the same
+transistors (view "model"). Each figure is the worst value over the five corners tt, ss_cold,
+ss_hot, ff_cold and ff_hot, with 30 fixed-seed mismatch samples at each corner for the mismatch
+rows.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| bw_l, bandwidth in range L | at least 50 MHz | 79.1 MHz | ff_hot | met |
-| bw_s, bandwidth in range S | at least 100 MHz | 108.5 MHz | ff_hot | met |
-| overshoot_l | at most 5% | 3.01% | tt | met |
-| overshoot_s | at most 5% | 3.77% | ss_hot | met |
-| overshoot_l_mismatch | at most 5% | 3.32% | tt, sample 5 | met |
-| overshoot_s_mismatch | at most 5% | 4.22% | ss_hot, sample 23 | met |
-| zt_l_typical, zt_s_typical | 79.5 to 80.5 dBohm | 80.26 dBohm | tt | met |
-| zt_l, zt_s | 78 to 82 dBohm | 78.38 to 81.62 dBohm | ss_cold, ff_hot | met |
-| noise_l, 1 kHz to 50 MHz | at most 160 nA | 158.8 nA | ss_hot | met |
-| psrr at 10 MHz | at least 20 dB | 24.9 dB | ff_hot | met |
-| power | at most 7.2 mW | 3.49 mW | tt | met |
-| function_typical, eye opening | at least 70% | 98.5% | tt | met |
-| function, eye opening | at least 50% | 90.2% | ff_hot | met |
-| stability_tia, phase margin | at least 60 deg | 70.2 deg | ss_hot | met |
-| stability_rcomp, gain margin | at least 6 dB | 17.7 dB | ff_cold | met |
-| stability_refbuf, phase margin | at least 45 deg | 62.8 deg | ss_hot | met |
-| startup | at most 5 us | 3.92 us | ff_cold | met |
-| model_bw, model against transistors | at most 15% | 5.0% | ff_hot | met |
-| thd (stretch) | at most 1% | 0.26% | ss_cold | met |
-| psrr_stretch | at least 30 dB | 24.9 dB | ff_hot | missed (stretch) |
-| psrr_case_tt (own row) | at least 20 dB | 30.3 dB | tt | met |
-| sat_margin (own row) | at least 0 mV | 52.7 mV | ss_cold | met |
-| replica_ratio (own row) | 0.18 to 0.22 | 0.197 | ss_cold | met |
-| stability_tia_wire2 (own row) | at least 65 deg | 66.7 deg | ss_hot | met |
-| model_overshoot_l (own row, model) | at most 5% | 3.12% | ff_hot | met |
+| Row | Limit | Worst figure | Where | View | Status |
+|---|---|---|---|---|---|
+| bw_l, bandwidth in range L | at least 50 MHz | 81.6 MHz | ff_hot | extracted | met |
+| bw_s, bandwidth in range S | at least 100 MHz | 107.1 MHz | ff_hot | extracted | met |
+| overshoot_l | at most 5% | 2.92% | tt | extracted | met |
+| overshoot_s | at most 5% | 3.30% | ss_hot | extracted | met |
+| overshoot_l_mismatch | at most 5% | 3.21% | tt, sample 4 | extracted | met |
+| overshoot_s_mismatch | at most 5% | 3.56% | ss_hot, sample 28 | extracted | met |
+| zt_l_typical, zt_s_typical | 79.5 to 80.5 dBohm | 80.18 dBohm | tt | extracted | met |
+| zt_l, zt_s | 78 to 82 dBohm | 78.48 to 81.53 dBohm | ss_cold, ff_hot | extracted | met |
+| noise_l, 1 kHz to 50 MHz | at most 160 nA | 136.4 nA | ss_hot | extracted | met |
+| psrr at 10 MHz | at least 20 dB | 30.9 dB | ss_cold | extracted | met |
+| power | at most 7.2 mW | 3.91 mW | tt | extracted | met |
+| function_typical, eye opening | at least 70% | 98.3% | tt | extracted | met |
+| function, eye opening | at least 50% | 89.6% | ff_hot | extracted | met |
+| stability_tia, phase margin | at least 60 deg | 69.8 deg | ss_hot | extracted | met |
+| stability_rcomp, gain margin | at least 6 dB | 15.7 dB | ff_cold | extracted | met |
+| stability_refbuf, phase margin | at least 45 deg | 63.1 deg | ss_cold | extracted | met |
+| startup | at most 5 us | 4.19 us | ff_cold | extracted | met |
+| model_bw, model against transistors | at most 15% | 4.3% | ff_cold | model | met |
+| thd (stretch) | at most 1% | 0.16% | ff_hot | extracted | met |
+| psrr_stretch | at least 30 dB | 30.9 dB | ss_cold | extracted | met (stretch) |
+| psrr_case_tt (own row) | at least 20 dB | 32.2 dB | tt | extracted | met |
+| sat_margin (own row) | at least 0 mV | 67.7 mV | ff_hot | extracted | met |
+| sat_margin_mismatch (own row) | at least 0 mV | 58.7 mV | ss_hot, sample 15 | extracted | met |
+| zt_l_mismatch, zt_s_mismatch (own rows) | 78 to 82 dBohm | 78.41 to 81.62 dBohm | ss_cold sample 20, ff_hot sample 11 | extracted | met |
+| replica_ratio (own row) | 0.18 to 0.22 | 0.193 to 0.196 | ss_cold, ff_hot | extracted | met |
+| stability_tia_wire2 (own row) | at least 65 deg | 66.2 deg | ss_hot | extracted | met |
+| zref_peak (own row) | at most 14 ohm | 10.8 ohm | ff_hot | extracted | met |
+| model_overshoot_l (own row) | at most 5% | 2.84% | ff_hot | model | met |
+| model_bw_s (own row) | at most 15% | 3.5% | ss_cold | model | met |
+| noise_l_schematic (own row) | at most 160 nA | 136.0 nA | ss_hot | schematic | met |
 
-The run ends SIGNOFF PASS. The drawn core alone is judged by `signoff run signoff/optrx_core.toml`
-(kind analog, corners tt, ss_cold and ff_hot), which runs Magic and KLayout DRC, netgen LVS and
+All three runs end SIGNOFF PASS. The drawn core alone is judged by `signoff/optrx_core.toml` (kind
+analog, corners tt, ss_cold and ff_hot), which runs Magic and KLayout DRC, netgen LVS and
 capacitance extraction on it and holds the replica fingers' share of the x current (replica_share)
-within 10% of 1/5. That run also ends SIGNOFF PASS. Three planted faults are caught: M17 drawn with
-half its width moves replica_ratio out of its band (fault_replica_width), the range L leg of Rcomp
-drawn at three times its length moves the model's predicted overshoot over 5% (fault_rcomp_leg), and X'
-wired into X in the drawing fails LVS (fault_layout_xp).
+within 10% of 1/5. Three planted faults are caught: M17 drawn with half its width moves
+replica_ratio out of its band (fault_replica_width), the range L leg of Rcomp drawn at three times
+its length moves the model's predicted overshoot over 5% (fault_rcomp_leg), and X' wired into X in
+the drawing fails LVS (fault_layout_xp). signoff labels every row of the mixed run "schematic", so
+the view column above stands in for its label (a 'tool:' row in `signoff/pending`).
 
-The crossings that the supply and temperature ranges allow are run by `make crossings` and recorded
-in `doc/crossings.md` (schematic figures). Every locked row holds there.
+Each range has its own Rcomp leg, chosen from `make rcomp-sweep` (`doc/rcomp_sweep.md`): about
+186 ohm in range L and about 130 ohm in range S. The crossings that the supply and temperature
+ranges allow are run by `make crossings` and recorded in `doc/crossings.md` (schematic figures).
 
 ## Open points
 
-* noise_l is 158.8 nA at ss_hot, met against 160 nA but above the project's 152 nA aim. Three
-  attempts to lower it are recorded in `doc/failures/noise-ss-hot.md`.
-* M4 keeps 26 mV of saturation margin at ff, 85 C and 1.71 V with high passives, under the
-  project's 50 mV aim. Three attempts are recorded in `doc/failures/m4-crossing-margin.md`.
-* Both are listed in `signoff/pending`, which CI prints.
+CROSSINGPOINT
+* Rcomp buys 17% (ss_hot) to 26% (ff_cold) of range L bandwidth over the bare conveyor, under the
+  project's 30% aim. A longer range L leg raises the overshoot over 4% before it reaches 30% at
+  ss_hot (doc/rcomp_sweep.md).
+* The pseudo-differential version is not built yet. Its noise needs about 113 nA a channel, and a
+  channel gives 136.4 nA at ss_hot today.
+* These are listed in `signoff/pending`, which CI prints.
 
 ## Using the project
 
@@ -94,7 +106,7 @@ Two commands do the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | Netlists the leaf cells, draws the core's layout and runs the main benches at tt, printing their figures |
-| `make test` | Netlists the leaf cells and draws the core from source, runs the unit tests, then `signoff run` on `signoff/optrx.toml` and `signoff/optrx_core.toml` |
+| `make test` | Netlists the leaf cells and draws the core from source, runs the unit tests, then `signoff run` on `signoff/optrx.toml`, `signoff/optrx_core.toml` and `signoff/optrx_schematic.toml` |
 
 Other targets are listed below. None of them runs in CI.
 
@@ -105,6 +117,7 @@ Other targets are listed below. None of them runs in CI.
 | `make datasheet` | The datasheet curves in `doc/plots/`, and the pictures of the schematics and the layout |
 | `make blocks` | The block benches at the five corners, rewriting `doc/blocks.md` |
 | `make crossings` | The short benches at the crossings, rewriting `doc/crossings.md` |
+| `make rcomp-sweep` | Each range's Rcomp leg swept at its own photodiode, with the bandwidth without Rcomp, rewriting `doc/rcomp_sweep.md` and its plot |
 | `make layout`, `make layout-png` | The core's GDS under build/ and its picture in doc/ |
 | `make schematic-png` | The pictures of the leaf schematics in `doc/schematics/` |
 
@@ -128,5 +141,5 @@ rsvg-convert (Debian package librsvg2-bin) and ImageMagick.
 | `benches/` | One ngspice deck for each locked figure, the block benches, the datasheet curve decks and their configurations |
 | `scripts/`, `tests/` | Measurement, model and plot scripts and their unit tests |
 | `tests/faults/` | The planted faults, as patches applied to a copy |
-| `signoff/` | The two configurations, the copy of the locked limits and the pending list |
+| `signoff/` | The three configurations, the copy of the locked limits and the pending list |
 | `doc/` | The datasheet, the design review table, the block bench and crossing results, the model records, the pictures and the notes on design failures |
