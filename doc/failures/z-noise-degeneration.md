@@ -46,6 +46,10 @@ extracted core, the schematic leaves and an intermediate copy of the ccii netlis
 The 152 nA aim is met at every corner. The 120 nA direction is not, because the fold and return
 sources are untouched.
 
+The M4 mirror's resistors were later eased to 1.5 kohm (5.2 um) to give M4 room at the fast,
+hot, low-supply crossing ([range-s-crossing-bandwidth](range-s-crossing-bandwidth.md)), which
+costs about 4 nA at ss_hot.
+
 ## Attempts not kept
 
 The attempts were run with `signoff sim` on copies of the ccii and tia netlists. The variants of
