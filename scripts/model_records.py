@@ -387,9 +387,9 @@ def paragraph(text):
     return text.replace("\0", " ")
 
 
-def write_page(path, plot_folder, thd, check, eyes, version, params):
+def write_page(path, plot_folder, thd, check, eyes, version, params, made_at):
     global COMMIT_PHRASE
-    COMMIT_PHRASE = COMMIT_PHRASE.format(commit=commit())
+    COMMIT_PHRASE = COMMIT_PHRASE.format(commit=made_at)
     params_path = params.relative_to(ROOT) if params.is_relative_to(ROOT) else params
     figure, bench = check
 
@@ -471,6 +471,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = time.monotonic()
 
+    # Take the commit before the eye plots are drawn, because they change the tree
+    made_at = commit()
+
     try:
         import matplotlib
 
@@ -534,7 +537,7 @@ def main(argv=None):
                 f" opening {result.percent:.2f}%, {traces} distinct traces in {plot}"
                 f" ({plot.stat().st_size / 1024:.0f} kB)")
 
-        write_page(args.page, args.plots, thd, (figure, bench), eyes, version, params)
+        write_page(args.page, args.plots, thd, (figure, bench), eyes, version, params, made_at)
     except (RecordError, OSError) as error:
         print(f"model_records: error: {error}", file=sys.stderr)
         return 1
