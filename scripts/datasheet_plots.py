@@ -323,7 +323,7 @@ def plot_rejection(curves, conditions, view, out):
 def plot_impedance(curves, conditions, view, out):
     figure, axes = new_figure(f"|Zin| at X, {conditions}\n{WITHOUT_RCOMP}",
                               f"{view}. A unit AC current into X, no photodiode capacitance. "
-                              "The copy is made in benches/curve_zin.sp, so X' and Y sit on "
+                              "The copy is made in benches/optrx_norcomp.inc, so X' and Y sit on "
                               "the node that refbuf holds.", top=0.86)
     for tag, label in RANGES.items():
         frequency, with_rcomp, _ = curves[tag]

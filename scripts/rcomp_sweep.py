@@ -175,8 +175,8 @@ The replica X' drives Rcomp, and Y follows the Rcomp node, so the impedance that
 sees falls as Rcomp grows. Too much Rcomp lets the positive Rcomp loop peak, which shows first as
 step overshoot and then as a small gain margin. Each range has its own leg in the rcomp cell, and
 each leg is swept here at its own photodiode capacitance (10 pF for range L, 3 pF for range S) at
-the corners where the bandwidth is lowest (ss_hot, and ff_hot for range S) and the loop is
-strongest (ff_cold). The range S leg sits across the range L leg, so its length sets how far the
+ss_hot, where rx is largest and Rcomp smallest, at ff_hot, where the bandwidth is lowest, and at
+ff_cold, where the loop is strongest. The range S leg sits across the range L leg, so its length sets how far the
 range S value falls below the range L value.
 
 ## Choosing the legs
@@ -200,9 +200,9 @@ bandwidth without Rcomp.
 
 ## Running the sweep
 
-Run `make rcomp-sweep` from the project root. It netlists the leaf cells, draws the core, and runs
-`scripts/rcomp_sweep.py`, which writes a copy of `{netlist}` for each length under `{runs}/`,
-runs each with
+Run `make rcomp-sweep` from the project root. It netlists the leaf cells, draws the core, and
+runs `scripts/rcomp_sweep.py`. The script writes a copy of `{netlist}` for each length under
+`{runs}/` and runs each with
 
 ```
 signoff sim {config} ac_R step_R stab --corner {corners} --samples 0 -j 2 -D rcomp=COPY

@@ -8,7 +8,7 @@ and here that corner is tt. They are read from `build/model/spec/model/tt/optrx_
 the model bench writes. Verilator 5.046 runs the testbench `model/optrx_records_tb.sv` around the
 model at the model's own 2 ps step.
 
-The figures below are from the run of `make model-records` on the design of commit c8f7db9. You can remake them
+The figures below are from the run of `make model-records` at commit 5a4d75a. You can remake them
 with `make model-records`, which runs the model bench at tt
 (`signoff sim signoff/optrx.toml model --corner tt --samples 0 --out build/model`) and then
 `scripts/model_records.py`. The script keeps one run folder for each record under
@@ -24,16 +24,16 @@ over the fundamental, in percent. The table also gives the amplitude of the outp
 
 | A (uA) | Fundamental, range L (mV) | THD, range L (%) | Fundamental, range S (mV) | THD, range S (%) |
 |---|---|---|---|---|
-| 1 | 5.15 | 0.00297 | 5.15 | 0.00303 |
-| 2 | 10.30 | 0.00731 | 10.31 | 0.00741 |
-| 5 | 25.75 | 0.0262 | 25.75 | 0.0263 |
-| 10 | 51.43 | 0.0687 | 51.43 | 0.0688 |
-| 20 | 102.50 | 0.177 | 102.50 | 0.177 |
-| 30 | 153.04 | 0.341 | 153.04 | 0.341 |
-| 40 | 202.72 | 0.616 | 202.72 | 0.616 |
+| 1 | 5.10 | 0.0057 | 5.10 | 0.00564 |
+| 2 | 10.20 | 0.0129 | 10.20 | 0.0128 |
+| 5 | 25.48 | 0.04 | 25.48 | 0.0399 |
+| 10 | 50.87 | 0.0941 | 50.87 | 0.0939 |
+| 20 | 101.28 | 0.226 | 101.29 | 0.226 |
+| 30 | 151.04 | 0.433 | 151.05 | 0.433 |
+| 40 | 199.63 | 0.821 | 199.64 | 0.821 |
 
 The thd bench takes only the last period, interpolated onto 1000 points by ngspice's `fourier`.
-Applied to the model's record at 10 uA in range L, that method gives 0.06864%, against 0.0687% from
+Applied to the model's record at 10 uA in range L, that method gives 0.09399%, against 0.09408% from
 4 periods.
 
 Note that the static curves of the model are fits to the block benches' DC sweeps, which reach 45 uA
@@ -53,10 +53,10 @@ the phase step of the sweep in eye.py, so the decimation does not change the ope
 
 | Range | Bit rate (Mb/s) | Bits measured | 10 uA step (mV) | Eye opening (%) |
 |---|---|---|---|---|
-| L | 100 | 32767 | 102.85 | 99.91 |
-| L | 200 | 32767 | 102.85 | 74.59 |
-| S | 100 | 32767 | 102.85 | 100.00 |
-| S | 200 | 32767 | 102.85 | 96.96 |
+| L | 100 | 32767 | 101.73 | 99.97 |
+| L | 200 | 32767 | 101.73 | 78.04 |
+| S | 100 | 32767 | 101.73 | 100.00 |
+| S | 200 | 32767 | 101.73 | 99.52 |
 
 Each plot draws every two-bit trace of the pattern from the photocurrent's mid-level crossing, with
 the settled dark and 10 uA levels dashed.
