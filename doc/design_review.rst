@@ -102,7 +102,7 @@ had no part in them.
        folded onto a node that follows y, the drain of M1 is shielded by Mc1 with its gate on p2,
        the source of M2 is cascoded and has more room, and vbp and vbpc track vdd more closely.
        The rejection was 22.6 dB at tt in the signoff run of commit faceaa8, with the slow corners
-       still under 20 dB. With the changes of G1 and G9 every corner holds 30.9 dB or more.
+       still under 20 dB. With the changes of G1 and G9 every corner holds 31.5 dB or more.
      - row psrr, and the project's own row psrr_case_tt (range L at tt, at least 20 dB)
 
    * - F1
@@ -193,7 +193,9 @@ it at the corners. The plan it read still had Mrg at 190 um, Ms at 600 um and Mt
      - The target was raised a little above the middle of the window, and dn was lowered with a
        wider Mnd. M4 keeps 56.5 mV at ss_hot, but 26 mV at ff, 85 C, 1.71 V with high passives,
        under the 50 mV aim. Three attempts to raise it broke noise_l, bw_s or the rejection
-       (doc/failures/m4-crossing-margin.md), and the aim is listed in signoff/pending.
+       (doc/failures/m4-crossing-margin.md). With the M4 mirror on 1.5 kohm (G1) M4 keeps 42.1 mV
+       there (doc/failures/range-s-crossing-bandwidth.md), and the aim is listed in
+       signoff/pending.
      - project row sat_margin, ``make crossings``
    * - C4
      - With 10 uA flowing into x the output rises to 1.485 V at ss_cold and Mb keeps 0.225 V.
@@ -254,7 +256,7 @@ by anyone who had no part in them.
      - high
      - The deck integrates the density to 50 MHz itself (doc/failures/noise-band-edge.md), and
        Mf1 of the reference buffer is twice as wide (doc/failures/noise-ss-hot.md). noise_l is
-       158.8 nA at ss_hot. The degenerated Z mirrors of G1 bring it to 136.4 nA, under the
+       158.8 nA at ss_hot. The degenerated Z mirrors of G1 bring it to 140.5 nA, under the
        152 nA aim.
      - row noise_l
    * - N2
@@ -293,7 +295,7 @@ specification, the netlists, the layout script, the extracted core, the model an
 logs. G6 to G8 came from a clean clone run as a new user runs it and from reading the sources
 against the README, and G9 from the review of the plan of the pseudo-differential version. The
 figures in the fix column come from ``signoff sim`` runs of every bench at every corner on the
-design of commit be5efcb, with 30 fixed-seed samples for the sampled rows, the X stage extracted
+design of commit 6e34db3, with 30 fixed-seed samples for the sampled rows, the X stage extracted
 and the other leaves on their schematics. The README names the signoff run that repeats them.
 
 .. list-table::
@@ -311,18 +313,19 @@ and the other leaves on their schematics. The README names the signoff run that 
        Mb 3 mV of room.
      - high
      - Mfg is 20 um, so f sits at rg and the fold and return sources share their drain voltage.
-       The Z and X' mirrors are degenerated with res_high_po (2 kohm under the M4 mirror, 5 kohm
+       The Z and X' mirrors are degenerated with res_high_po (1.5 kohm under the M4 mirror, 5 kohm
        under the fold mirror) and their outputs are trimmed for the level of z. Mt is 25 um, which
        lowers the dark output by about 60 mV (doc/failures/dark-output-spread.md). The
-       transimpedance over the samples is 78.41 to 81.62 dB, and the worst saturation margin over
-       the samples is 58.7 mV (ss_hot).
+       transimpedance over the samples is 78.40 to 81.62 dB, and the worst saturation margin over
+       the samples is 63.8 mV (ff_hot). The same change takes noise_l from 158.8 to 140.5 nA at
+       ss_hot (doc/failures/z-noise-degeneration.md).
      - project rows zt_l_mismatch, zt_s_mismatch and sat_margin_mismatch
    * - G2
      - The model's range S bandwidth was 8 to 12% low at every corner, because the fit band ended
        at 200 MHz.
      - medium
      - Each range is fitted up to two to three times its own bandwidth (range S to 400 MHz). The
-       range S error is at most 3.5% (ss_cold), and range L at most 4.3% (ff_cold).
+       range S error is at most 3.8% (ss_cold), and range L at most 4.3% (ff_hot).
      - project row model_bw_s
    * - G3
      - The two Rcomp settings barely differed, and Rcomp pulled Zin only 16% below the bare
@@ -331,8 +334,8 @@ and the other leaves on their schematics. The README names the signoff run that 
      - Each leg was chosen from ``make rcomp-sweep`` (doc/rcomp_sweep.md) by one rule: the
        highest worst-corner bandwidth that keeps 3.5% nominal overshoot and 8 dB of gain margin.
        Rl is 2.0 um (about 186 ohm) and Rs 6 um, which puts range S at about 130 ohm. Rcomp buys
-       17 to 26% of range L bandwidth over the swept corners, under the 30% aim, because a longer
-       leg takes the overshoot over 4% first.
+       17.5 to 26.1% of range L bandwidth over the swept corners, under the 30% aim, because a
+       longer leg takes the overshoot over 4% first.
      - rows bw_l, bw_s, overshoot rows, stability_rcomp, the sweep record (listed in
        signoff/pending for the 30% aim)
    * - G4
@@ -348,7 +351,7 @@ and the other leaves on their schematics. The README names the signoff run that 
      - low
      - A pending row whose reason starts with 'tool:' records the label, and the README gives each
        row's view. signoff/optrx_schematic.toml holds the noise with every leaf on its schematic
-       (136.0 nA at ss_hot against 136.4 nA extracted).
+       (140.1 nA at ss_hot against 140.5 nA extracted).
      - own row noise_l_schematic, signoff/pending
    * - G6
      - ``make`` failed on a fresh clone, because the benches ran before the layout was drawn.
@@ -368,7 +371,7 @@ and the other leaves on their schematics. The README names the signoff run that 
      - The 4% overshoot aim with mismatch was missed (4.22%) and in no list.
      - medium
      - Every missed aim is in signoff/pending with its figure. The overshoot with mismatch is now
-       at most 3.56% (range S, ss_hot) and 3.21% (range L, tt).
+       at most 3.74% (range S, ss_hot) and 3.29% (range L, ff_hot).
      - rows overshoot_l_mismatch and overshoot_s_mismatch, signoff/pending
    * - G9
      - abs(Zref) was 17 to 46 ohm at 1 kHz and peaked at up to 94 ohm near 4 MHz (ff_hot).

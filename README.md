@@ -45,36 +45,36 @@ rows.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| bw_l, bandwidth in range L | at least 50 MHz | 81.6 MHz | ff_hot | extracted | met |
-| bw_s, bandwidth in range S | at least 100 MHz | 107.1 MHz | ff_hot | extracted | met |
-| overshoot_l | at most 5% | 2.92% | tt | extracted | met |
-| overshoot_s | at most 5% | 3.30% | ss_hot | extracted | met |
-| overshoot_l_mismatch | at most 5% | 3.21% | tt, sample 4 | extracted | met |
-| overshoot_s_mismatch | at most 5% | 3.56% | ss_hot, sample 28 | extracted | met |
-| zt_l_typical, zt_s_typical | 79.5 to 80.5 dBohm | 80.18 dBohm | tt | extracted | met |
-| zt_l, zt_s | 78 to 82 dBohm | 78.48 to 81.53 dBohm | ss_cold, ff_hot | extracted | met |
-| noise_l, 1 kHz to 50 MHz | at most 160 nA | 136.4 nA | ss_hot | extracted | met |
-| psrr at 10 MHz | at least 20 dB | 30.9 dB | ss_cold | extracted | met |
+| bw_l, bandwidth in range L | at least 50 MHz | 83.4 MHz | ff_hot | extracted | met |
+| bw_s, bandwidth in range S | at least 100 MHz | 108.1 MHz | ff_hot | extracted | met |
+| overshoot_l | at most 5% | 3.02% | tt | extracted | met |
+| overshoot_s | at most 5% | 3.41% | ss_hot | extracted | met |
+| overshoot_l_mismatch | at most 5% | 3.29% | ff_hot, sample 12 | extracted | met |
+| overshoot_s_mismatch | at most 5% | 3.74% | ss_hot, sample 28 | extracted | met |
+| zt_l_typical, zt_s_typical | 79.5 to 80.5 dBohm | 80.17 dBohm | tt | extracted | met |
+| zt_l, zt_s | 78 to 82 dBohm | 78.47 to 81.53 dBohm | ss_cold, ff_hot | extracted | met |
+| noise_l, 1 kHz to 50 MHz | at most 160 nA | 140.5 nA | ss_hot | extracted | met |
+| psrr at 10 MHz | at least 20 dB | 31.5 dB | ss_cold | extracted | met |
 | power | at most 7.2 mW | 3.91 mW | tt | extracted | met |
 | function_typical, eye opening | at least 70% | 98.3% | tt | extracted | met |
-| function, eye opening | at least 50% | 89.6% | ff_hot | extracted | met |
-| stability_tia, phase margin | at least 60 deg | 69.8 deg | ss_hot | extracted | met |
-| stability_rcomp, gain margin | at least 6 dB | 15.7 dB | ff_cold | extracted | met |
+| function, eye opening | at least 50% | 89.9% | ff_hot | extracted | met |
+| stability_tia, phase margin | at least 60 deg | 69.9 deg | ss_hot | extracted | met |
+| stability_rcomp, gain margin | at least 6 dB | 15.5 dB | ff_cold | extracted | met |
 | stability_refbuf, phase margin | at least 45 deg | 63.1 deg | ss_cold | extracted | met |
-| startup | at most 5 us | 4.19 us | ff_cold | extracted | met |
-| model_bw, model against transistors | at most 15% | 4.3% | ff_cold | model | met |
-| thd (stretch) | at most 1% | 0.16% | ff_hot | extracted | met |
-| psrr_stretch | at least 30 dB | 30.9 dB | ss_cold | extracted | met (stretch) |
-| psrr_case_tt (own row) | at least 20 dB | 32.2 dB | tt | extracted | met |
+| startup | at most 5 us | 4.20 us | ff_cold | extracted | met |
+| model_bw, model against transistors | at most 15% | 4.3% | ff_hot | model | met |
+| thd (stretch) | at most 1% | 0.15% | ff_hot | extracted | met |
+| psrr_stretch | at least 30 dB | 31.5 dB | ss_cold | extracted | met (stretch) |
+| psrr_case_tt (own row) | at least 20 dB | 32.6 dB | tt | extracted | met |
 | sat_margin (own row) | at least 0 mV | 67.7 mV | ff_hot | extracted | met |
-| sat_margin_mismatch (own row) | at least 0 mV | 58.7 mV | ss_hot, sample 15 | extracted | met |
-| zt_l_mismatch, zt_s_mismatch (own rows) | 78 to 82 dBohm | 78.41 to 81.62 dBohm | ss_cold sample 20, ff_hot sample 11 | extracted | met |
-| replica_ratio (own row) | 0.18 to 0.22 | 0.193 to 0.196 | ss_cold, ff_hot | extracted | met |
-| stability_tia_wire2 (own row) | at least 65 deg | 66.2 deg | ss_hot | extracted | met |
+| sat_margin_mismatch (own row) | at least 0 mV | 63.8 mV | ff_hot, sample 9 | extracted | met |
+| zt_l_mismatch, zt_s_mismatch (own rows) | 78 to 82 dBohm | 78.40 to 81.62 dBohm | ss_cold sample 26, ff_hot sample 15 | extracted | met |
+| replica_ratio (own row) | 0.18 to 0.22 | 0.193 to 0.197 | ss_cold, ff_hot | extracted | met |
+| stability_tia_wire2 (own row) | at least 65 deg | 66.3 deg | ss_hot | extracted | met |
 | zref_peak (own row) | at most 14 ohm | 10.8 ohm | ff_hot | extracted | met |
-| model_overshoot_l (own row) | at most 5% | 2.84% | ff_hot | model | met |
-| model_bw_s (own row) | at most 15% | 3.5% | ss_cold | model | met |
-| noise_l_schematic (own row) | at most 160 nA | 136.0 nA | ss_hot | schematic | met |
+| model_overshoot_l (own row) | at most 5% | 3.05% | ff_hot | model | met |
+| model_bw_s (own row) | at most 15% | 3.8% | ss_cold | model | met |
+| noise_l_schematic (own row) | at most 160 nA | 140.1 nA | ss_hot | schematic | met |
 
 All three runs end SIGNOFF PASS. The drawn core alone is judged by `signoff/optrx_core.toml` (kind
 analog, corners tt, ss_cold and ff_hot), which runs Magic and KLayout DRC, netgen LVS and
@@ -91,12 +91,14 @@ ranges allow are run by `make crossings` and recorded in `doc/crossings.md` (sch
 
 ## Open points
 
-CROSSINGPOINT
-* Rcomp buys 17% (ss_hot) to 26% (ff_cold) of range L bandwidth over the bare conveyor, under the
-  project's 30% aim. A longer range L leg raises the overshoot over 4% before it reaches 30% at
+* M4 of the X stage keeps 42.1 mV of saturation margin at ff, 85 C and 1.71 V with high passives
+  (a crossing of the supply and temperature ranges, schematic), against the project's 50 mV aim.
+  Every row holds at every crossing (doc/crossings.md).
+* Rcomp buys 17.5% (ss_hot) to 26.1% (ff_cold) of range L bandwidth over the bare conveyor, under
+  the project's 30% aim. A longer range L leg raises the overshoot over 4% before it reaches 30% at
   ss_hot (doc/rcomp_sweep.md).
 * The pseudo-differential version is not built yet. Its noise needs about 113 nA a channel, and a
-  channel gives 136.4 nA at ss_hot today.
+  channel gives 140.5 nA at ss_hot today.
 * These are listed in `signoff/pending`, which CI prints.
 
 ## Using the project

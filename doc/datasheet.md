@@ -17,9 +17,11 @@ connect.
 | L | low | up to 10 pF | at least 50 MHz | Large-area photodiodes, links up to 100 Mb/s |
 | S | high | up to 3 pF | at least 100 MHz | Small photodiodes, links up to 200 Mb/s |
 
-The transimpedance is the same in both ranges. The figures below hold for 10 pF in range L and
-3 pF in range S. Other photodiode capacitances were not simulated, so check them with the model or
-the benches before you rely on them.
+Range L sets Rcomp to about 186 ohm and range S to about 130 ohm, each chosen from a sweep at its
+own photodiode capacitance ([Rcomp sweep](rcomp_sweep.md)). The transimpedance is the same in both
+ranges. The figures below hold for 10 pF in range L and 3 pF in range S. Other photodiode
+capacitances were not simulated, so check them with the model or the benches before you rely on
+them.
 
 ## Block diagram
 
@@ -74,64 +76,70 @@ the benches before you rely on them.
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/optrx.toml` at commit c8f7db9, the run that CI
-makes. The X stage (xstage) is simulated from its extracted layout and the other blocks from their
-schematics, with junction areas and estimated wire loads. Typical is tt (1.8 V, 27 C). Worst is
-the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -40 to
-85 C, passives at their low and high ends), and for the mismatch rows the worst of 30 fixed-seed
-samples at each corner. The photodiode is 10 pF in range L and 3 pF in range S, and out drives
-1 pF.
+The figures below come from `signoff sim` runs of every bench at every corner on the design of
+commit 6e34db3, the same decks and corners that `signoff run` uses in CI. The X stage (xstage) is
+simulated from its extracted layout and the other blocks from their schematics, with junction
+areas and estimated wire loads. Typical is tt (1.8 V, 27 C). Worst is the worst of the five
+corners tt, ss_cold, ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -40 to 85 C, passives at their
+low and high ends), and for the mismatch rows the worst of 30 fixed-seed samples at each corner.
+The photodiode is 10 pF in range L and 3 pF in range S, and out drives 1 pF.
 
 ### Range L (range_s low, 10 pF)
 
 | Parameter | Conditions | Typical | Worst | Limit | Unit |
 |---|---|---|---|---|---|
-| Transimpedance | 1 MHz | 80.26 | 78.38 (ss_cold), 81.62 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
-| Bandwidth | -3 dB from 1 MHz | 86.8 | 79.1 (ff_hot) | at least 50 | MHz |
-| Step overshoot | 10 uA pulse, 0.5 ns edges | 3.01 | 3.01 (tt) | at most 5 | % |
-| Step overshoot with mismatch | 30 samples a corner | | 3.32 (tt, sample 5) | at most 5 | % |
-| Input-referred noise | 1 kHz to 50 MHz | 145.3 | 158.8 (ss_hot) | at most 160 | nA rms |
-| Supply rejection | 10 MHz, vdd to out | 30.3 | 24.9 (ff_hot) | at least 20 | dB |
-| Eye opening | PRBS-7, 0 and 10 uA, 100 Mb/s | 99.4 | 99.1 (ss_cold) | at least 70 typical, 50 | % |
-| THD | 1 MHz sine from 0 to 10 uA | 0.058 | 0.26 (ss_cold) | at most 1 (stretch) | % |
-| TIA phase margin | | 82.8 | 70.2 (ss_hot) | at least 60 | deg |
-| TIA phase margin, twice the wire loads | | 76.7 | 66.7 (ss_hot) | at least 65 (own row) | deg |
-| Rcomp loop gain margin | | 19.3 | 17.7 (ff_cold) | at least 6 | dB |
+| Transimpedance | 1 MHz | 80.17 | 78.47 (ss_cold), 81.53 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
+| Transimpedance with mismatch | 30 samples a corner | | 78.40 (ss_cold), 81.62 (ff_hot) | 78 to 82 (own row) | dBohm |
+| Bandwidth | -3 dB from 1 MHz | 91.2 | 83.4 (ff_hot) | at least 50 | MHz |
+| Step overshoot | 10 uA pulse, 0.5 ns edges | 3.02 | 3.02 (tt) | at most 5 | % |
+| Step overshoot with mismatch | 30 samples a corner | | 3.29 (ff_hot, sample 12) | at most 5 | % |
+| Input-referred noise | 1 kHz to 50 MHz | 124.9 | 140.5 (ss_hot) | at most 160 | nA rms |
+| Supply rejection | 10 MHz, vdd to out | 32.6 | 31.5 (ss_cold) | at least 20, 30 (stretch) | dB |
+| Eye opening | PRBS-7, 0 and 10 uA, 100 Mb/s | 99.7 | 99.5 (ff_hot) | at least 70 typical, 50 | % |
+| THD | 1 MHz sine from 0 to 10 uA | 0.089 | 0.15 (ff_hot) | at most 1 (stretch) | % |
+| TIA phase margin | | 83.3 | 69.9 (ss_hot) | at least 60 | deg |
+| TIA phase margin, twice the wire loads | | 77.3 | 66.3 (ss_hot) | at least 65 (own row) | deg |
+| Rcomp loop gain margin | | 17.1 | 15.5 (ff_cold) | at least 6 | dB |
 
 ### Range S (range_s high, 3 pF)
 
 | Parameter | Conditions | Typical | Worst | Limit | Unit |
 |---|---|---|---|---|---|
-| Transimpedance | 1 MHz | 80.26 | 78.38 (ss_cold), 81.62 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
-| Bandwidth | -3 dB from 1 MHz | 131.3 | 108.5 (ff_hot) | at least 100 | MHz |
-| Step overshoot | 10 uA pulse, 0.5 ns edges | 1.01 | 3.77 (ss_hot) | at most 5 | % |
-| Step overshoot with mismatch | 30 samples a corner | | 4.22 (ss_hot, sample 23) | at most 5 | % |
-| Supply rejection | 10 MHz, vdd to out | 39.6 | 25.1 (ss_cold) | at least 20 | dB |
-| Eye opening | PRBS-7, 0 and 10 uA, 200 Mb/s | 98.5 | 90.2 (ff_hot) | at least 70 typical, 50 | % |
-| TIA phase margin | | 83.5 | 71.0 (ss_hot) | at least 60 | deg |
-| Rcomp loop gain margin | | 23.9 | 22.1 (ff_cold) | at least 6 | dB |
+| Transimpedance | 1 MHz | 80.17 | 78.47 (ss_cold), 81.53 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
+| Transimpedance with mismatch | 30 samples a corner | | 78.40 (ss_cold), 81.62 (ff_hot) | 78 to 82 (own row) | dBohm |
+| Bandwidth | -3 dB from 1 MHz | 130.9 | 108.1 (ff_hot) | at least 100 | MHz |
+| Step overshoot | 10 uA pulse, 0.5 ns edges | 0.74 | 3.41 (ss_hot) | at most 5 | % |
+| Step overshoot with mismatch | 30 samples a corner | | 3.74 (ss_hot, sample 28) | at most 5 | % |
+| Supply rejection | 10 MHz, vdd to out | 37.5 | 36.4 (ff_cold) | at least 20, 30 (stretch) | dB |
+| Eye opening | PRBS-7, 0 and 10 uA, 200 Mb/s | 98.3 | 89.9 (ff_hot) | at least 70 typical, 50 | % |
+| TIA phase margin | | 84.5 | 71.1 (ss_hot) | at least 60 | deg |
+| Rcomp loop gain margin | | 24.4 | 22.9 (ff_cold) | at least 6 | dB |
 
 ### Both ranges
 
 | Parameter | Conditions | Typical | Worst | Limit | Unit |
 |---|---|---|---|---|---|
-| Supply power | dark, with the 20 uA reference | 3.49 | | at most 7.2 (typical) | mW |
-| Start-up | vdd ramp of 1 us, to within 2 mV of the final output | 3.22 | 3.92 (ff_cold) | at most 5 | us |
-| Reference buffer phase margin | | 64.4 | 62.8 (ss_hot) | at least 45 | deg |
-| Replica share I(X')/Ix | small signal | 0.1998 | 0.1972 (ss_cold), 0.2018 (ff_cold) | 0.18 to 0.22 (own row) | |
-| Saturation margin | worst device of the signal path, dark | 136 | 52.7 (ss_cold) | at least 0 (own row) | mV |
-| Output level in the dark | | 1.31 | | | V |
-| Model bandwidth error | range L, model against transistors | 3.2 | 5.0 (ff_hot) | at most 15 | % |
+| Supply power | dark, with the 20 uA reference | 3.91 | | at most 7.2 (typical) | mW |
+| Start-up | vdd ramp of 1 us, to within 2 mV of the final output | 3.43 | 4.20 (ff_cold) | at most 5 | us |
+| Reference buffer phase margin | | 68.2 | 63.1 (ss_cold) | at least 45 | deg |
+| Reference impedance, largest up to 300 MHz | receiver attached | 8.1 | 10.8 (ff_hot) | at most 14 (own row) | ohm |
+| Replica share I(X')/Ix | small signal | 0.196 | 0.193 (ss_cold), 0.197 (ff_hot) | 0.18 to 0.22 (own row) | |
+| Saturation margin | worst device of the signal path, dark | 146 | 67.7 (ff_hot) | at least 0 (own row) | mV |
+| Saturation margin with mismatch | 30 samples a corner | | 63.8 (ff_hot, sample 9) | at least 0 (own row) | mV |
+| Output level in the dark | | 1.20 | 1.01 (ff_hot), 1.42 (ss_cold) | | V |
+| Model bandwidth error, range L | model against transistors | 4.1 | 4.3 (ff_hot) | at most 15 | % |
+| Model bandwidth error, range S | model against transistors | 2.5 | 3.8 (ss_cold) | at most 15 (own row) | % |
 
-The figures in the first two tables come from transistors. The model bandwidth error compares the
+The figures in the first two tables come from transistors. The model bandwidth errors compare the
 SystemVerilog model with the transistors at each corner, in Icarus Verilog and in Verilator, which
-agree to the printed digit.
+agree to the printed digit. The noise with every block on its schematic is 140.1 nA at ss_hot
+(`signoff/optrx_schematic.toml`).
 
 ## Curves
 
 The curves come from `make datasheet`, which runs the curve decks in `benches/` through
 `signoff sim` and draws them with `scripts/datasheet_plots.py`. Each plot's caption names the
-view. The plots on this page were made by `make datasheet` on the design of commit c8f7db9.
+view. The plots on this page were made by `make datasheet` on the design of commit 6e34db3.
 
 ![Transimpedance in range L at the five corners](plots/transimpedance_l.png)
 ![Transimpedance in range S at the five corners](plots/transimpedance_s.png)
@@ -165,13 +173,14 @@ at a fixed 2 ps step and runs in Icarus Verilog and Verilator. The equations fol
 
 The parameters are fitted to block benches (block_zin, block_mirror, block_tia) at one corner and
 written as the package `optrx_params`. `make model` writes the package for tt under
-`build/model/spec/model/tt/`, and `make model MODEL_CORNER=ss_hot` for another corner. In the
-signoff run, the model's range L bandwidth agrees with the transistors within 5.0%
-at every corner (ff_hot is the worst). The static curves hold from 0 to 40 uA of photocurrent, so never drive the model
-outside that range. The model's distortion follows its fitted static curves, so it differs a little from that of the
-transistors (THD at 10 uA in range L is 0.069% in the model against 0.058% on the transistors at
-tt). The records of `make model-records` are on the
-[model records](model_records.md) page.
+`build/model/spec/model/tt/`, and `make model MODEL_CORNER=ss_hot` for another corner. In the runs
+above, the model's bandwidth agrees with the transistors within 4.3% in range L (ff_hot is the
+worst) and 3.8% in range S (ss_cold). Each range is fitted up to two to three times its own
+bandwidth. The static curves hold from 0 to 40 uA of photocurrent, so never drive the model outside
+that range. The model's distortion follows its fitted static curves, so it differs a little from
+that of the transistors (THD at 10 uA in range L is 0.094% in the model against 0.089% on the
+transistors at tt). The records of `make model-records` are on the [model records](model_records.md)
+page.
 
 ## Schematics and layout
 
@@ -190,15 +199,17 @@ netlist is what every row simulates. `make schematic-png` and `make layout-png` 
 
 ## Known limits
 
-Every row of the specification is met in the signoff run above. Two aims of the project, which
-leave room beyond the limits, are not met and stay listed in `signoff/pending`:
+Every row of the specification is met in the runs above, both stretch rows included. Two aims of
+the project, which leave room beyond the limits, are not met and stay listed in
+`signoff/pending`:
 
-- The input-referred noise is 158.8 nA at ss_hot, against the 160 nA limit and the 152 nA aim.
-  Keep the noise of your own circuit on in small, because the margin is thin.
 - At ff, 85 C and 1.71 V with high passives (a crossing of the supply and temperature ranges), M4
-  of the X stage keeps 26 mV of saturation margin, against a 50 mV aim. Every row still holds
-  there (see doc/crossings.md).
+  of the X stage keeps 42.1 mV of saturation margin, against a 50 mV aim. Every row still holds
+  there (see the [crossings](crossings.md) page).
+- Rcomp buys 17.5 to 26.1% of range L bandwidth over the bare conveyor, against a 30% aim, because
+  a longer leg raises the overshoot first (see the [Rcomp sweep](rcomp_sweep.md)).
 
-The supply rejection at 10 MHz is 24.9 dB at its worst, so the 30 dB stretch row is missed. At tt
-the rejection falls below 0 dB from about 55 MHz (range L) or 90 MHz (range S) up to about 500 MHz
-(see the supply rejection curve), so keep the receiver's supply clean in that band.
+At tt the supply rejection falls below 0 dB from about 50 MHz (range L) or 85 MHz (range S) up to
+about 500 MHz (see the supply rejection curve), so keep the receiver's supply clean in that band.
+The dark output level moves by up to about 0.11 V from part to part with mismatch, so couple the
+output to the baseband's slicer through AC coupling or a threshold that tracks the dark level.
