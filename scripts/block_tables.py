@@ -128,8 +128,9 @@ puts the photodiode pole in the right half plane.
 
 block_zref pushes an AC current into vref with the receiver attached, in the dark with the
 photodiode capacitance of the range, and sweeps from 1 kHz to 1 GHz. The largest |Zref| is taken
-from 1 kHz to 300 MHz. |Zref| adds to Rcomp, and it must stay under 14 ohm (10% of the smaller
-Rcomp setting, about 140 ohm in range S) up to 300 MHz with no resonant peak.
+from 1 kHz to 300 MHz. |Zref| adds to Rcomp, and it must stay under 14 ohm (about a tenth of the
+range S setting of about 130 ohm) up to 300 MHz with no resonant peak. The own row zref_peak holds
+the larger of the two ranges' peaks to that line.
 
 {block_zref}
 """
