@@ -64,8 +64,8 @@ their sources, because the unit tests compare each with its generator's output.
 
 The model bench is a command bench (`scripts/model_bench.py`) that runs three block decks on the
 corner's models and netlists, fits the model's parameters to them, runs the model in Icarus Verilog
-and in Verilator, and runs ac_l and ac_s on the transistors. It prints bw_err_pct and bw_s_err_pct (the
-figures of model_bw and model_bw_s), the model's figures from both simulators, and the model's
+and in Verilator, and runs ac_l and ac_s on the transistors. It prints bw_err_pct and bw_s_err_pct
+(the figures of model_bw and model_bw_s), the model's figures from both simulators, and the model's
 predicted range L overshoot. Each range is fitted up to two to three times its own bandwidth
 (200 MHz for range L, 400 MHz for range S).
 
@@ -78,6 +78,20 @@ predicted range L overshoot. Each range is fitted up to two to three times its o
 The datasheet curves have decks of their own (`curve_ac`, `curve_step`, `curve_noise`,
 `curve_psrr` and `curve_zin`) in the configuration `benches/curves.toml`, which `make datasheet`
 runs.
+
+block_zref prints zref_peak_ohm, the larger of the two ranges' largest |Zref| from 1 kHz to 300 MHz,
+which the own row zref_peak holds. It is printed only when both ranges were measured.
+
+## Rcomp sweep
+
+`make rcomp-sweep` runs `scripts/rcomp_sweep.py` on the configuration `benches/rcomp_sweep.toml`,
+which takes the rcomp netlist from the variable rcomp. The script writes a copy of the rcomp netlist
+for each length of one leg and runs ac_l or ac_s, step_l or step_s and stab on each copy at ss_hot,
+ff_cold and ff_hot. It then reruns the step deck of the sheet's length and of the length that its
+rule takes with 30 samples, and runs `ac_norcomp`, the bandwidth of the receiver without Rcomp
+(`optrx_norcomp.inc`, the top cell with X' and Y on vref, which `curve_zin` uses as well). The
+stretch rows of that configuration exist only so that signoff runs the samples. The script writes
+`doc/rcomp_sweep.md` and its plot.
 
 ## Running
 
