@@ -145,6 +145,7 @@ def plot(results, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
     figure_, axes = plt.subplots(2, 2, figsize=(7.0, 4.6), dpi=100, sharex="col")
     for column, tag in enumerate(("l", "s")):
@@ -159,6 +160,10 @@ def plot(results, path):
         axes[1][column].axhline(OVERSHOOT_AIM_PCT, color="grey", linestyle="--", linewidth=0.8)
         axes[1][column].set_xlabel(f"{LEGS[tag][0][1:]} leg length (um)", fontsize=8)
         axes[1][column].set_xscale("log" if tag == "s" else "linear")
+        if tag == "s":
+            # Label the swept lengths alone, because log minor labels overlap
+            axes[1][column].set_xticks(lengths, [f"{length:g}" for length in lengths])
+            axes[1][column].xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
         for row in axes:
             row[column].grid(True, linewidth=0.3)
             row[column].tick_params(labelsize=7)

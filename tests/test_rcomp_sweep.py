@@ -116,3 +116,12 @@ def test_point_figures_read_each_bench(tmp_path):
     found = rcomp_sweep.point_figures(tmp_path, "l")
     assert found["ff_cold"] == {"bw": 93.0, "overshoot": 2.5, "gain_margin": 12.0}
     assert found["ss_hot"]["bw"] == 71.0
+
+
+def test_plot_writes_a_picture(tmp_path):
+    points = {tag: {"points": {length: corners([80 + length] * 3, [length / 2] * 3, [12] * 3)
+                               for length in lengths}}
+              for tag, (_, lengths) in rcomp_sweep.LEGS.items()}
+    path = tmp_path / "sweep.png"
+    rcomp_sweep.plot(points, path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
