@@ -181,8 +181,8 @@ sees falls as Rcomp grows. Too much Rcomp lets the positive Rcomp loop peak, whi
 step overshoot and then as a small gain margin. Each range has its own leg in the rcomp cell, and
 each leg is swept here at its own photodiode capacitance (10 pF for range L, 3 pF for range S) at
 ss_hot, where rx is largest and Rcomp smallest, at ff_hot, where the bandwidth is lowest, and at
-ff_cold, where the loop is strongest. The range S leg sits across the range L leg, so its length sets how far the
-range S value falls below the range L value.
+ff_cold, where the loop is strongest. The range S leg sits across the range L leg, so its length
+sets how far the range S value falls below the range L value.
 
 ## Choosing the legs
 
