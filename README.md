@@ -33,8 +33,9 @@ bandwidth-enhanced CCIIs for high-capacitance optical sensors (sections 2.2, 3 a
 
 ## Results
 
-The figures come from `signoff run` on the three configurations in `signoff/`, made by CI's run
-at commit RUNCOMMIT on a clean clone. The X stage with its replica fingers (cell xstage) is drawn in
+The figures come from `signoff run` on the three configurations in `signoff/`, in the run of
+`.ci/run` at commit 29d7e43 on a clean clone with an empty HOME (the design is that of commit
+6e34db3, and the later commits change only documents and scripts outside the rows). The X stage with its replica fingers (cell xstage) is drawn in
 Magic by `layout/xstage.tcl`, and every row of `signoff/optrx.toml` simulates its extracted netlist
 with the other leaf cells on their schematics, with junction areas and estimated wire loads
 (view "extracted" below). `signoff/optrx_schematic.toml` runs the noise with every leaf on its
@@ -76,7 +77,8 @@ rows.
 | model_bw_s (own row) | at most 15% | 3.8% | ss_cold | model | met |
 | noise_l_schematic (own row) | at most 160 nA | 140.1 nA | ss_hot | schematic | met |
 
-All three runs end SIGNOFF PASS. The drawn core alone is judged by `signoff/optrx_core.toml` (kind
+All three runs end SIGNOFF PASS. The planted faults were caught with replica_ratio at 0.161 to
+0.166 and the model's overshoot at 8.4 to 13.3% over the five corners. The drawn core alone is judged by `signoff/optrx_core.toml` (kind
 analog, corners tt, ss_cold and ff_hot), which runs Magic and KLayout DRC, netgen LVS and
 capacitance extraction on it and holds the replica fingers' share of the x current (replica_share)
 within 10% of 1/5. Three planted faults are caught: M17 drawn with half its width moves

@@ -77,7 +77,8 @@ them.
 ## Electrical characteristics
 
 The figures below come from `signoff sim` runs of every bench at every corner on the design of
-commit 6e34db3, the same decks and corners that `signoff run` uses in CI. The X stage (xstage) is
+commit 6e34db3, and the `signoff run` of CI on a clean clone at commit 29d7e43 gave the same
+figures. The X stage (xstage) is
 simulated from its extracted layout and the other blocks from their schematics, with junction
 areas and estimated wire loads. Typical is tt (1.8 V, 27 C). Worst is the worst of the five
 corners tt, ss_cold, ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -40 to 85 C, passives at their
