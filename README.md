@@ -77,15 +77,15 @@ rows.
 | model_bw_s (own row) | at most 15% | 3.8% | ss_cold | model | met |
 | noise_l_schematic (own row) | at most 160 nA | 140.1 nA | ss_hot | schematic | met |
 
-All three runs end SIGNOFF PASS. The planted faults were caught with replica_ratio at 0.161 to
-0.166 and the model's overshoot at 8.4 to 13.3% over the five corners. The drawn core alone is judged by `signoff/optrx_core.toml` (kind
+All three runs end SIGNOFF PASS. The drawn core alone is judged by `signoff/optrx_core.toml` (kind
 analog, corners tt, ss_cold and ff_hot), which runs Magic and KLayout DRC, netgen LVS and
 capacitance extraction on it and holds the replica fingers' share of the x current (replica_share)
 within 10% of 1/5. Three planted faults are caught: M17 drawn with half its width moves
-replica_ratio out of its band (fault_replica_width), the range L leg of Rcomp drawn at three times
-its length moves the model's predicted overshoot over 5% (fault_rcomp_leg), and X' wired into X in
-the drawing fails LVS (fault_layout_xp). signoff labels every row of the mixed run "schematic", so
-the view column above stands in for its label (a 'tool:' row in `signoff/pending`).
+replica_ratio out of its band (0.161 to 0.166, fault_replica_width), the range L leg of Rcomp drawn
+at three times its length moves the model's predicted overshoot over 5% (8.4 to 13.3% over the five
+corners, fault_rcomp_leg), and X' wired into X in the drawing fails LVS (fault_layout_xp). signoff
+labels every row of the mixed run "schematic", so the view column above stands in for its label (a
+'tool:' row in `signoff/pending`).
 
 Each range has its own Rcomp leg, chosen from `make rcomp-sweep` (`doc/rcomp_sweep.md`): about
 186 ohm in range L and about 130 ohm in range S. The crossings that the supply and temperature
@@ -142,7 +142,7 @@ rsvg-convert (Debian package librsvg2-bin) and ImageMagick.
 | `layout/` | The Magic script that draws xstage, and the script that plots it |
 | `spice/optrx.spice` | The hand-written top cell |
 | `model/` | The real-number SystemVerilog model and its testbenches |
-| `benches/` | One ngspice deck for each locked figure, the block benches, the datasheet curve decks and their configurations |
+| `benches/` | One ngspice deck for each locked figure, the block benches, the datasheet curve decks, the Rcomp sweep decks and their configurations |
 | `scripts/`, `tests/` | Measurement, model and plot scripts and their unit tests |
 | `tests/faults/` | The planted faults, as patches applied to a copy |
 | `signoff/` | The three configurations, the copy of the locked limits and the pending list |
