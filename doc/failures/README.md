@@ -38,3 +38,4 @@ the state after a fix name the signoff run that made them.
 | [z-noise-degeneration](z-noise-degeneration.md) | ccii, tia | The bias currents summed at z set most of the noise |
 | [refbuf-impedance](refbuf-impedance.md) | refbuf | The reference buffer broke its impedance line |
 | [range-s-crossing-bandwidth](range-s-crossing-bandwidth.md) | ccii | Range S lost its bandwidth at the fast, hot, low-supply crossing |
+| [model-range-s-band](model-range-s-band.md) | model | The model's range S bandwidth was low at every corner |
