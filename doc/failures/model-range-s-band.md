@@ -6,8 +6,8 @@ bandwidth. In range S the model's bandwidth came out 8 to 12% under the transist
 that the transistors did not have, and its range S overshoot was 0.34% against 3.77%.
 
 **Cause.** The range S bandwidth lies near 110 to 150 MHz, so a band that ends at 200 MHz holds
-little of the roll-off that sets it. The fitted pole pairs of the mirror and the TIA then placed
-their poles where the range L band wanted them.
+little of the roll-off that sets it. The poles of the mirror and the TIA that lie above 200 MHz
+were fitted without data near them.
 
 **Fix.** Each range is fitted up to two to three times its own bandwidth, 200 MHz for range L and
 400 MHz for range S (scripts/model_params.py), and the model bench runs ac_s on the transistors and
