@@ -371,7 +371,7 @@ and the other leaves on their schematics. The README names the signoff run that 
      - The 4% overshoot aim with mismatch was missed (4.22%) and in no list.
      - medium
      - Every missed aim is in signoff/pending with its figure. The overshoot with mismatch is now
-       at most 3.74% (range S, ss_hot) and 3.29% (range L, ff_hot).
+       at most 3.73% (range S, ss_hot) and 3.29% (range L, ff_hot).
      - rows overshoot_l_mismatch and overshoot_s_mismatch, signoff/pending
    * - G9
      - abs(Zref) was 17 to 46 ohm at 1 kHz and peaked at up to 94 ohm near 4 MHz (ff_hot).

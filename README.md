@@ -51,7 +51,7 @@ rows.
 | overshoot_l | at most 5% | 3.02% | tt | extracted | met |
 | overshoot_s | at most 5% | 3.41% | ss_hot | extracted | met |
 | overshoot_l_mismatch | at most 5% | 3.29% | ff_hot, sample 12 | extracted | met |
-| overshoot_s_mismatch | at most 5% | 3.74% | ss_hot, sample 28 | extracted | met |
+| overshoot_s_mismatch | at most 5% | 3.73% | ss_hot, sample 28 | extracted | met |
 | zt_l_typical, zt_s_typical | 79.5 to 80.5 dBohm | 80.17 dBohm | tt | extracted | met |
 | zt_l, zt_s | 78 to 82 dBohm | 78.47 to 81.53 dBohm | ss_cold, ff_hot | extracted | met |
 | noise_l, 1 kHz to 50 MHz | at most 160 nA | 140.5 nA | ss_hot | extracted | met |

@@ -110,7 +110,7 @@ The photodiode is 10 pF in range L and 3 pF in range S, and out drives 1 pF.
 | Transimpedance with mismatch | 30 samples a corner | | 78.40 (ss_cold), 81.62 (ff_hot) | 78 to 82 (own row) | dBohm |
 | Bandwidth | -3 dB from 1 MHz | 130.9 | 108.1 (ff_hot) | at least 100 | MHz |
 | Step overshoot | 10 uA pulse, 0.5 ns edges | 0.74 | 3.41 (ss_hot) | at most 5 | % |
-| Step overshoot with mismatch | 30 samples a corner | | 3.74 (ss_hot, sample 28) | at most 5 | % |
+| Step overshoot with mismatch | 30 samples a corner | | 3.73 (ss_hot, sample 28) | at most 5 | % |
 | Supply rejection | 10 MHz, vdd to out | 37.5 | 36.4 (ff_cold) | at least 20, 30 (stretch) | dB |
 | Eye opening | PRBS-7, 0 and 10 uA, 200 Mb/s | 98.3 | 89.9 (ff_hot) | at least 70 typical, 50 | % |
 | TIA phase margin | | 84.5 | 71.1 (ss_hot) | at least 60 | deg |
