@@ -1,4 +1,5 @@
 ac_l: transimpedance and bandwidth, range L
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 
 * supply and bias reference

@@ -1,4 +1,5 @@
 ac_s: transimpedance and bandwidth, range S
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 
 * supply and bias reference

@@ -1,4 +1,5 @@
 block_mirror: Z current gain of the ccii with z held, ranges L and S
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 .param range=0
 
@@ -19,7 +20,7 @@ cout out 0 1p
 x1 vdd 0 in out rs ib optrx
 
 * z holder, open for the operating point and closed onto a source at the dark z level after it
-vzm x1.z zh dc 0
+vzm x1.xch.z zh dc 0
 rhold zh zq 1e12
 vq zq 0 dc 0
 
@@ -42,7 +43,7 @@ foreach code 0 1
   alter rhold = 1e12
   alter vq dc = 0
   op
-  let zdark = v(x1.z)
+  let zdark = v(x1.xch.z)
   alter vq dc = zdark
   alter rhold = 1m
 

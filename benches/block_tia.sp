@@ -1,4 +1,5 @@
 block_tia: TIA and follower driven at z with the ccii attached, ranges L and S
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 .param range=0 cpd=10p
 
@@ -19,7 +20,7 @@ cout out 0 1p
 x1 vdd 0 in out rs ib optrx
 
 * test current pushed into z beside the ccii output
-iz 0 x1.z dc 0 ac 1
+iz 0 x1.xch.z dc 0 ac 1
 
 .control
 set num_threads=1
@@ -40,8 +41,8 @@ foreach code 0 1
 
   * transimpedance to tout and follower gain against frequency
   ac dec 50 100k 2g
-  wrdata tia_{$tag}_ac.dat v(x1.tout) v(out)
-  let ztia = mag(v(x1.tout))
+  wrdata tia_{$tag}_ac.dat v(x1.xch.tout) v(out)
+  let ztia = mag(v(x1.xch.tout))
   let t1 = -1
   meas ac t1 find ztia at=1e6 > /dev/null
   if t1 gt 0
@@ -51,7 +52,7 @@ foreach code 0 1
 
   * static transfer over the z current range
   dc iz 0 40u 1u
-  wrdata tia_{$tag}_dc.dat v(x1.tout) v(out)
+  wrdata tia_{$tag}_dc.dat v(x1.xch.tout) v(out)
 end
 .endc
 .end

@@ -1,4 +1,5 @@
 block_zin: impedance at X seen by the photodiode, ranges L and S
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 .param range=0
 

@@ -1,4 +1,5 @@
 block_zref: impedance at vref with the receiver attached, ranges L and S
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 .param range=0
 

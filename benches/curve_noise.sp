@@ -1,4 +1,5 @@
 curve_noise: input-referred noise density, range L
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 
 * supply and bias reference

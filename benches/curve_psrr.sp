@@ -1,4 +1,5 @@
 curve_psrr: supply rejection against frequency, ranges L and S
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 .param range=0
 

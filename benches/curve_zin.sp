@@ -1,4 +1,5 @@
 curve_zin: impedance at X with and without Rcomp, ranges L and S
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 .param range=0
 

@@ -1,4 +1,5 @@
 func: PRBS-7 eye through the receiver, ranges L and S
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 .param range=0 ui=10n edge=1n ipk=10u
 

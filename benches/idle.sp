@@ -1,4 +1,5 @@
 idle: supply power in the dark, range L
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 
 * supply and bias reference, both drawn from vdd

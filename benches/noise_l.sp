@@ -1,4 +1,5 @@
 noise_l: input-referred noise, range L
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 
 * supply and bias reference

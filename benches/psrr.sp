@@ -1,4 +1,5 @@
 psrr: rejection of supply ripple at the output, ranges L and S
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 .param range=0
 

@@ -1,4 +1,5 @@
 stab: loop gain of the TIA, the Rcomp loop and the reference buffer
+.include $ROOT/spice/channel.spice
 .include $ROOT/benches/optrx_probe.inc
 .param range=0
 .param wire=1
@@ -26,8 +27,8 @@ irc 0 xp dc 0 ac 0
 
 * Unit current injections for the TIA (z, tout) and the reference buffer
 * (vref, d, e). The inner net names must follow the cells.
-itz 0 x1.z dc 0 ac 0
-ito 0 x1.tout dc 0 ac 0
+itz 0 x1.xch.z dc 0 ac 0
+ito 0 x1.xch.tout dc 0 ac 0
 ivr 0 x1.vref dc 0 ac 0
 ivd 0 x1.xref.d dc 0 ac 0
 ive 0 x1.xref.e dc 0 ac 0
@@ -38,22 +39,22 @@ set wr_singlescale
 set wr_vecnames
 
 * range L, one run per injection
-save yc xp vrc#branch x1.z x1.tout x1.vref x1.xref.d x1.xref.e
+save yc xp vrc#branch x1.xch.z x1.xch.tout x1.vref x1.xref.d x1.xref.e
 foreach probe vrc irc itz ito ivr ivd ive
   alter $probe acmag = 1
   ac dec 40 1k 20g
-  wrdata stab_l_{$probe}.dat v(yc) v(xp) i(vrc) v(x1.z) v(x1.tout) v(x1.vref) v(x1.xref.d) v(x1.xref.e)
+  wrdata stab_l_{$probe}.dat v(yc) v(xp) i(vrc) v(x1.xch.z) v(x1.xch.tout) v(x1.vref) v(x1.xref.d) v(x1.xref.e)
   alter $probe acmag = 0
 end
 
 * range S
 alterparam range=1
 reset
-save yc xp vrc#branch x1.z x1.tout x1.vref x1.xref.d x1.xref.e
+save yc xp vrc#branch x1.xch.z x1.xch.tout x1.vref x1.xref.d x1.xref.e
 foreach probe vrc irc itz ito ivr ivd ive
   alter $probe acmag = 1
   ac dec 40 1k 20g
-  wrdata stab_s_{$probe}.dat v(yc) v(xp) i(vrc) v(x1.z) v(x1.tout) v(x1.vref) v(x1.xref.d) v(x1.xref.e)
+  wrdata stab_s_{$probe}.dat v(yc) v(xp) i(vrc) v(x1.xch.z) v(x1.xch.tout) v(x1.vref) v(x1.xref.d) v(x1.xref.e)
   alter $probe acmag = 0
 end
 .endc

@@ -1,4 +1,5 @@
 startup: output settling after power-up, range L
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 
 * Ramp the supply from 0 in 1 us. The bias reference ramps with it,

@@ -1,4 +1,5 @@
 step_l: step overshoot, range L
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 
 * supply and bias reference

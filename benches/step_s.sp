@@ -1,4 +1,5 @@
 step_s: step overshoot, range S
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 
 * supply and bias reference

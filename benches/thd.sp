@@ -1,4 +1,5 @@
 thd: distortion of a 1 MHz photocurrent sine, range L
+.include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
 
 * supply and bias reference

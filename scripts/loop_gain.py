@@ -17,7 +17,7 @@ RCOMP_PROBE_CURRENT = "i(vrc)"
 
 # TIA and reference buffer: unit current injections at the loop's nodes
 TIA_RUNS = ["itz", "ito"]
-TIA_NODES = ["v(x1.z)", "v(x1.tout)"]
+TIA_NODES = ["v(x1.xch.z)", "v(x1.xch.tout)"]
 TIA_CONTROL, TIA_OUTPUT = 0, 1
 REFBUF_RUNS = ["ivr", "ivd", "ive"]
 REFBUF_NODES = ["v(x1.vref)", "v(x1.xref.d)", "v(x1.xref.e)"]

@@ -175,14 +175,14 @@ def block_parameters(runs, tag):
     params.update({f"MIRROR_{k}": v for k, v in curve.items()})
 
     frequency, vectors = wrdata.read(runs["block_tia"] / f"tia_{tag}_ac.dat", complex_values=True)
-    tout = wrdata.column(vectors, "v(x1.tout)", "tia")
+    tout = wrdata.column(vectors, "v(x1.xch.tout)", "tia")
     out = wrdata.column(vectors, "v(out)", "tia")
     tia = fit_biquad(frequency, tout, FIT_HIGH_HZ[tag])
     follower = fit_lowpass1(frequency, out / tout, FIT_HIGH_HZ[tag])
     params["TIA_F0"], params["TIA_Q"], params["TIA_TZ"] = tia["F0"], tia["Q"], tia["TZ"]
     params["SF_F0"] = follower["F0"]
     sweep, vectors = wrdata.read(runs["block_tia"] / f"tia_{tag}_dc.dat")
-    tout_dc = wrdata.column(vectors, "v(x1.tout)", "tia dc")
+    tout_dc = wrdata.column(vectors, "v(x1.xch.tout)", "tia dc")
     out_dc = wrdata.column(vectors, "v(out)", "tia dc")
     curve, _ = fit_curve(sweep, tout_dc)
     params.update({f"TIA_{k}": v for k, v in curve.items()})

@@ -96,7 +96,7 @@ def test_device_without_vdsat_prints_nothing(tmp_path, capsys):
 def test_show_error_prints_nothing(tmp_path, capsys):
     write_dump(tmp_path / ccii_op.DUMP, normal_devices())
     with open(tmp_path / ccii_op.DUMP, "a") as handle:
-        handle.write("instance m99\nError: no such device or model name m.x1.xccii.xm99\n")
+        handle.write("instance m99\nError: no such device or model name m.x1.xch.xccii.xm99\n")
     assert ccii_op.main(["--dir", str(tmp_path)]) == 1
     assert " = " not in capsys.readouterr().out
 

@@ -280,13 +280,19 @@ def subcircuit(text, name):
 
 
 def test_copy_without_rcomp_follows_the_top():
+    channel = subcircuit((ROOT / "spice" / "channel.spice").read_text(), "channel")
     top = subcircuit((ROOT / "spice" / "optrx.spice").read_text(), "optrx")
-    copy = subcircuit((ROOT / "benches" / "optrx_norcomp.inc").read_text(), "optrx_norcomp")
+    include = (ROOT / "benches" / "optrx_norcomp.inc").read_text()
 
-    # the top with xrcomp dropped and yc renamed vref
-    expected = [["optrx_norcomp" if field == "optrx" else "vref" if field == "yc" else field
-                 for field in line] for line in top if line[0] != "xrcomp"]
-    assert copy == expected
+    # the channel with xrcomp dropped and yc renamed vref
+    expected = [["channel_norcomp" if field == "channel" else "vref" if field == "yc" else field
+                 for field in line] for line in channel if line[0] != "xrcomp"]
+    assert subcircuit(include, "channel_norcomp") == expected
+
+    # the top on that channel
+    names = {"optrx": "optrx_norcomp", "channel": "channel_norcomp"}
+    expected = [[names.get(field, field) for field in line] for line in top]
+    assert subcircuit(include, "optrx_norcomp") == expected
 
 
 def test_curves_configuration_copies_signoff():

@@ -138,7 +138,7 @@ def test_peak_margin_takes_the_peak():
     assert frequency == pytest.approx(1e8, rel=0.05)
 
 
-ALL_VECTORS = ["v(yc)", "v(xp)", "i(vrc)", "v(x1.z)", "v(x1.tout)",
+ALL_VECTORS = ["v(yc)", "v(xp)", "i(vrc)", "v(x1.xch.z)", "v(x1.xch.tout)",
                "v(x1.vref)", "v(x1.xref.d)", "v(x1.xref.e)"]
 
 
@@ -166,7 +166,7 @@ def write_stab_range(directory, name, tia_margin, rcomp_peak, refbuf_margin):
 
     # TIA and refbuf: a stage whose return ratio equals a known loop gain
     for runs, nodes, margin in (
-        (["itz", "ito"], ["v(x1.z)", "v(x1.tout)"], tia_margin),
+        (["itz", "ito"], ["v(x1.xch.z)", "v(x1.xch.tout)"], tia_margin),
         (["ive", "ivr"], ["v(x1.xref.e)", "v(x1.vref)"], refbuf_margin),
     ):
         target = single_pole_loop(margin)

@@ -126,8 +126,8 @@ def make_runs(tmp_path):
         mirror = 0.79 / (1 + s / (2 * np.pi * 290e6 * 0.59) + (s / (2 * np.pi * 290e6)) ** 2)
         write_ac(runs["block_mirror"] / f"mirror_{tag}_ac.dat", ["i(vzm)"], [mirror])
         write_dc(runs["block_mirror"] / f"mirror_{tag}_dc.dat", ["i(vzm)"], sweep, [0.79 * sweep])
-        write_ac(runs["block_tia"] / f"tia_{tag}_ac.dat", ["v(x1.tout)", "v(out)"], [tout, out])
-        write_dc(runs["block_tia"] / f"tia_{tag}_dc.dat", ["v(x1.tout)", "v(out)"], sweep,
+        write_ac(runs["block_tia"] / f"tia_{tag}_ac.dat", ["v(x1.xch.tout)", "v(out)"], [tout, out])
+        write_dc(runs["block_tia"] / f"tia_{tag}_dc.dat", ["v(x1.xch.tout)", "v(out)"], sweep,
                  [0.93 - 13900.0 * sweep, 1.33 - 0.94 * 13900.0 * sweep])
     return runs
 

@@ -58,7 +58,7 @@ their sources, because the unit tests compare each with its generator's output.
 | Include | Written by |
 |---|---|
 | `prbs7.inc` | `python3 scripts/prbs7.py benches/prbs7.inc` |
-| `optrx_probe.inc` | `python3 scripts/probe_top.py spice/optrx.spice benches/optrx_probe.inc` |
+| `optrx_probe.inc` | `python3 scripts/probe_top.py spice/channel.spice spice/optrx.spice benches/optrx_probe.inc` |
 
 ## Model and block benches
 
