@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Vertical eye opening of the func bench"""
 
+import argparse
+import functools
 import sys
 from pathlib import Path
 
@@ -69,10 +71,10 @@ def eye_opening(time, output, current, dark, lit):
     return percent, unit, count
 
 
-def dc_levels(path):
+def dc_levels(path, output_name=OUTPUT):
     """Return the dark and lit output levels and the lit photocurrent."""
     sweep, vectors = wrdata.read(path)
-    output = wrdata.column(vectors, OUTPUT, path)
+    output = wrdata.column(vectors, output_name, path)
     if len(sweep) != 2 or not sweep[1] > sweep[0]:
         raise wrdata.DataError(f"{path}: expected a two-point photocurrent sweep")
     if abs(sweep[0]) > 0.01 * abs(sweep[1]):
@@ -80,13 +82,13 @@ def dc_levels(path):
     return output[0], output[1], sweep[1]
 
 
-def measure(directory, name):
+def measure(directory, name, output_name=OUTPUT):
     """Return the eye opening of one range from its files in directory."""
     wave_path = Path(directory) / f"func_{name}.dat"
     level_path = Path(directory) / f"func_{name}_dc.dat"
-    dark, lit, photocurrent = dc_levels(level_path)
+    dark, lit, photocurrent = dc_levels(level_path, output_name)
     time, vectors = wrdata.read(wave_path)
-    output = wrdata.column(vectors, OUTPUT, wave_path)
+    output = wrdata.column(vectors, output_name, wave_path)
     current = wrdata.column(vectors, STIMULUS, wave_path)
 
     # the amplitude must belong to the same photocurrent as the pattern
@@ -112,7 +114,11 @@ def report(openings):
 
 
 def main(argv=None):
-    return wrdata.run_ranges("eye", __doc__, measure, report, argv)
+    # The output vector is v(out) for the receiver and vod for the pseudo-differential one
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--output", default=OUTPUT)
+    known, rest = parser.parse_known_args(argv)
+    return wrdata.run_ranges("eye", __doc__, functools.partial(measure, output_name=known.output), report, rest)
 
 if __name__ == "__main__":
     sys.exit(main())

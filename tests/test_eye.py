@@ -140,3 +140,21 @@ def test_wave_without_stimulus_fails(tmp_path):
     write_real(tmp_path / "func_l.dat", "time", time, {"v(out)": vectors["v(out)"]})
     with pytest.raises(wrdata.DataError):
         eye.measure(tmp_path, "l")
+
+
+def rename_output(directory, name, new):
+    for path in (directory / f"func_{name}.dat", directory / f"func_{name}_dc.dat"):
+        path.write_text(path.read_text().replace("v(out)", new))
+
+
+def test_named_output_column(tmp_path, capsys, figures):
+    write_range(tmp_path, "l", 10e-9, 0.1)
+    rename_output(tmp_path, "l", "vod")
+    assert eye.main(["--output", "vod", "--dir", str(tmp_path), "l"]) == 0
+    assert figures(capsys.readouterr().out)["eye_pct"] == pytest.approx(80.0, abs=0.01)
+
+
+def test_named_output_missing_fails(tmp_path, capsys):
+    write_range(tmp_path, "l", 10e-9, 0.1)
+    assert eye.main(["--output", "vod", "--dir", str(tmp_path), "l"]) == 1
+    assert " = " not in capsys.readouterr().out

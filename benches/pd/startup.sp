@@ -1,0 +1,65 @@
+startup: settling of vod after power-up, range L
+.include $ROOT/spice/channel.spice
+.include $ROOT/spice/optrx_pd.spice
+
+* Ramp the supply from 0 in 1 us. The bias reference ramps with it,
+* because an ideal 20 uA source would deliver its full current before any
+* real reference has the supply to do so. The dc values give the powered
+* operating point that the output must settle to.
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+ib vdd ib dc 20u pwl(0 0 1u 20u)
+rib ib 0 10meg
+cib ib 0 1p
+
+* range L
+vrange rsd 0 0
+rrange rsd rs 1k
+
+* photodiode in the dark, blind dummy, and output loads
+ipd in 0 dc 0
+cpd in 0 10p
+ipdd ind 0 dc 0
+cpdd ind 0 10p
+cout out 0 1p
+coutd outd 0 1p
+
+x1 vdd 0 in ind out outd rs ib optrx_pd
+
+.control
+set num_threads=1
+
+* final value from the powered operating point
+op
+let v_final = v(out) - v(outd)
+let v_final_out = v(out)
+set final = "$&v_final"
+set final_out = "$&v_final_out"
+
+save vdd out outd
+tran 2n 10u 0 5n
+let v_final = $final
+let v_final_out = $final_out
+let vod = v(out) - v(outd)
+
+* supply at 90% and the last sample outside the 2 mV band, for vod and for out alone
+let v_peak = -1e30
+let t_supply = -1
+meas tran v_peak max v(vdd)
+meas tran t_supply when v(vdd)=0.9*v_peak rise=1
+let outside = abs(vod - v_final) gt 2m
+let t_last = vecmax(outside*time)
+let outside_out = abs(v(out) - v_final_out) gt 2m
+let t_last_out = vecmax(outside_out*time)
+
+* An output still outside the band in the last 0.5 us has not settled
+* within the run, so the figure is left unprinted.
+if (t_supply gt 0) and (t_last lt 9.5u)
+  let settle_us = (t_last - t_supply)/1u
+  print settle_us
+end
+if (t_supply gt 0) and (t_last_out lt 9.5u)
+  let settle_out_us = (t_last_out - t_supply)/1u
+  print settle_out_us
+end
+.endc
+.end

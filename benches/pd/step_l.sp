@@ -1,0 +1,60 @@
+step_l: step overshoot of vod, range L
+.include $ROOT/spice/channel.spice
+.include $ROOT/spice/optrx_pd.spice
+
+* supply and bias reference
+vdd vdd 0 {vdd}
+ib vdd ib 20u
+rib ib 0 10meg
+cib ib 0 1p
+
+* range L
+vrange rsd 0 0
+rrange rsd rs 1k
+
+* photodiode with a 10 uA pulse from 20 ns to 220 ns, blind dummy, and output loads
+ipd in 0 dc 0 pwl(0 0 20n 0 20.5n 10u 220n 10u 220.5n 0)
+cpd in 0 10p
+ipdd ind 0 dc 0
+cpdd ind 0 10p
+cout out 0 1p
+coutd outd 0 1p
+
+x1 vdd 0 in ind out outd rs ib optrx_pd
+
+.control
+set num_threads=1
+save out outd
+tran 20p 420n 0 100p
+let vod = v(out) - v(outd)
+
+* mark every level unmeasured, because a failed meas keeps the old value
+let v_dark = -1e30
+let v_lit = -1e30
+let v_end = -1e30
+let v_low = -1e30
+let v_high = -1e30
+
+* settled levels and the extremes after each edge
+meas tran v_dark avg vod from=10n to=20n
+meas tran v_lit avg vod from=200n to=220n
+meas tran v_end avg vod from=400n to=420n
+meas tran v_low min vod from=20n to=220n
+meas tran v_high max vod from=220n to=420n
+
+* vod falls with photocurrent. A step of the wrong sign or under
+* 10 mV leaves the figure unprinted.
+let measured = v_dark gt -1e29 and v_lit gt -1e29 and v_end gt -1e29 and v_low gt -1e29 and v_high gt -1e29
+let stepped = (v_dark - v_lit gt 10m) and (v_end - v_lit gt 10m)
+if measured and stepped
+  let overshoot_on = 100*(v_lit - v_low)/(v_dark - v_lit)
+  let overshoot_off = 100*(v_high - v_end)/(v_end - v_lit)
+  let overshoot_pct = overshoot_on
+  if overshoot_off gt overshoot_on
+    let overshoot_pct = overshoot_off
+  end
+  print overshoot_on overshoot_off
+  print overshoot_pct
+end
+.endc
+.end
