@@ -6,8 +6,10 @@ LEAF_CELLS := bias ccii xstage rcomp refbuf tia sf
 CONFIG := signoff/optrx.toml
 CORE_CONFIG := signoff/optrx_core.toml
 SCHEMATIC_CONFIG := signoff/optrx_schematic.toml
+PD_CONFIG := signoff/optrx_pd.toml
 PYTHON ?= python3
 MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle func
+PD_MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle crosstalk
 
 .PHONY: all typical python netlist test pytest signoff
 all: typical
@@ -25,11 +27,14 @@ python:
 		$(VENV)/bin/python3 -m pip install --quiet numpy pytest matplotlib; }
 	@$(PYTHON) -c 'import numpy, pytest, matplotlib'
 
-# Run the receiver at tt and print its main figures
+# Run both versions of the receiver at tt and print their main figures
 # The rows simulate the extracted core, so the layout is drawn before the benches run.
 typical: python netlist layout
 	@for bench in $(MAIN_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+	@for bench in $(PD_MAIN_BENCHES); do \
+		signoff sim $(PD_CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 netlist: $(LEAF_CELLS:%=$(NETLIST_DIR)/%.spice)
@@ -52,12 +57,14 @@ test: python
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Sign off every configuration; signoff/optrx_core.toml judges the drawn core alone, and
-# signoff/optrx_schematic.toml the noise with every leaf on its schematic
+# Sign off every configuration; signoff/optrx_core.toml judges the drawn core alone,
+# signoff/optrx_schematic.toml the noise with every leaf on its schematic, and
+# signoff/optrx_pd.toml the pseudo-differential version on vod
 signoff:
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 	signoff run $(SCHEMATIC_CONFIG)
+	signoff run $(PD_CONFIG)
 
 # Block benches
 BLOCK_BENCHES := block_ccii_op block_zin block_zref

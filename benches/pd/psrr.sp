@@ -47,8 +47,8 @@ foreach range 0 1
     let s100 = -ripple_out[1]
     set r10_{$range}_{$dside} = "$&r10"
     set r100_{$range}_{$dside} = "$&r100"
-    set s10_{$range} = "$&s10"
-    set s100_{$range} = "$&s100"
+    set s10_{$range}_{$dside} = "$&s10"
+    set s100_{$range}_{$dside} = "$&s100"
   end
 end
 
@@ -60,10 +60,10 @@ let psrr_100m_matched_s_db = $r100_1_0
 print psrr_matched_l_db psrr_matched_s_db psrr_100m_matched_l_db psrr_100m_matched_s_db
 
 * one output alone, for comparison with the single-ended receiver
-let psrr_out_l_db = $s10_0
-let psrr_out_s_db = $s10_1
-let psrr_100m_out_l_db = $s100_0
-let psrr_100m_out_s_db = $s100_1
+let psrr_out_l_db = $s10_0_0
+let psrr_out_s_db = $s10_1_0
+let psrr_100m_out_l_db = $s100_0_0
+let psrr_100m_out_s_db = $s100_1_0
 print psrr_out_l_db psrr_out_s_db psrr_100m_out_l_db psrr_100m_out_s_db
 
 * dummy at the tolerance edge, the worse side of each range
