@@ -164,7 +164,7 @@ model-records: python
 DATASHEET_CONFIG := benches/curves.toml
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 DATASHEET_BENCHES := curve_ac curve_step curve_noise
-DATASHEET_TYPICAL_BENCHES := curve_psrr curve_zin
+DATASHEET_TYPICAL_BENCHES := curve_psrr curve_zin curve_pd_psrr curve_pd_crosstalk
 DATASHEET_RUNS := build/datasheet
 
 .PHONY: datasheet

@@ -77,7 +77,12 @@ predicted range L overshoot. Each range is fitted up to two to three times its o
 
 The datasheet curves have decks of their own (`curve_ac`, `curve_step`, `curve_noise`,
 `curve_psrr` and `curve_zin`) in the configuration `benches/curves.toml`, which `make datasheet`
-runs.
+runs. Two more decks in `benches/pd/` take the pseudo-differential top at tt. `curve_pd_psrr` runs
+the dummy matched, 3% high and 3% low, with the single-ended top beside it on the same supply, and
+`curve_pd_crosstalk` gives outd against out for a photocurrent on in. Without mismatch the matched
+dummy leaves vod at round-off, so the plot script leaves that curve out and says so in the caption.
+To redraw some plots alone from their own runs, pass their names to `scripts/datasheet_plots.py`
+with `--only` (for example `--only psrr_versions crosstalk`).
 
 block_zref prints zref_peak_ohm, the larger of the two ranges' largest |Zref| from 1 kHz to 300 MHz,
 which the own row zref_peak holds. It is printed only when both ranges were measured.
