@@ -20,6 +20,8 @@ BENCH_CORNERS = {
     "curve_noise": CORNERS,
     "curve_psrr": TYPICAL,
     "curve_zin": TYPICAL,
+    "curve_pd_psrr": TYPICAL,
+    "curve_pd_crosstalk": TYPICAL,
 }
 RANGES = {"l": "range L", "s": "range S"}
 PHOTODIODES = {"l": "10 pF photodiode", "s": "3 pF photodiode"}
@@ -28,6 +30,15 @@ REFERENCE_HZ = 1e6
 DARK_WINDOW = (10e-9, 20e-9)
 LIT_WINDOW = (200e-9, 220e-9)
 STEP_TOLERANCE = 0.01
+SIDES = ("matched", "high", "low")
+POINTS_HZ = (10e6, 100e6, 300e6)
+PSRR_CHECK_HZ = 10e6
+CROSSTALK_CHECK_HZ = 100e6
+FIGURE_TOLERANCE_DB = 0.01
+# Treat a vod 160 dB or more under one output as round-off. Two identical channels leave about
+# 200 dB, while a dummy 3% off its twin leaves some 30 dB to 60 dB.
+CANCELLED_DB = 160
+RANGE_COLOR = {"l": "tab:blue", "s": "tab:red"}
 WIDTH_IN, HEIGHT_IN, DPI = 6.0, 4.0, 100
 CORNER_STYLE = {
     "tt": ("black", "-"),
@@ -142,11 +153,11 @@ def read_conditions(path):
     return match.group(1)
 
 
-def open_runs(runs):
-    """Open every run folder of every curve deck, or fail on the first gap."""
+def open_runs(runs, benches=tuple(BENCH_CORNERS)):
+    """Open every run folder of the curve decks, or fail on the first gap."""
     opened = {}
-    for bench, corners in BENCH_CORNERS.items():
-        for corner in corners:
+    for bench in benches:
+        for corner in BENCH_CORNERS[bench]:
             run = Run(runs, bench, corner)
             opened[bench, corner] = run
             print(f"datasheet_plots: read {run.directory} ({run.conditions}, {run.view})")
@@ -218,6 +229,94 @@ def rejection(opened):
     return curves
 
 
+def worse_side(high, low):
+    """Return the smaller rejection of the two dummy sides at each frequency."""
+    return np.minimum(high, low)
+
+
+def check_figure(run, name, frequency, curve, point):
+    """Compare a curve with the figure that its deck printed, so a file left by another run is caught."""
+    measured = value_at(frequency, curve, point)
+    printed = float(run.figures.get(name, "nan"))
+    if not abs(measured - printed) <= FIGURE_TOLERANCE_DB:
+        raise PlotError(f"{run.directory}: {measured:.4g} dB at {point / 1e6:g} MHz, "
+                        f"but the deck printed {name} = {printed:g}")
+
+
+def versions(opened):
+    run = opened["curve_pd_psrr", "tt"]
+    curves = {}
+    for tag in RANGES:
+        sweeps = {}
+        for side in SIDES:
+            name = f"curve_pd_psrr_{tag}_{side}.dat"
+            frequency, vectors = run.data(name, complex_values=True)
+            if sweeps and not np.array_equal(frequency, sweeps["matched"][0]):
+                raise PlotError(f"{run.directory / name}: its sweep differs from the matched run's")
+            path = run.directory / name
+            out = column(vectors, "v(out)", path)
+            outd = column(vectors, "v(outd)", path)
+            sweeps[side] = (frequency, out, outd, column(vectors, "v(outse)", path))
+
+        # vod of each dummy side, checked against the deck at 10 MHz
+        frequency, out, outd, single = sweeps["matched"]
+        sides = {}
+        for side in ("high", "low"):
+            _, side_out, side_outd, _ = sweeps[side]
+            sides[side] = -decibels(side_out - side_outd)
+            check_figure(run, f"pd_psrr_{tag}_{side}_db", frequency, sides[side], PSRR_CHECK_HZ)
+
+        # a matched dummy cancels to round-off in a run without mismatch
+        vod = np.abs(out - outd)
+        if np.all(vod <= 10 ** (-CANCELLED_DB / 20) * np.abs(out)):
+            matched = None
+        else:
+            matched = -decibels(vod)
+
+        curves[tag] = {
+            "frequency": frequency,
+            "single": -decibels(single),
+            "alone": -decibels(out),
+            "matched": matched,
+            "high": sides["high"],
+            "low": sides["low"],
+            "mismatched": worse_side(sides["high"], sides["low"]),
+        }
+
+    # figures at the datasheet frequencies
+    for tag, label in RANGES.items():
+        curve = curves[tag]
+        frequency = curve["frequency"]
+        for point in POINTS_HZ:
+            at = {key: value_at(frequency, curve[key], point)
+                  for key in ("single", "alone", "high", "low", "mismatched")}
+            worse = "high" if at["high"] <= at["low"] else "low"
+            if curve["matched"] is None:
+                matched = f"above {CANCELLED_DB} dB (cancelled)"
+            else:
+                matched = f"{value_at(frequency, curve['matched'], point):.1f} dB"
+            print(f"datasheet_plots: psrr {label} at {point / 1e6:g} MHz: single-ended out "
+                  f"{at['single']:.1f} dB, pseudo-differential out {at['alone']:.1f} dB, "
+                  f"vod matched {matched}, vod at 3% {at['mismatched']:.1f} dB ({worse} side worse)")
+    return curves
+
+
+def crosstalk(opened):
+    run = opened["curve_pd_crosstalk", "tt"]
+    curves = {}
+    for tag, label in RANGES.items():
+        name = f"curve_pd_crosstalk_{tag}.dat"
+        frequency, vectors = run.data(name, complex_values=True)
+        out = column(vectors, "v(out)", run.directory / name)
+        outd = column(vectors, "v(outd)", run.directory / name)
+        ratio = decibels(outd) - decibels(out)
+        check_figure(run, f"pd_crosstalk_{tag}_db", frequency, ratio, CROSSTALK_CHECK_HZ)
+        curves[tag] = (frequency, ratio)
+        print(f"datasheet_plots: crosstalk {label} at {CROSSTALK_CHECK_HZ / 1e6:g} MHz: "
+              f"{value_at(frequency, ratio, CROSSTALK_CHECK_HZ):.1f} dB")
+    return curves
+
+
 def impedance(opened):
     run = opened["curve_zin", "tt"]
     curves = {}
@@ -259,7 +358,7 @@ def frequency_axis(axes, label):
     axes.set_ylabel(label, fontsize=9)
 
 
-def plot_transimpedance(curves, view, out):
+def plot_transimpedance(curves, opened, view, out):
     for tag, label in RANGES.items():
         figure, axes = new_figure(f"Transimpedance |Vout/Ipd|, {label}, {PHOTODIODES[tag]}",
                                   f"{view}. Five locked corners, 1 pF load. "
@@ -275,7 +374,7 @@ def plot_transimpedance(curves, view, out):
         save(figure, out / f"transimpedance_{tag}.png")
 
 
-def plot_steps(curves, view, out):
+def plot_steps(curves, opened, view, out):
     for tag, label in RANGES.items():
         figure, axes = new_figure(f"Output for a 10 uA photocurrent pulse, {label}, "
                                   f"{PHOTODIODES[tag]}",
@@ -291,7 +390,8 @@ def plot_steps(curves, view, out):
         save(figure, out / f"step_{tag}.png")
 
 
-def plot_noise(curves, worst, view, out):
+def plot_noise(measured, opened, view, out):
+    curves, worst = measured
     figure, axes = new_figure("Input-referred noise current, range L, 10 pF photodiode",
                               f"{view}. From .noise at out against the photodiode source. "
                               "The legend gives the rms value from 1 kHz to 50 MHz.")
@@ -308,7 +408,8 @@ def plot_noise(curves, worst, view, out):
     save(figure, out / "noise_l.png")
 
 
-def plot_rejection(curves, conditions, view, out):
+def plot_rejection(curves, opened, view, out):
+    conditions = opened["curve_psrr", "tt"].conditions
     figure, axes = new_figure(f"Supply rejection, VDD ripple to out, {conditions}",
                               f"{view}. Photodiode in the dark, 1 pF load.")
     for tag, label in RANGES.items():
@@ -320,7 +421,8 @@ def plot_rejection(curves, conditions, view, out):
     save(figure, out / "psrr.png")
 
 
-def plot_impedance(curves, conditions, view, out):
+def plot_impedance(curves, opened, view, out):
+    conditions = opened["curve_zin", "tt"].conditions
     figure, axes = new_figure(f"|Zin| at X, {conditions}\n{WITHOUT_RCOMP}",
                               f"{view}. A unit AC current into X, no photodiode capacitance. "
                               "The copy is made in benches/optrx_norcomp.inc, so X' and Y sit on "
@@ -346,21 +448,77 @@ def plot_impedance(curves, conditions, view, out):
     save(figure, out / "zin.png")
 
 
+def plot_versions(curves, opened, view, out):
+    conditions = opened["curve_pd_psrr", "tt"].conditions
+    cancelled = [RANGES[tag] for tag in RANGES if curves[tag]["matched"] is None]
+    caption = (f"{view}. Photodiodes and the blind dummy in the dark, 1 pF loads. The 3% curve "
+               "is the worse of the dummy 3% above and 3% below its twin at each frequency.")
+    if cancelled:
+        caption += (f" With the dummy matched, vod cancels to round-off in {' and '.join(cancelled)}, "
+                    "because the run has no mismatch, so that curve is not drawn.")
+    figure, axes = new_figure(f"Supply rejection, single-ended and pseudo-differential, {conditions}",
+                              caption)
+    for tag, label in RANGES.items():
+        curve = curves[tag]
+        frequency, color = curve["frequency"], RANGE_COLOR[tag]
+        axes.plot(frequency, curve["single"], color=color, linewidth=1,
+                  label=f"{label}, single-ended out")
+        if curve["matched"] is not None:
+            axes.plot(frequency, curve["matched"], color=color, linewidth=1, linestyle=":",
+                      label=f"{label}, vod, dummy matched")
+        axes.plot(frequency, curve["mismatched"], color=color, linewidth=1, linestyle="--",
+                  label=f"{label}, vod, dummy 3% off")
+    frequency_axis(axes, "PSRR (dB)")
+    axes.set_xlim(1e5, 1e9)
+    axes.legend(fontsize=7, loc="lower left")
+    save(figure, out / "psrr_versions.png")
+
+
+def plot_crosstalk(curves, opened, view, out):
+    conditions = opened["curve_pd_crosstalk", "tt"].conditions
+    figure, axes = new_figure(f"Crosstalk, outd against out for a photocurrent on in, {conditions}",
+                              f"{view}. Blind dummy of the same capacitance as the photodiode, "
+                              "1 pF loads. The legend gives the value at 100 MHz.")
+    for tag, label in RANGES.items():
+        frequency, ratio = curves[tag]
+        at = value_at(frequency, ratio, CROSSTALK_CHECK_HZ)
+        axes.plot(frequency, ratio, color=RANGE_COLOR[tag], linewidth=1,
+                  label=f"{label}, {PHOTODIODES[tag]}, {at:.1f} dB")
+    axes.axvline(CROSSTALK_CHECK_HZ, color="gray", linewidth=0.8, linestyle="-.")
+    frequency_axis(axes, "|Voutd/Vout| (dB)")
+    axes.set_xlim(1e5, 1e9)
+    axes.legend(fontsize=7, loc="upper left")
+    save(figure, out / "crosstalk.png")
+
+
+# each plot with the curve decks it reads, its measurement and its drawing
+PLOTS = {
+    "transimpedance": (("curve_ac",), transimpedance, plot_transimpedance),
+    "step": (("curve_step",), steps, plot_steps),
+    "noise": (("curve_noise",), noise, plot_noise),
+    "psrr": (("curve_psrr",), rejection, plot_rejection),
+    "zin": (("curve_zin",), impedance, plot_impedance),
+    "psrr_versions": (("curve_pd_psrr",), versions, plot_versions),
+    "crosstalk": (("curve_pd_crosstalk",), crosstalk, plot_crosstalk),
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/datasheet")
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--only", nargs="+", choices=PLOTS, metavar="PLOT",
+                        help="draw these plots alone, from the runs they read: " + ", ".join(PLOTS))
     args = parser.parse_args(argv)
     out = Path(args.out)
+    chosen = [name for name in PLOTS if not args.only or name in args.only]
+    benches = [bench for bench in BENCH_CORNERS
+               if any(bench in PLOTS[name][0] for name in chosen)]
 
     # read and measure every run before any figure is drawn
     try:
-        opened, view = open_runs(args.runs)
-        zt = transimpedance(opened)
-        step = steps(opened)
-        noise_curves, worst = noise(opened)
-        psrr = rejection(opened)
-        zin = impedance(opened)
+        opened, view = open_runs(args.runs, benches)
+        measured = {name: PLOTS[name][1](opened) for name in chosen}
     except (PlotError, DataError, TableError) as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr)
         return 1
@@ -369,12 +527,8 @@ def main(argv=None):
     import matplotlib
 
     matplotlib.use("Agg")
-    typical = opened["curve_psrr", "tt"].conditions
-    plot_transimpedance(zt, view, out)
-    plot_steps(step, view, out)
-    plot_noise(noise_curves, worst, view, out)
-    plot_rejection(psrr, typical, view, out)
-    plot_impedance(zin, opened["curve_zin", "tt"].conditions, view, out)
+    for name in chosen:
+        PLOTS[name][2](measured[name], opened, view, out)
     return 0
 
 

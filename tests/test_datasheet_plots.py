@@ -11,9 +11,17 @@ import pytest
 import datasheet_plots
 
 ROOT = Path(__file__).resolve().parents[1]
-PLOTS = ["transimpedance_l", "transimpedance_s", "step_l", "step_s", "noise_l", "psrr", "zin"]
+PLOTS = ["transimpedance_l", "transimpedance_s", "step_l", "step_s", "noise_l", "psrr", "zin",
+         "psrr_versions", "crosstalk"]
+NEW_PLOTS = ["psrr_versions", "crosstalk"]
 NOISE_SCALE = {"tt": 1.0, "ss_cold": 0.9, "ss_hot": 1.2, "ff_cold": 0.8, "ff_hot": 1.1}
 POLE_HZ = 60e6
+RIPPLE_GAIN, RIPPLE_POLE_HZ, SINGLE_SCALE = 0.03, 10e6, 1.1
+
+# Share of out left in vod by each dummy side. Range L is worse with the dummy high and
+# range S with it low, so the worse side is picked in both orders.
+DUMMY_SHARE = {("l", "high"): 0.02, ("l", "low"): 0.01, ("s", "high"): 0.005, ("s", "low"): 0.01}
+CROSSTALK_SHARE = {"l": 1e-2, "s": 2e-3}
 
 
 def write_data(path, scale_name, scale, vectors):
@@ -43,6 +51,40 @@ def write_run(runs, bench, corner, figures, view_line="* xstage, extracted by Ma
     (directory / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
     (runs / bench / datasheet_plots.STAMP).touch()
     return directory
+
+
+def vod_rejection(frequency, share):
+    """Rejection in dB of vod = out * share, with out the one-pole ripple of the case."""
+    return -20 * np.log10(share * np.abs(one_pole(frequency, RIPPLE_GAIN, RIPPLE_POLE_HZ)))
+
+
+def crosstalk_ratio(frequency, share):
+    """Crosstalk in dB of the case, share times the square root of f / 100 MHz."""
+    return 20 * np.log10(share * np.sqrt(frequency / 100e6))
+
+
+def build_pd_case(runs, matched_share=0.0, shares=DUMMY_SHARE):
+    """Write the runs of both pseudo-differential curve decks with known shapes."""
+    frequency = np.logspace(5, 9, 201)
+    out = one_pole(frequency, RIPPLE_GAIN, RIPPLE_POLE_HZ)
+
+    # the deck prints each side's rejection of vod at 10 MHz
+    figures = {f"pd_psrr_{tag}_{side}_db": f"{vod_rejection(np.array([10e6]), share)[0]:.8g}"
+               for (tag, side), share in shares.items()}
+    directory = write_run(runs, "curve_pd_psrr", "tt", figures)
+    for tag in "ls":
+        for side in ("matched", "high", "low"):
+            share = matched_share if side == "matched" else shares[tag, side]
+            write_data(directory / f"curve_pd_psrr_{tag}_{side}.dat", "frequency", frequency,
+                       {"v(out)": out, "v(outd)": out * (1 - share), "v(outse)": SINGLE_SCALE * out})
+
+    figures = {f"pd_crosstalk_{tag}_db": f"{crosstalk_ratio(np.array([100e6]), share)[0]:.8g}"
+               for tag, share in CROSSTALK_SHARE.items()}
+    directory = write_run(runs, "curve_pd_crosstalk", "tt", figures)
+    for tag, share in CROSSTALK_SHARE.items():
+        lit = one_pole(frequency, 1e4, POLE_HZ)
+        write_data(directory / f"curve_pd_crosstalk_{tag}.dat", "frequency", frequency,
+                   {"v(out)": lit, "v(outd)": lit * share * np.sqrt(frequency / 100e6)})
 
 
 def build_case(runs):
@@ -76,6 +118,8 @@ def build_case(runs):
     for tag in "ls":
         write_data(directory / f"curve_zin_{tag}.dat", "frequency", frequency,
                    {"v(in)": one_pole(frequency, 130, 300e6), "v(in0)": one_pole(frequency, 160, 300e6)})
+
+    build_pd_case(runs)
 
 
 @pytest.fixture
@@ -140,6 +184,14 @@ def test_value_at_interpolates_on_log_frequency():
     assert datasheet_plots.value_at(frequency, np.array([0.0, 1.0, 2.0]), np.sqrt(1e11)) == pytest.approx(0.5)
     with pytest.raises(datasheet_plots.PlotError, match="outside the sweep"):
         datasheet_plots.value_at(frequency, np.zeros(3), 1e9)
+
+
+def test_worse_side_in_both_orders():
+    high = np.array([40.0, 25.0, 60.0])
+    low = np.array([30.0, 35.0, 60.0])
+    expected = [30.0, 25.0, 60.0]
+    assert list(datasheet_plots.worse_side(high, low)) == expected
+    assert list(datasheet_plots.worse_side(low, high)) == expected
 
 
 def test_view_from_cells_header(tmp_path):
@@ -261,6 +313,141 @@ def test_mixed_views_fail(runs, tmp_path, capsys):
     cells.write_text("* The cells of bench curve_zin\n* xstage\n.subckt xstage vss x\n.ends\n")
     assert datasheet_plots.main(["--runs", str(runs), "--out", str(tmp_path / "plots")]) == 1
     assert "mix netlist views" in capsys.readouterr().err
+
+
+# Pseudo-differential curves
+
+PSRR_LINE = re.compile(r"psrr (range [LS]) at (\d+) MHz: single-ended out (\S+) dB, "
+                       r"pseudo-differential out (\S+) dB, vod matched (.+?), "
+                       r"vod at 3% (\S+) dB \((high|low) side worse\)")
+CROSSTALK_LINE = re.compile(r"crosstalk (range [LS]) at 100 MHz: (\S+) dB")
+
+
+def new_plots(runs, out, capsys):
+    status = datasheet_plots.main(["--runs", str(runs), "--out", str(out), "--only", *NEW_PLOTS])
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    return status, captured
+
+
+def pd_runs(tmp_path, **case):
+    runs = tmp_path / "pd_runs"
+    build_pd_case(runs, **case)
+    return runs
+
+
+def test_versions_known_answer(tmp_path, capsys):
+    status, captured = new_plots(pd_runs(tmp_path), tmp_path / "plots", capsys)
+    assert status == 0
+    rows = {(label, int(mhz)): rest for label, mhz, *rest in PSRR_LINE.findall(captured.out)}
+    assert len(rows) == 6
+
+    # out, the single-ended top and the worse dummy side at each point, the matched dummy cancelled
+    for tag, label in datasheet_plots.RANGES.items():
+        worse = max(("high", "low"), key=lambda side: DUMMY_SHARE[tag, side])
+        for mhz in (10, 100, 300):
+            point = np.array([mhz * 1e6])
+            single, alone, matched, mismatched, side = rows[label, mhz]
+            assert float(alone) == pytest.approx(vod_rejection(point, 1.0)[0], abs=0.06)
+            assert float(single) == pytest.approx(vod_rejection(point, SINGLE_SCALE)[0], abs=0.06)
+            assert float(mismatched) == pytest.approx(
+                vod_rejection(point, DUMMY_SHARE[tag, worse])[0], abs=0.06)
+            assert side == worse
+            assert matched == "above 160 dB (cancelled)"
+
+
+def test_matched_dummy_with_mismatch_is_drawn(tmp_path, capsys):
+    status, captured = new_plots(pd_runs(tmp_path, matched_share=1e-3), tmp_path / "plots", capsys)
+    assert status == 0
+    rows = {(label, int(mhz)): rest for label, mhz, *rest in PSRR_LINE.findall(captured.out)}
+    expected = vod_rejection(np.array([10e6]), 1e-3)[0]
+    assert rows["range L", 10][2] == f"{expected:.1f} dB"
+    assert "cancelled" not in captured.out
+
+
+def test_crosstalk_known_answer(tmp_path, capsys):
+    status, captured = new_plots(pd_runs(tmp_path), tmp_path / "plots", capsys)
+    assert status == 0
+    printed = dict(CROSSTALK_LINE.findall(captured.out))
+    assert float(printed["range L"]) == pytest.approx(-40.0, abs=0.05)
+    assert float(printed["range S"]) == pytest.approx(20 * np.log10(2e-3), abs=0.05)
+
+
+def test_only_new_plots_from_their_own_runs(tmp_path, capsys):
+    out = tmp_path / "plots"
+    status, captured = new_plots(pd_runs(tmp_path), out, capsys)
+    assert status == 0
+    assert sorted(path.stem for path in out.iterdir()) == sorted(NEW_PLOTS)
+    for name in NEW_PLOTS:
+        assert png_size(out / f"{name}.png") == (600, 400)
+        assert (out / f"{name}.png").stat().st_size < 100_000
+    assert "curve_ac" not in captured.out
+
+
+def test_only_refuses_an_unknown_plot(tmp_path):
+    with pytest.raises(SystemExit):
+        datasheet_plots.main(["--runs", str(tmp_path), "--only", "eye"])
+
+
+def pd_file(runs, bench, name):
+    return runs / bench / "spec" / bench / "tt" / name
+
+
+def damage_pd_missing_side(runs):
+    pd_file(runs, "curve_pd_psrr", "curve_pd_psrr_s_low.dat").unlink()
+
+
+def damage_pd_no_single(runs):
+    path = pd_file(runs, "curve_pd_psrr", "curve_pd_psrr_l_matched.dat")
+    path.write_text(path.read_text().replace("v(outse)", "v(outs) "))
+
+
+def damage_pd_sweep(runs):
+    path = pd_file(runs, "curve_pd_psrr", "curve_pd_psrr_l_high.dat")
+    lines = path.read_text().splitlines()
+    del lines[40]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def damage_pd_garbled(runs):
+    path = pd_file(runs, "curve_pd_crosstalk", "curve_pd_crosstalk_s.dat")
+    lines = path.read_text().splitlines()
+    lines[12] = lines[12].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def damage_pd_figure(runs):
+    log = pd_file(runs, "curve_pd_psrr", "run.log")
+    lines = [line for line in log.read_text().splitlines() if not line.startswith("pd_psrr_s_high_db")]
+    log.write_text("\n".join(lines + ["pd_psrr_s_high_db = 40"]) + "\n")
+
+
+def damage_pd_crosstalk_figure(runs):
+    pd_file(runs, "curve_pd_crosstalk", "run.log").write_text(
+        "pd_crosstalk_l_db = -40\npd_crosstalk_s_db = -50\n")
+
+
+def damage_pd_stamp(runs):
+    (runs / "curve_pd_crosstalk" / datasheet_plots.STAMP).unlink()
+
+
+@pytest.mark.parametrize("damage, message", [
+    (damage_pd_missing_side, "curve_pd_psrr_s_low.dat: no such file"),
+    (damage_pd_no_single, "curve_pd_psrr_l_matched.dat: no vector v\\(outse\\)"),
+    (damage_pd_sweep, "curve_pd_psrr_l_high.dat: its sweep differs"),
+    (damage_pd_garbled, "curve_pd_crosstalk_s.dat:13: not a number"),
+    (damage_pd_figure, "but the deck printed pd_psrr_s_high_db = 40"),
+    (damage_pd_crosstalk_figure, "but the deck printed pd_crosstalk_s_db = -50"),
+    (damage_pd_stamp, "no complete stamp"),
+])
+def test_damaged_pd_runs_fail(tmp_path, capsys, damage, message):
+    runs = pd_runs(tmp_path)
+    damage(runs)
+    out = tmp_path / "plots"
+    status, captured = new_plots(runs, out, capsys)
+    assert status == 1
+    assert re.search(message, captured.err)
+    assert not out.exists()
 
 
 # Decks and configuration
