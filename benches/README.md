@@ -129,3 +129,26 @@ rows, because signoff sim exits with an error on a missed row and a failed run c
 from a miss. `tests/test_crossings.py` fails when a copy differs from its original. To add a bench
 to the crossings, copy its entry into `benches/crossings.toml` and add its name to
 CROSSING_BENCHES in the Makefile.
+
+## Pseudo-differential benches
+
+The decks in `pd/` belong to `signoff/optrx_pd.toml`. Each one places `optrx_pd` under the same
+conditions as the single-ended decks, with a blind dummy photodiode on ind: the same capacitance as
+the photodiode on in beside a current source that stays at zero, and 1 pF on outd as on out. Every
+figure is taken on vod = out - outd under the same name as its single-ended twin, so the locked rows
+read them unchanged.
+
+| Bench | Figures | Difference from the single-ended deck |
+|---|---|---|
+| ac_l, ac_s, step_l, step_s, thd | as single-ended | Measured on vod |
+| noise_l | in_rms_na | `.noise` at v(out,outd) |
+| psrr | psrr_db, psrr_100m_db, each also per range, and the matched and single-output figures | The dummy runs matched (dside 0), dtol high (1) and dtol low (2), with dtol = 3%. psrr_db and psrr_100m_db take the worse side and range at 10 and 100 MHz. |
+| idle | power_mw | Both channels and the shared blocks |
+| func | eye_pct | `scripts/eye.py --output vod` reads the vod column |
+| startup | settle_us, settle_vod_us | The later of vod, out and outd settling, because the common part of the power-up cancels in vod |
+| stab | as single-ended | The Rcomp probe sits in the lit channel (`optrx_pd_probe.inc`, written by `python3 scripts/probe_top.py spice/channel.spice spice/optrx_pd.spice benches/pd/optrx_pd_probe.inc`). The refbuf loop carries both channels. |
+| crosstalk | crosstalk_db, per range too | Largest ratio of outd to out from 1 kHz to 100 MHz for a photocurrent on in |
+| dark | offset_abs_mv, offset_mv | Operating point in the dark |
+
+Without mismatch the two channels are identical, so the matched figures of psrr print round-off
+(above 200 dB) at a nominal corner. They mean something only in the sampled runs.

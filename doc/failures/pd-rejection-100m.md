@@ -24,6 +24,13 @@ by hand. Neither is kept.
 | 108 pF more MIM from vref to vss in the pseudo-differential top, twice the reference decoupling | 19.64 dB |
 | 21.6 pF more MIM from vbp and from vbpc to vdd and from vbn to vss in the top | 19.39 dB |
 
+Two more runs of the same deck locate the ripple. With the reference buffer on a separate clean
+supply, one output passes -16.8 dB instead of -8.8 dB and vod falls to 14.4 dB. With the bias
+block on a clean supply, vod falls to 12.7 dB. The ripple that the shared blocks put on vref and on
+the bias lines partly cancels ripple that enters the channel itself, through the large PMOS
+sources of the conveyor (Ms2, Mfs and Mrs at L 2 um) whose drains and n-wells face vdd. Decoupling
+in the top can only weaken that cancellation, so it cannot reach 20 dB.
+
 **Status.** Not fixed. Less ripple at X needs a change inside the channel cell (the conveyor's
 supply path to X and yc), and the channel is the single-ended receiver's own signal path, whose
 rows this version must leave as they are. The row is listed in `signoff/pending` with its figure.
