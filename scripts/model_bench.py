@@ -1,10 +1,12 @@
 """Receiver model against the transistors at one corner"""
 
+import argparse
 import os
 import re
 import subprocess
 import sys
-from pathlib import Path
+from dataclasses import dataclass
+from pathlib import Path, PurePosixPath
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_params  # noqa: E402
@@ -12,7 +14,6 @@ import wrdata  # noqa: E402
 
 ROOT = Path.cwd()
 MODEL = ROOT / "model"
-SOURCES = [MODEL / "optrx_model.sv", MODEL / "optrx_model_tb.sv"]
 BLOCKS = ["block_zin", "block_mirror", "block_tia"]
 FIGURES = ["zt_l_db", "bw_l_mhz", "overshoot_l_pct", "zt_s_db", "bw_s_mhz", "overshoot_s_pct"]
 
@@ -24,6 +25,25 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$"
 
 class BenchError(RuntimeError):
     """A simulation that failed or printed no usable figure."""
+
+
+@dataclass(frozen=True)
+class Version:
+    """Where a version's decks lie under benches/, and the model and testbench that it runs."""
+
+    benches: str
+    sources: tuple
+    top: str
+
+    def deck(self, name):
+        return str(PurePosixPath(self.benches, name))
+
+
+# The single-ended top, and the pseudo-differential top measured on vod
+VERSIONS = {
+    "se": Version(".", ("optrx_model.sv", "optrx_model_tb.sv"), "optrx_model_tb"),
+    "pd": Version("pd", ("optrx_model.sv", "optrx_pd_model.sv", "optrx_pd_model_tb.sv"), "optrx_pd_model_tb"),
+}
 
 
 def environment():
@@ -78,18 +98,23 @@ def spice(deck, env):
     return folder, figures(output, deck)
 
 
-def icarus(package, folder):
+def sources(version):
+    return [str(MODEL / name) for name in version.sources]
+
+
+def icarus(package, folder, version):
     folder.mkdir(parents=True, exist_ok=True)
-    run(["iverilog", "-g2012", "-o", "model.vvp", str(package)] + [str(s) for s in SOURCES], folder, "compile.log")
+    command = ["iverilog", "-g2012", "-I", str(MODEL), "-s", version.top, "-o", "model.vvp", str(package)]
+    run(command + sources(version), folder, "compile.log")
     return run(["vvp", "-n", "model.vvp"], folder, "run.log")
 
 
-def verilator(package, folder):
+def verilator(package, folder, version):
     folder.mkdir(parents=True, exist_ok=True)
-    command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", "optrx_model_tb",
-               "-Mdir", "obj", str(package)] + [str(s) for s in SOURCES]
+    command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", version.top,
+               f"-I{MODEL}", "-Mdir", "obj", str(package)] + sources(version)
     run(command, folder, "compile.log")
-    return run(["./obj/Voptrx_model_tb"], folder, "run.log")
+    return run([f"./obj/V{version.top}"], folder, "run.log")
 
 
 def spread_pct(first, second):
@@ -118,21 +143,26 @@ def model_figures(output, simulator):
     return found
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--version", choices=sorted(VERSIONS), default="se",
+                        help="se for the single-ended top, pd for vod of the pseudo-differential top")
+    version = VERSIONS[parser.parse_args(argv).version]
+
     try:
         env = environment()
         work = Path(env["SIGNOFF_DIR"])
 
         # Block benches, then the parameters of both ranges
-        runs = {deck: spice(deck, env)[0] for deck in BLOCKS}
+        runs = {deck: spice(version.deck(deck), env)[0] for deck in BLOCKS}
         params = {tag: model_params.block_parameters(runs, tag) for tag in ("l", "s")}
         package = work / "optrx_params.sv"
         model_params.write_package(params, package, env["SIGNOFF_CORNER"])
 
         # The model in both simulators
         results = {
-            "icarus": model_figures(icarus(package, work / "icarus"), "icarus"),
-            "verilator": model_figures(verilator(package, work / "verilator"), "verilator"),
+            "icarus": model_figures(icarus(package, work / "icarus", version), "icarus"),
+            "verilator": model_figures(verilator(package, work / "verilator", version), "verilator"),
         }
         spread = max(spread_pct(results["icarus"][n], results["verilator"][n]) for n in FIGURES)
         if spread > AGREEMENT_PCT:
@@ -141,7 +171,7 @@ def main():
         # The transistor chain in both ranges
         chain = {}
         for tag in ("l", "s"):
-            _, found = spice(f"ac_{tag}", env)
+            _, found = spice(version.deck(f"ac_{tag}"), env)
             if "bw_mhz" not in found:
                 raise BenchError(f"ac_{tag} printed no bw_mhz")
             chain[tag] = found["bw_mhz"]

@@ -234,3 +234,49 @@ def test_range_s_pole_above_the_range_l_band():
 def test_bandwidth_error_without_chain_fails():
     with pytest.raises(model_bench.BenchError):
         model_bench.bandwidth_error_pct({"icarus": {"bw_l_mhz": 90.0}}, 0.0)
+
+
+# Versions of the model bench
+def control(deck):
+    """The lines from .control to .endc of a deck."""
+    lines = deck.read_text().splitlines()
+    return lines[lines.index(".control"):lines.index(".endc") + 1]
+
+
+def test_version_decks_and_sources():
+    assert model_bench.VERSIONS["se"].deck("block_zin") == "block_zin"
+    assert model_bench.VERSIONS["pd"].deck("ac_l") == "pd/ac_l"
+    for version in model_bench.VERSIONS.values():
+        for deck in model_bench.BLOCKS + ["ac_l", "ac_s"]:
+            assert (ROOT / "benches" / f"{version.deck(deck)}.sp").is_file()
+        texts = [(ROOT / "model" / name).read_text() for name in version.sources]
+        assert any(f"module {version.top};" in text for text in texts)
+
+
+def test_pd_block_decks_measure_as_the_originals():
+    for deck in model_bench.BLOCKS:
+        single = ROOT / "benches" / f"{deck}.sp"
+        paired = ROOT / "benches" / "pd" / f"{deck}.sp"
+        assert control(paired) == control(single)
+        lines = paired.read_text().splitlines()
+        assert "x1 vdd 0 in ind out outd rs ib optrx_pd" in lines
+        assert any(line.startswith("cpdd ind 0 ") for line in lines)
+        print(f"test_model_params: {paired.name} of pd measures as {single.name}")
+
+
+def test_unknown_version_fails():
+    with pytest.raises(SystemExit):
+        model_bench.main(["--version", "diff"])
+
+
+def test_pd_version_without_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SPICE_USERINIT_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main(["--version", "pd"]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_pd_error_takes_the_worse_simulator_in_range_s():
+    low, high = {"bw_s_mhz": 111.0}, {"bw_s_mhz": 126.0}
+    for results in ({"icarus": low, "verilator": high}, {"icarus": high, "verilator": low}):
+        assert model_bench.bandwidth_error_pct(results, 120.0, "bw_s_mhz") == pytest.approx(7.5)

@@ -1,0 +1,60 @@
+block_tia: TIA and follower of the lit channel driven at z, two-channel top, ranges L and S
+.include $ROOT/spice/channel.spice
+.include $ROOT/spice/optrx_pd.spice
+.param range=0 cpd=10p
+
+* supply and bias reference
+vdd vdd 0 {vdd}
+ib vdd ib 20u
+rib ib 0 10meg
+cib ib 0 1p
+
+* range select, L for range=0 and S for range=1
+vrange rsd 0 {range*vdd}
+rrange rsd rs 1k
+
+* photodiode and blind dummy in the dark, and output loads
+cpd in 0 {cpd}
+cpdd ind 0 {cpd}
+cout out 0 1p
+coutd outd 0 1p
+
+x1 vdd 0 in ind out outd rs ib optrx_pd
+
+* test current pushed into z beside the ccii output
+iz 0 x1.xch.z dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+foreach code 0 1
+  if $code eq 0
+    set tag = l
+    alterparam cpd = 10p
+  else
+    set tag = s
+    alterparam cpd = 3p
+  end
+  alterparam range = $code
+  reset
+
+  * transimpedance to tout and follower gain against frequency
+  ac dec 50 100k 2g
+  wrdata tia_{$tag}_ac.dat v(x1.xch.tout) v(out)
+  let ztia = mag(v(x1.xch.tout))
+  let t1 = -1
+  meas ac t1 find ztia at=1e6 > /dev/null
+  if t1 gt 0
+    let tia_{$tag}_kohm = t1/1e3
+    print tia_{$tag}_kohm
+  end
+
+  * static transfer over the z current range
+  dc iz 0 40u 1u
+  wrdata tia_{$tag}_dc.dat v(x1.xch.tout) v(out)
+end
+.endc
+.end

@@ -75,6 +75,18 @@ predicted range L overshoot. Each range is fitted up to two to three times its o
 | block_mirror | The ccii's current gain from the X node into z, with z held at its dark level by a source that is switched in after the operating point | `mirror_l_ac.dat`, `mirror_l_dc.dat` and the same for S |
 | block_tia | The TIA and follower driven by a current pushed into z beside the ccii, with the photodiode of the range on in | `tia_l_ac.dat`, `tia_l_dc.dat` and the same for S |
 
+The model bench of `signoff/optrx_pd.toml` runs the same script with `--version pd`. Its block
+decks are the copies under `benches/pd/`, which place `optrx_pd` with the blind dummy photodiode on
+ind, so the fit sees the lit channel with both channels on the shared vref. They measure exactly as
+the originals do and write the same data files, and a unit test fails when their control sections
+differ. The model is `model/optrx_pd_model.sv`, two channel models of which the lit one takes the
+photocurrent and the dummy none. Its testbench prints the same figures as the single-ended one,
+taken on vod, and bw_err_pct and bw_s_err_pct are taken against `benches/pd/ac_l.sp` and
+`benches/pd/ac_s.sp`. The crosstalk through vref is not modelled, so the dummy holds its dark
+level. Both testbenches take their measurements from `model/optrx_measure.svh`, so you change a
+measurement for both at once. Expect the pd bench to take about twice as long as the single-ended
+one, because its decks simulate two channels and each simulator runs four channel models.
+
 The datasheet curves have decks of their own (`curve_ac`, `curve_step`, `curve_noise`,
 `curve_psrr` and `curve_zin`) in the configuration `benches/curves.toml`, which `make datasheet`
 runs.
