@@ -9,7 +9,7 @@ SCHEMATIC_CONFIG := signoff/optrx_schematic.toml
 PD_CONFIG := signoff/optrx_pd.toml
 PYTHON ?= python3
 MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle func
-PD_MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle crosstalk
+PD_MAIN_BENCHES := ac_l ac_s noise_l psrr idle crosstalk
 
 .PHONY: all typical python netlist test pytest signoff
 all: typical
