@@ -154,7 +154,7 @@ read them unchanged.
 |---|---|---|
 | ac_l, ac_s, step_l, step_s, thd | as single-ended | Measured on vod |
 | noise_l | in_rms_na | `.noise` at v(out,outd) |
-| psrr | psrr_db, psrr_100m_db, each also per range, and the matched and single-output figures | The dummy runs matched (dside 0), dtol high (1) and dtol low (2), with dtol = 3%. psrr_db and psrr_100m_db take the worse side and range at 10 and 100 MHz. |
+| psrr | psrr_db, psrr_100m_db, each also per range, and the matched and single-output figures | The dummy runs matched, dtol high and dtol low (dtol = 3%), each an alter of one circuit. psrr_db and psrr_100m_db take the worse side and range at 10 and 100 MHz. |
 | idle | power_mw | Both channels and the shared blocks |
 | func | eye_pct | `scripts/eye.py --output vod` reads the vod column |
 | startup | settle_us, settle_vod_us | The later of vod, out and outd settling, because the common part of the power-up cancels in vod |
