@@ -381,3 +381,63 @@ and the other leaves on their schematics. The README names the signoff run that 
        10.8 ohm (ff_hot), and the buffer's phase margin at least 63.1 deg.
      - project row zref_peak, row stability_refbuf
 
+
+Review of the pseudo-differential plan
+--------------------------------------
+
+The plan of the pseudo-differential version was read by one reviewer with the specification, the
+plan, the earlier findings and the netlists and records of the single-ended design, by reading
+only. P5 also holds for the single-ended receiver and was fixed there as G9. The figures in the fix
+column come from ``signoff sim`` runs of every bench of ``signoff/optrx_pd.toml`` at every corner,
+with 30 fixed-seed samples for the sampled rows, the X stage extracted in both channels and the
+other leaves on their schematics. The README names the signoff run that repeats them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - P1
+     - Two channels of today's conveyor give about 218 nA on vod at ss_hot against 160 nA. Each
+       channel must fall to 113 nA.
+     - high
+     - Not met. vod carries 190.6 nA at ss_hot and 170.4 nA at tt. A per-device split of the
+       ``.noise`` run at ss_hot puts half on each channel and nothing measurable on the shared bias
+       and vref, so a channel gives 134.8 nA, and its conveyor (ccii) 86% of that. A channel of
+       113 nA needs the conveyor's part cut from about 125 to 101 nA, which is 1.5 times the
+       overdrive of its mirrors and sources, beyond the attempts of
+       doc/failures/z-noise-degeneration.md. The row stays listed in signoff/pending.
+     - row noise_l of signoff/optrx_pd.toml
+   * - P2
+     - A dummy photodiode 10% off its twin leaves about 18 dB at 100 MHz before any mismatch.
+     - high
+     - The rejection rows run with the dummy 3% off on the worse side, with the samples.
+       ``make dummy-tolerance`` sweeps the tolerance, and the datasheet states the tolerance of
+       use. At 3% the worst sample gives 29.4 dB at 10 MHz and 19.39 dB at 100 MHz (ss_cold), so
+       the 100 MHz row is listed (doc/failures/pd-rejection-100m.md).
+     - own rows psrr_pd_mismatch and psrr_pd_100m, ``make dummy-tolerance``
+   * - P3
+     - With one channel at G1's worst sample, the two supply transfers differ enough to leave 18 to
+       24 dB on vod at ss_cold.
+     - high
+     - G1 was closed on the single-ended receiver first. With both channels drawn for every
+       sample and the dummy at 3%, vod keeps 29.4 dB at 10 MHz (ss_cold, sample 24), and 29.5 dB
+       with the dummy matched.
+     - own row psrr_pd_mismatch
+   * - P4
+     - A dark offset of 25 mV on vod cannot be reached without slowing the fold mirror below bw_s.
+     - medium
+     - The target was dropped. The offset is printed by the stretch row dark_offset_pd, at most
+       83.3 mV (ff_hot, sample 12), and the datasheet tells the baseband to AC-couple vod or to
+       track its threshold.
+     - own stretch row dark_offset_pd
+   * - P5
+     - The crosstalk budget took abs(Zref) as 16 ohm, while the buffer gave up to 94 ohm.
+     - medium
+     - G9 brought abs(Zref) under 11 ohm. The response at outd is at most -36.4 dB against out
+       up to 100 MHz (ss_cold, range L).
+     - own row crosstalk_pd, project row zref_peak
