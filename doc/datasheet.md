@@ -136,6 +136,118 @@ SystemVerilog model with the transistors at each corner, in Icarus Verilog and i
 agree to the printed digit. The noise with every block on its schematic is 140.1 nA at ss_hot
 (`signoff/optrx_schematic.toml`).
 
+## Pseudo-differential version
+
+The pseudo-differential receiver `optrx_pd` (`spice/optrx_pd.spice`) places two copies of the
+signal path on one bias block and one reference buffer. Each copy is the channel cell
+(`spice/channel.spice`: ccii, xstage, rcomp, tia and sf), the same cell that the single-ended
+receiver uses. The lit channel takes the photodiode on in and drives out. The dummy channel takes a
+blind photodiode of the same size on ind and drives outd. The baseband takes vod = out - outd.
+Supply ripple, bias noise and the noise of vref reach both channels alike and cancel in vod, while
+the signal appears on out alone.
+
+### Choosing a version
+
+Choose the pseudo-differential version when the baseband's clock or its harmonics sit on vdd
+between about 50 and 500 MHz. In that band the single-ended output passes supply ripple with gain,
+while vod rejects it by about 20 dB or more with a dummy within 3%. Choose the single-ended version
+when noise or power matter more, because each channel adds its own noise to vod and the second
+channel doubles the signal path's current.
+
+| Figure | Single-ended (out) | Pseudo-differential (vod) | Unit |
+|---|---|---|---|
+| Supply rejection at 10 MHz, worst corner | 31.5 | 60.9 (dummy 3% off), 29.4 with mismatch | dB |
+| Supply rejection at 100 MHz, tt | -9.2 (range L), -2.6 (range S) | 23.9 (range L), 30.6 (range S), dummy 3% off | dB |
+| Input-referred noise, 1 kHz to 50 MHz, worst corner | 140.5 | 190.6 | nA rms |
+| Supply power, tt | 3.91 | 6.97 | mW |
+| Dark offset of the output pair | | up to 83.3 (mismatch) | mV |
+
+### Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.8 V supply |
+| vss | supply | Ground |
+| in | input | Photodiode cathode, as in the single-ended receiver |
+| ind | input | Cathode of the blind dummy photodiode, anode on vss |
+| out | output | Lit channel's output. It falls by about 0.1 V for 10 uA of photocurrent. |
+| outd | output | Dummy channel's output, at the dark level |
+| range_s | input | Static CMOS level, shared by both channels. Low selects range L, high selects range S. |
+| ibias | input | 20 uA reference current pushed into the pin |
+
+### Conditions of use
+
+The operating conditions of the single-ended receiver hold, with these additions:
+
+- The dummy photodiode must be blind and must match the photodiode on in within DUMMY_TOLERANCE in
+  capacitance ([dummy tolerance](dummy_tolerance.md)). The rejection rows run with the dummy 3% off
+  its twin on the worse side.
+- out and outd carry the same load (1 pF each in every figure below), and the baseband reads them
+  as a pair.
+- vod carries a dark offset that moves from part to part with mismatch (up to 83.3 mV in the
+  samples, about as large as the 100 mV step of 10 uA). AC-couple vod into the slicer, or slice it
+  against a threshold that tracks the dark level.
+
+### Electrical characteristics on vod
+
+The figures come from `signoff sim` runs of every bench of `signoff/optrx_pd.toml` at every corner,
+with 30 fixed-seed samples for the sampled rows, in which both channels draw their own mismatch.
+The X stage of each channel is simulated from its extracted layout and the other blocks from their
+schematics. Corners and photodiodes are those of the single-ended tables, and every figure is taken
+on vod.
+
+| Parameter | Conditions | Typical | Worst | Limit | Unit |
+|---|---|---|---|---|---|
+| Transimpedance, range L and S | 1 MHz | 80.18 | 78.48 (ss_cold), 81.53 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
+| Transimpedance with mismatch | 30 samples at ss_cold and ff_hot | | 78.36 (ss_cold, sample 8), 81.60 (ff_hot, sample 12) | 78 to 82 (own row) | dBohm |
+| Bandwidth, range L | -3 dB from 1 MHz | 89.8 | 82.3 (ff_hot) | at least 50 | MHz |
+| Bandwidth, range S | -3 dB from 1 MHz | 130.1 | 107.2 (ff_hot) | at least 100 | MHz |
+| Step overshoot, range L | 10 uA pulse, 0.5 ns edges | 2.56 | 2.56 (tt) | at most 5 | % |
+| Step overshoot, range S | 10 uA pulse, 0.5 ns edges | 0.33 | 3.00 (ss_hot) | at most 5 | % |
+| Step overshoot with mismatch, range L | 30 samples a corner | | 2.80 (tt, sample 5) | at most 5 | % |
+| Step overshoot with mismatch, range S | 30 samples a corner | | 3.24 (ss_hot, sample 25) | at most 5 | % |
+| Input-referred noise, range L | 1 kHz to 50 MHz | 170.4 | 190.6 (ss_hot) | at most 160 (missed) | nA rms |
+| Supply rejection, 10 MHz | dummy 3% off, both ranges | 64.4 | 60.9 (ss_cold) | at least 20, 30 (stretch) | dB |
+| Supply rejection, 10 MHz, mismatch | dummy 3% off, 30 samples a corner | | 29.4 (ss_cold, sample 24) | at least 20 (own row) | dB |
+| Supply rejection, 100 MHz, mismatch | dummy 3% off, 30 samples a corner | | 19.39 (ss_cold, sample 21) | at least 20 (own row, missed) | dB |
+| Crosstalk, outd against out | 1 kHz to 100 MHz, photocurrent on in | -36.9 | -36.4 (ss_cold, range L) | at most -30 (own row) | dB |
+| Eye opening | PRBS-7, 100 Mb/s in L and 200 Mb/s in S | 97.7 | 89.3 (ff_hot) | at least 70 typical, 50 | % |
+| THD, range L | 1 MHz sine from 0 to 10 uA | 0.089 | 0.154 (ff_hot) | at most 1 (stretch) | % |
+| TIA phase margin | lit channel, both ranges | 83.2 | 69.6 (ss_hot) | at least 60 | deg |
+| Rcomp loop gain margin | lit channel, both ranges | 17.1 | 15.6 (ff_cold) | at least 6 | dB |
+| Reference buffer phase margin | both channels on vref | 68.0 | 62.9 (ss_cold) | at least 45 | deg |
+| Supply power | dark, with the 20 uA reference | 6.97 | | at most 7.2 (typical) | mW |
+| Start-up | vdd ramp of 1 us, vod, out and outd within 2 mV | 3.79 | 4.56 (ff_cold) | at most 5 | us |
+| Dark offset of vod | 30 samples a corner | | 83.3 (ff_hot, sample 12) | printed (stretch row, 100) | mV |
+| Model bandwidth error, range L | model against transistors | 2.96 | MODEL_L_WORST | at most 15 | % |
+| Model bandwidth error, range S | model against transistors | 1.77 | MODEL_S_WORST | at most 15 (own row) | % |
+
+The noise of vod is over the specification's 160 nA. Each channel gives 134.8 nA at ss_hot, and
+the shared blocks cancel, so vod meets the row only once a channel reaches 113 nA. The rejection
+at 100 MHz misses 20 dB in two of 150 samples (19.39 dB at ss_cold and 19.93 dB at ff_cold, both
+sample 21, range L). Both are listed in `signoff/pending`.
+
+Start-up is taken when vod and both outputs have settled, because the common part of the power-up
+cancels in vod and vod alone would settle before the supply does.
+
+### Supply rejection and crosstalk
+
+The plot compares the supply rejection of the single-ended out with that of vod at tt, made by
+`make datasheet` (decks `curve_pd_psrr` and `curve_pd_crosstalk`) on the same views. At 10 MHz
+the single-ended output rejects 32.6 dB in range L and 37.5 dB in range S. From about 50 MHz to
+500 MHz it passes the ripple with gain (-9.2 and -2.6 dB at 100 MHz). With the dummy 3% off, vod
+rejects 64.4 and 75.1 dB at 10 MHz, 23.9 and 30.6 dB at 100 MHz, and 39.5 and 34.3 dB at 300 MHz.
+Without mismatch a matched dummy cancels the ripple to round-off, so that curve is left out. Use
+the 3% curve for design, and the sampled rows above for the spread.
+
+![Supply rejection of both versions against frequency](plots/psrr_versions.png)
+
+A photocurrent on in moves vref through the reference buffer's output impedance, and the dummy
+passes the resulting current to outd. Up to 100 MHz the crosstalk stays at -37 dB or below at tt.
+It rises near 800 MHz, where out itself has a notch.
+
+![Crosstalk from in to outd](plots/crosstalk.png)
+
 ## Curves
 
 The curves come from `make datasheet`, which runs the curve decks in `benches/` through
