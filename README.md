@@ -6,6 +6,12 @@ into an output voltage with 80 dBohm (10 kohm) of transimpedance. It serves a 10
 50 MHz or more (range L) and a 3 pF photodiode at 100 MHz or more (range S). The
 [datasheet](doc/datasheet.md) is the user guide for a chip team that integrates it.
 
+It comes in two versions built on one channel cell, the signal path from the photodiode to the
+output. The single-ended receiver `optrx` is one channel on the bias block and the reference
+buffer. The pseudo-differential receiver `optrx_pd` places two channels on the same bias and
+reference, one on the photodiode and one on a blind dummy photodiode, and gives the baseband
+vod = out - outd, in which supply ripple above 50 MHz cancels.
+
 A class-AB translinear second-generation current conveyor (CCII) is placed in front of a
 shunt-feedback TIA as a current buffer. Its X stage has five matched fingers on each side. Four
 carry the photocurrent to Z, and the fifth (M16 and M17) is a replica X' that carries one fifth of
@@ -33,7 +39,13 @@ bandwidth-enhanced CCIIs for high-capacitance optical sensors (sections 2.2, 3 a
 
 ## Results
 
-The figures come from `signoff run` on the three configurations in `signoff/`, in the run of
+The channel cell (`spice/channel.spice`) holds ccii, xstage, rcomp, tia and sf with their wire
+loads, and `spice/optrx.spice` and `spice/optrx_pd.spice` hold the two tops. Rebuilding the
+single-ended top on the channel cell left every figure of its benches at tt unchanged to the seventh digit.
+
+### Single-ended receiver
+
+The figures come from `signoff run` on the three configurations of the single-ended receiver in `signoff/`, in the run of
 `.ci/run` at commit 29d7e43 on a clean clone with an empty HOME (the design is that of commit
 6e34db3, and the later commits change only documents and scripts outside the rows). The X stage with its replica fingers (cell xstage) is drawn in
 Magic by `layout/xstage.tcl`, and every row of `signoff/optrx.toml` simulates its extracted netlist
@@ -91,6 +103,50 @@ Each range has its own Rcomp leg, chosen from `make rcomp-sweep` (`doc/rcomp_swe
 186 ohm in range L and about 130 ohm in range S. The crossings that the supply and temperature
 ranges allow are run by `make crossings` and recorded in `doc/crossings.md` (schematic figures).
 
+### Pseudo-differential receiver
+
+`signoff/optrx_pd.toml` holds every row of the specification on vod, with the same corners, the
+drawn core extracted in both channels and both channels drawn for every mismatch sample. The
+figures below come from `signoff sim` runs of every bench of that configuration at every corner
+(PD_RUN). The view is extracted for every row but the model rows.
+
+| Row | Limit | Worst figure (vod) | Where | Single-ended | Status |
+|---|---|---|---|---|---|
+| bw_l | at least 50 MHz | 82.3 MHz | ff_hot | 83.4 MHz | met |
+| bw_s | at least 100 MHz | 107.2 MHz | ff_hot | 108.1 MHz | met |
+| overshoot_l | at most 5% | 2.56% | tt | 3.02% | met |
+| overshoot_s | at most 5% | 3.00% | ss_hot | 3.41% | met |
+| overshoot_l_mismatch | at most 5% | 2.80% | tt, sample 5 | 3.29% | met |
+| overshoot_s_mismatch | at most 5% | 3.24% | ss_hot, sample 25 | 3.73% | met |
+| zt_l_typical, zt_s_typical | 79.5 to 80.5 dBohm | 80.18 dBohm | tt | 80.17 dBohm | met |
+| zt_l, zt_s | 78 to 82 dBohm | 78.48 to 81.53 dBohm | ss_cold, ff_hot | 78.47 to 81.53 dBohm | met |
+| noise_l | at most 160 nA | 190.6 nA | ss_hot | 140.5 nA | missed, pending |
+| psrr at 10 MHz, dummy 3% off | at least 20 dB | 60.9 dB | ss_cold | 31.5 dB | met |
+| power | at most 7.2 mW | 6.97 mW | tt | 3.91 mW | met |
+| function_typical | at least 70% | 97.7% | tt | 98.3% | met |
+| function | at least 50% | 89.3% | ff_hot | 89.9% | met |
+| stability_tia | at least 60 deg | 69.6 deg | ss_hot | 69.9 deg | met |
+| stability_rcomp | at least 6 dB | 15.6 dB | ff_cold | 15.5 dB | met |
+| stability_refbuf | at least 45 deg | 62.9 deg | ss_cold | 63.1 deg | met |
+| startup (vod, out and outd) | at most 5 us | 4.56 us | ff_cold | 4.20 us | met |
+| model_bw (model) | at most 15% | MODEL_L | | 4.3% | met |
+| thd (stretch) | at most 1% | 0.154% | ff_hot | 0.15% | met |
+| psrr_stretch | at least 30 dB | 60.9 dB | ss_cold | 31.5 dB | met |
+| psrr_pd_mismatch (own row) | at least 20 dB | 29.4 dB | ss_cold, sample 24 | | met |
+| psrr_pd_100m (own row) | at least 20 dB | 19.39 dB | ss_cold, sample 21 | | missed, pending |
+| crosstalk_pd (own row) | at most -30 dB | -36.4 dB | ss_cold | | met |
+| zt_l_mismatch, zt_s_mismatch (own rows) | 78 to 82 dBohm | 78.36 to 81.60 dBohm | ss_cold sample 8, ff_hot sample 12 | 78.40 to 81.62 dBohm | met |
+| model_bw_s (own row, model) | at most 15% | MODEL_S | | 3.8% | met |
+| dark_offset_pd (own stretch row) | at most 100 mV | 83.3 mV | ff_hot, sample 12 | | printed |
+
+The rejection rows run with the dummy photodiode 3% off its twin on the worse side. With the dummy
+matched, the worst sample gives 29.5 dB at 10 MHz and 23.2 dB at 100 MHz. `make dummy-tolerance`
+records the tolerance at which vod keeps 20 dB at 100 MHz ([dummy tolerance](doc/dummy_tolerance.md)).
+The run of the configuration ends SIGNOFF OPEN, because the two misses stand in `signoff/pending`.
+One planted fault of this version, the dummy channel's range pin tied to vss in the top cell, takes
+the 100 MHz rejection of range S down to 17.9 dB at tt and is caught by psrr_pd_100m
+(fault_dummy_range).
+
 ## Open points
 
 * M4 of the X stage keeps 42.1 mV of saturation margin at ff, 85 C and 1.71 V with high passives
@@ -99,8 +155,11 @@ ranges allow are run by `make crossings` and recorded in `doc/crossings.md` (sch
 * Rcomp buys 17.5% (ss_hot) to 26.1% (ff_cold) of range L bandwidth over the bare conveyor, under
   the project's 30% aim. A longer range L leg raises the overshoot over 4% before it reaches 30% at
   ss_hot (doc/rcomp_sweep.md).
-* The pseudo-differential version is not built yet. Its noise needs about 113 nA a channel, and a
-  channel gives 140.5 nA at ss_hot today.
+* The pseudo-differential receiver misses the noise row on vod (190.6 nA at ss_hot). Each channel
+  gives 134.8 nA there and needs 113 nA, and its conveyor makes 86% of that noise.
+* Its 100 MHz rejection misses 20 dB in two of 150 samples (19.39 dB at ss_cold and 19.93 dB at
+  ff_cold, range L, dummy 3% off). The ripple that does not cancel enters inside the channels
+  (doc/failures/pd-rejection-100m.md).
 * These are listed in `signoff/pending`, which CI prints.
 
 ## Using the project
@@ -109,8 +168,8 @@ Two commands do the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf cells, draws the core's layout and runs the main benches at tt, printing their figures |
-| `make test` | Netlists the leaf cells and draws the core from source, runs the unit tests, then `signoff run` on `signoff/optrx.toml`, `signoff/optrx_core.toml` and `signoff/optrx_schematic.toml` |
+| `make` | Netlists the leaf cells, draws the core's layout and runs the main benches of both versions at tt, printing their figures |
+| `make test` | Netlists the leaf cells and draws the core from source, runs the unit tests, then `signoff run` on `signoff/optrx.toml`, `signoff/optrx_core.toml`, `signoff/optrx_schematic.toml` and `signoff/optrx_pd.toml` |
 
 Other targets are listed below. None of them runs in CI.
 
@@ -122,6 +181,7 @@ Other targets are listed below. None of them runs in CI.
 | `make blocks` | The block benches at the five corners, rewriting `doc/blocks.md` |
 | `make crossings` | The short benches at the crossings, rewriting `doc/crossings.md` |
 | `make rcomp-sweep` | Each range's Rcomp leg swept at its own photodiode, with the bandwidth without Rcomp, rewriting `doc/rcomp_sweep.md` and its plot |
+| `make dummy-tolerance` | The dummy photodiode's capacitance swept against its twin, rewriting `doc/dummy_tolerance.md` |
 | `make layout`, `make layout-png` | The core's GDS under build/ and its picture in doc/ |
 | `make schematic-png` | The pictures of the leaf schematics in `doc/schematics/` |
 
@@ -140,10 +200,10 @@ rsvg-convert (Debian package librsvg2-bin) and ImageMagick.
 |---|---|
 | `xschem/` | The seven leaf schematics (bias, ccii, xstage, rcomp, refbuf, tia, sf), drawn by hand, and their symbols |
 | `layout/` | The Magic script that draws xstage, and the script that plots it |
-| `spice/optrx.spice` | The hand-written top cell |
+| `spice/` | The hand-written channel cell and the two top cells, `optrx` and `optrx_pd` |
 | `model/` | The real-number SystemVerilog model and its testbenches |
-| `benches/` | One ngspice deck for each locked figure, the block benches, the datasheet curve decks, the Rcomp sweep decks and their configurations |
+| `benches/` | One ngspice deck for each locked figure (the pseudo-differential ones in `benches/pd/`), the block benches, the datasheet curve decks, the Rcomp sweep decks and their configurations |
 | `scripts/`, `tests/` | Measurement, model and plot scripts and their unit tests |
 | `tests/faults/` | The planted faults, as patches applied to a copy |
-| `signoff/` | The three configurations, the copy of the locked limits and the pending list |
+| `signoff/` | The four configurations, the copy of the locked limits and the pending list |
 | `doc/` | The datasheet, the design review table, the block bench and crossing results, the model records, the pictures and the notes on design failures |
