@@ -7,6 +7,12 @@ so the photodiode capacitance does not set the bandwidth, and a replica of the c
 stage drives a compensation resistor Rcomp that lowers the impedance the photodiode sees further. A
 shunt-feedback TIA and a PMOS source follower follow the conveyor and drive up to 1 pF.
 
+The receiver comes in two versions. The single-ended version (`optrx`) has one output, out. The
+pseudo-differential version (`optrx_pd`) adds a second channel for a blind dummy photodiode and
+gives the baseband the difference of two outputs, in which supply ripple cancels. The sections
+below describe the single-ended version first, and the [pseudo-differential
+version](#pseudo-differential-version) has a section of its own.
+
 ## Choosing a range
 
 The pin range_s selects one of two Rcomp settings. Pick the range by the photodiode that you
@@ -295,6 +301,12 @@ that of the transistors (THD at 10 uA in range L is 0.094% in the model against 
 transistors at tt). The records of `make model-records` are on the [model records](model_records.md)
 page.
 
+For the pseudo-differential version, `model/optrx_pd_model.sv` places two instances of the same
+model, the lit one on `ipd` and the blind one on zero, and gives `vod` beside `vout` and `voutd`.
+It leaves out the crosstalk through vref, so outd holds its dark level. Its parameters come from
+the block benches run on the two-channel top (`benches/pd/`), and its bandwidths on vod agree with
+the transistors within MODEL_L_WORST in range L and MODEL_S_WORST in range S.
+
 ## Schematics and layout
 
 Every block is an xschem schematic under `xschem/`. The X stage with its replica fingers is drawn
@@ -312,9 +324,9 @@ netlist is what every row simulates. `make schematic-png` and `make layout-png` 
 
 ## Known limits
 
-Every row of the specification is met in the runs above, both stretch rows included. Two aims of
-the project, which leave room beyond the limits, are not met and stay listed in
-`signoff/pending`:
+Every row of the specification is met by the single-ended version in the runs above, both stretch
+rows included. Two aims of the project, which leave room beyond the limits, are not met and stay
+listed in `signoff/pending`:
 
 - At ff, 85 C and 1.71 V with high passives (a crossing of the supply and temperature ranges), M4
   of the X stage keeps 42.1 mV of saturation margin, against a 50 mV aim. Every row still holds
@@ -326,3 +338,9 @@ At tt the supply rejection falls below 0 dB from about 50 MHz (range L) or 85 MH
 about 500 MHz (see the supply rejection curve), so keep the receiver's supply clean in that band.
 The dark output level moves by up to about 0.11 V from part to part with mismatch, so couple the
 output to the baseband's slicer through AC coupling or a threshold that tracks the dark level.
+
+The pseudo-differential version misses two rows, which stay listed in `signoff/pending`. Its noise
+on vod is 190.6 nA at ss_hot against 160 nA, because both channels add their own noise. Its
+rejection at 100 MHz with the dummy 3% off falls to 19.39 dB in one sample at ss_cold and 19.93 dB
+in one at ff_cold, against 20 dB. Keep the dummy photodiode within the tolerance stated above, and
+prefer the single-ended version where noise sets the link budget.
