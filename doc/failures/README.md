@@ -39,3 +39,6 @@ the state after a fix name the signoff run that made them.
 | [refbuf-impedance](refbuf-impedance.md) | refbuf | The reference buffer broke its impedance line |
 | [range-s-crossing-bandwidth](range-s-crossing-bandwidth.md) | ccii | Range S lost its bandwidth at the fast, hot, low-supply crossing |
 | [model-range-s-band](model-range-s-band.md) | model | The model's range S bandwidth was low at every corner |
+| [pd-dummy-sides](pd-dummy-sides.md) | benches | The vod rejection deck ran every dummy side at one capacitance |
+| [pd-startup-figure](pd-startup-figure.md) | benches | The start-up figure of vod was negative |
+| [pd-rejection-100m](pd-rejection-100m.md) | channel | The vod rejection at 100 MHz missed 20 dB in two samples |

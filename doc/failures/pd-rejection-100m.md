@@ -1,4 +1,4 @@
-# The pseudo-differential rejection at 100 MHz missed 20 dB in one sample
+# The pseudo-differential rejection at 100 MHz missed 20 dB in two samples
 
 The own row psrr_pd_100m holds the rejection of vod at 100 MHz at 20 dB or more, with the dummy
 photodiode 3% off its twin on the worse side and 30 mismatch samples at every corner. The
