@@ -129,14 +129,14 @@ figures below come from `signoff sim` runs of every bench of that configuration 
 | stability_rcomp | at least 6 dB | 15.6 dB | ff_cold | 15.5 dB | met |
 | stability_refbuf | at least 45 deg | 62.9 deg | ss_cold | 63.1 deg | met |
 | startup (vod, out and outd) | at most 5 us | 4.56 us | ff_cold | 4.20 us | met |
-| model_bw (model) | at most 15% | MODEL_L | | 4.3% | met |
+| model_bw (model) | at most 15% | 3.27% | ff_hot | 4.3% | met |
 | thd (stretch) | at most 1% | 0.154% | ff_hot | 0.15% | met |
 | psrr_stretch | at least 30 dB | 60.9 dB | ss_cold | 31.5 dB | met |
 | psrr_pd_mismatch (own row) | at least 20 dB | 29.4 dB | ss_cold, sample 24 | | met |
 | psrr_pd_100m (own row) | at least 20 dB | 19.39 dB | ss_cold, sample 21 | | missed, pending |
 | crosstalk_pd (own row) | at most -30 dB | -36.4 dB | ss_cold | | met |
 | zt_l_mismatch, zt_s_mismatch (own rows) | 78 to 82 dBohm | 78.36 to 81.60 dBohm | ss_cold sample 8, ff_hot sample 12 | 78.40 to 81.62 dBohm | met |
-| model_bw_s (own row, model) | at most 15% | MODEL_S | | 3.8% | met |
+| model_bw_s (own row, model) | at most 15% | 3.16% | ss_cold | 3.8% | met |
 | dark_offset_pd (own stretch row) | at most 100 mV | 83.3 mV | ff_hot, sample 12 | | printed |
 
 The rejection rows run with the dummy photodiode 3% off its twin on the worse side. With the dummy

@@ -225,8 +225,8 @@ on vod.
 | Supply power | dark, with the 20 uA reference | 6.97 | | at most 7.2 (typical) | mW |
 | Start-up | vdd ramp of 1 us, vod, out and outd within 2 mV | 3.79 | 4.56 (ff_cold) | at most 5 | us |
 | Dark offset of vod | 30 samples a corner | | 83.3 (ff_hot, sample 12) | printed (stretch row, 100) | mV |
-| Model bandwidth error, range L | model against transistors | 2.96 | MODEL_L_WORST | at most 15 | % |
-| Model bandwidth error, range S | model against transistors | 1.77 | MODEL_S_WORST | at most 15 (own row) | % |
+| Model bandwidth error, range L | model against transistors | 2.96 | 3.27 (ff_hot) | at most 15 | % |
+| Model bandwidth error, range S | model against transistors | 1.77 | 3.16 (ss_cold) | at most 15 (own row) | % |
 
 The noise of vod is over the specification's 160 nA. Each channel gives 134.8 nA at ss_hot, and
 the shared blocks cancel, so vod meets the row only once a channel reaches 113 nA. The rejection
@@ -305,7 +305,7 @@ For the pseudo-differential version, `model/optrx_pd_model.sv` places two instan
 model, the lit one on `ipd` and the blind one on zero, and gives `vod` beside `vout` and `voutd`.
 It leaves out the crosstalk through vref, so outd holds its dark level. Its parameters come from
 the block benches run on the two-channel top (`benches/pd/`), and its bandwidths on vod agree with
-the transistors within MODEL_L_WORST in range L and MODEL_S_WORST in range S.
+the transistors within 3.27% in range L (ff_hot) and 3.16% in range S (ss_cold).
 
 ## Schematics and layout
 
