@@ -9,7 +9,7 @@ SCHEMATIC_CONFIG := signoff/optrx_schematic.toml
 PD_CONFIG := signoff/optrx_pd.toml
 PYTHON ?= python3
 MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle func
-PD_MAIN_BENCHES := ac_l ac_s noise_l psrr idle crosstalk
+PD_MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle crosstalk
 
 .PHONY: all typical python netlist test pytest signoff
 all: typical
@@ -30,12 +30,8 @@ python:
 # Run both versions of the receiver at tt and print their main figures
 # The rows simulate the extracted core, so the layout is drawn before the benches run.
 typical: python netlist layout
-	@for bench in $(MAIN_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
-	@for bench in $(PD_MAIN_BENCHES); do \
-		signoff sim $(PD_CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	signoff sim $(CONFIG) $(MAIN_BENCHES) --corner tt --samples 0
+	signoff sim $(PD_CONFIG) $(PD_MAIN_BENCHES) --corner tt --samples 0
 
 netlist: $(LEAF_CELLS:%=$(NETLIST_DIR)/%.spice)
 
@@ -60,11 +56,22 @@ pytest:
 # Sign off every configuration; signoff/optrx_core.toml judges the drawn core alone,
 # signoff/optrx_schematic.toml the noise with every leaf on its schematic, and
 # signoff/optrx_pd.toml the pseudo-differential version on vod
+# The four runs go side by side, because each ends on a few long model runs that would leave
+# most cores idle, and their logs are printed in order once all have ended.
+SIGNOFF_CONFIGS := $(CONFIG) $(CORE_CONFIG) $(SCHEMATIC_CONFIG) $(PD_CONFIG)
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff:
-	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
-	signoff run $(SCHEMATIC_CONFIG)
-	signoff run $(PD_CONFIG)
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff: signoff run $$config"; \
+		signoff run $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		echo "==== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # Block benches
 BLOCK_BENCHES := block_ccii_op block_zin block_zref
