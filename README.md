@@ -143,9 +143,9 @@ The rejection rows run with the dummy photodiode 3% off its twin on the worse si
 matched, the worst sample gives 29.5 dB at 10 MHz and 23.2 dB at 100 MHz. `make dummy-tolerance`
 records the tolerance at which vod keeps 20 dB at 100 MHz ([dummy tolerance](doc/dummy_tolerance.md)).
 The run of the configuration ends SIGNOFF OPEN, because the two misses stand in `signoff/pending`.
-One planted fault of this version, the dummy channel's range pin tied to vss in the top cell, takes
-the 100 MHz rejection of range S down to 17.9 dB at tt and is caught by psrr_pd_100m
-(fault_dummy_range).
+One planted fault of this version, the dummy channel's bias pins vbp and vbpc swapped in the top
+cell, takes the 10 MHz rejection of vod down to 11.0 dB at ss_cold (`signoff sim` of the patched
+copy) and is caught by the row psrr (fault_dummy_bias).
 
 ## Open points
 
