@@ -162,5 +162,7 @@ read them unchanged.
 | crosstalk | crosstalk_db, per range too | Largest ratio of outd to out from 1 kHz to 100 MHz for a photocurrent on in |
 | dark | offset_abs_mv, offset_mv | Operating point in the dark |
 
+The step and func decks of `pd/` use the KLU solver, which runs the two-channel matrix about a sixth
+faster and gives the same figures to the printed digits (the `.noise` deck keeps the default solver).
 Without mismatch the two channels are identical, so the matched figures of psrr print round-off
 (above 200 dB) at a nominal corner. They mean something only in the sampled runs.
