@@ -146,6 +146,11 @@ doc/schematics/%.png: xschem/%.sch xschem/xschemrc
 rcomp-sweep: python netlist layout
 	$(PYTHON) scripts/rcomp_sweep.py -j 2
 
+# Tolerance of the dummy photodiode of the pseudo-differential top, outside CI
+.PHONY: dummy-tolerance
+dummy-tolerance: python netlist layout
+	$(PYTHON) scripts/dummy_tolerance.py -j 2
+
 # Real-number model at one corner, as the model bench runs it in signoff
 MODEL_RUNS := build/model
 MODEL_CORNER ?= tt
