@@ -22,7 +22,7 @@ LIMIT_ROW = "psrr_pd_100m"
 
 # Dummy tolerances (%) of the nominal sweep and of the sampled sweep near the edges
 NOMINAL_PCT = [0, 1, 2, 3, 4, 5, 7, 10]
-SAMPLED_PCT = [0, 1, 2, 2.5, 3, 3.5, 4, 5, 6, 7]
+SAMPLED_PCT = [0, 1, 2, 2.5, 3, 3.5, 4, 5, 6, 7, 8]
 WORST_CORNERS = 2
 
 RANGES = {"l": "range L", "s": "range S"}
@@ -330,9 +330,9 @@ lit channel takes the photodiode on `in`, and the dummy channel takes a blind ph
 same size on `ind`. Supply ripple reaches X of each channel through its photodiode capacitance,
 and the baseband takes vod = out - outd, so the ripple cancels in vod only as far as the two
 capacitances and the two channels match. The dummy tolerance is the mismatch of the blind
-photodiode against its twin. The row {row} of `{rows}` holds vod at {limit:g} dB or more at
-100 MHz with every one of {samples} fixed-seed mismatch samples, and the psrr deck runs that row
-and psrr_pd_mismatch with the dummy {deck_pct}% off its twin.
+photodiode against its twin. The row {row} of `{rows}` holds vod at {limit:g} dB or
+more at 100 MHz with every one of {samples} fixed-seed mismatch samples, and the psrr deck runs
+that row and psrr_pd_mismatch with the dummy {deck_pct}% off its twin.
 
 ## Tolerance found
 
@@ -357,8 +357,11 @@ worse side of the dummy. With the dummy matched, the two nominal channels are id
 nominal figure at 0% (over 200 dB) is only the simulator's floor.
 
 The spread of the samples can differ from corner to corner by more than the nominal figures do,
-so the nominal sweep alone may miss the worst corner. The samples are therefore run at every corner at the deck's {deck_pct}% first, and for each range the {count} corners with the
-lowest worst sample at 100 MHz are taken for the sampled sweep. {corner_note}
+so the nominal sweep alone may miss the worst corner. The samples are therefore run at every
+corner at the deck's {deck_pct}% first, and for each range the {count} corners with the lowest
+worst sample at 100 MHz are taken for the sampled sweep.
+
+{corner_note}
 
 {check}
 
@@ -378,8 +381,8 @@ the deck's {deck_pct}% only, in the table above.
 ## Running the sweep
 
 Run `make dummy-tolerance` from the project root. It netlists the leaf cells, draws the core and
-runs `scripts/dummy_tolerance.py`, which calls signoff three times on `{config}`, each into its
-own folder under `{runs}/`:
+runs `scripts/dummy_tolerance.py`, which calls signoff three times on
+`{config}`, each into its own folder under `{runs}/`:
 
 ```
 signoff sim {config} psrr --corner {all_corners} --samples 0 --at dtol={nominal_values} -j 2 --out {runs}/nominal
@@ -387,9 +390,9 @@ signoff sim {config} psrr --corner {all_corners} --samples {samples} --at dtol={
 signoff sim {config} psrr --corner {chosen} --samples {samples} --at dtol={edge_values} -j 2 --out {runs}/edge
 ```
 
-The configuration takes the corners of the locked limits, the cells of `{rows}` and the deck
-`{deck}`. Every figure has the drawn X stage extracted and the other leaves on their schematics,
-and is the printed value rounded as shown. The recorded run made {run_count} ngspice runs, two at a
+The configuration takes the corners of the locked limits, the cells of `{rows}`
+and the deck `{deck}`. Every figure has the drawn X stage extracted and the other leaves on
+their schematics, and is the printed value rounded as shown. The recorded run made {run_count} ngspice runs, two at a
 time, and took {minutes} minutes. This page and `doc/plots/dummy_tolerance.png` were written by
 `scripts/dummy_tolerance.py` at commit {commit}. A failed run or a missing figure stops the
 script and leaves the page unchanged.
