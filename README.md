@@ -141,7 +141,8 @@ figures below come from `signoff sim` runs of every bench of that configuration 
 
 The rejection rows run with the dummy photodiode 3% off its twin on the worse side. With the dummy
 matched, the worst sample gives 29.5 dB at 10 MHz and 23.2 dB at 100 MHz. `make dummy-tolerance`
-records the tolerance at which vod keeps 20 dB at 100 MHz ([dummy tolerance](doc/dummy_tolerance.md)).
+records the tolerance at which vod keeps 20 dB at 100 MHz over the samples: 2.5% in range L and 7%
+in range S ([dummy tolerance](doc/dummy_tolerance.md)).
 The run of the configuration ends SIGNOFF OPEN, because the two misses stand in `signoff/pending`.
 One planted fault of this version, the dummy channel's bias pins vbp and vbpc swapped in the top
 cell, takes the 10 MHz rejection of vod down to 11.0 dB at ss_cold (`signoff sim` of the patched

@@ -185,9 +185,10 @@ channel doubles the signal path's current.
 
 The operating conditions of the single-ended receiver hold, with these additions:
 
-- The dummy photodiode must be blind and must match the photodiode on in within DUMMY_TOLERANCE in
-  capacitance ([dummy tolerance](dummy_tolerance.md)). The rejection rows run with the dummy 3% off
-  its twin on the worse side.
+- The dummy photodiode must be blind and must match the photodiode on in within 2.5% in range L
+  and 7% in range S in capacitance. Within those tolerances vod keeps 20 dB of supply rejection at
+  100 MHz in every mismatch sample ([dummy tolerance](dummy_tolerance.md)). The rejection rows run
+  with the dummy 3% off its twin on the worse side, so range L misses its 100 MHz row there.
 - out and outd carry the same load (1 pF each in every figure below), and the baseband reads them
   as a pair.
 - vod carries a dark offset that moves from part to part with mismatch (up to 83.3 mV in the
