@@ -296,7 +296,10 @@ logs. G6 to G8 came from a clean clone run as a new user runs it and from readin
 against the README, and G9 from the review of the plan of the pseudo-differential version. The
 figures in the fix column come from ``signoff sim`` runs of every bench at every corner on the
 design of commit 6e34db3, with 30 fixed-seed samples for the sampled rows, the X stage extracted
-and the other leaves on their schematics. The README names the signoff run that repeats them.
+and the other leaves on their schematics. Since the signal path became the channel cell, the
+devices draw their mismatch in another order, so the sampled figures of the README's run differ
+from these by up to 0.03 dB, 0.01 points of overshoot and 0.3 mV of margin. The nominal figures are
+unchanged.
 
 .. list-table::
    :header-rows: 1

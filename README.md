@@ -62,8 +62,8 @@ rows.
 | bw_s, bandwidth in range S | at least 100 MHz | 108.1 MHz | ff_hot | extracted | met |
 | overshoot_l | at most 5% | 3.02% | tt | extracted | met |
 | overshoot_s | at most 5% | 3.41% | ss_hot | extracted | met |
-| overshoot_l_mismatch | at most 5% | 3.29% | ff_hot, sample 12 | extracted | met |
-| overshoot_s_mismatch | at most 5% | 3.73% | ss_hot, sample 28 | extracted | met |
+| overshoot_l_mismatch | at most 5% | 3.28% | tt, sample 5 | extracted | met |
+| overshoot_s_mismatch | at most 5% | 3.72% | ss_hot, sample 25 | extracted | met |
 | zt_l_typical, zt_s_typical | 79.5 to 80.5 dBohm | 80.17 dBohm | tt | extracted | met |
 | zt_l, zt_s | 78 to 82 dBohm | 78.47 to 81.53 dBohm | ss_cold, ff_hot | extracted | met |
 | noise_l, 1 kHz to 50 MHz | at most 160 nA | 140.5 nA | ss_hot | extracted | met |
@@ -80,8 +80,8 @@ rows.
 | psrr_stretch | at least 30 dB | 31.5 dB | ss_cold | extracted | met (stretch) |
 | psrr_case_tt (own row) | at least 20 dB | 32.6 dB | tt | extracted | met |
 | sat_margin (own row) | at least 0 mV | 67.7 mV | ff_hot | extracted | met |
-| sat_margin_mismatch (own row) | at least 0 mV | 63.8 mV | ff_hot, sample 9 | extracted | met |
-| zt_l_mismatch, zt_s_mismatch (own rows) | 78 to 82 dBohm | 78.40 to 81.62 dBohm | ss_cold sample 26, ff_hot sample 15 | extracted | met |
+| sat_margin_mismatch (own row) | at least 0 mV | 63.5 mV | ff_hot, sample 9 | extracted | met |
+| zt_l_mismatch, zt_s_mismatch (own rows) | 78 to 82 dBohm | 78.39 to 81.60 dBohm | ss_cold sample 8, ff_hot sample 12 | extracted | met |
 | replica_ratio (own row) | 0.18 to 0.22 | 0.193 to 0.197 | ss_cold, ff_hot | extracted | met |
 | stability_tia_wire2 (own row) | at least 65 deg | 66.3 deg | ss_hot | extracted | met |
 | zref_peak (own row) | at most 14 ohm | 10.8 ohm | ff_hot | extracted | met |
@@ -116,8 +116,8 @@ figures below come from `signoff sim` runs of every bench of that configuration 
 | bw_s | at least 100 MHz | 107.2 MHz | ff_hot | 108.1 MHz | met |
 | overshoot_l | at most 5% | 2.56% | tt | 3.02% | met |
 | overshoot_s | at most 5% | 3.00% | ss_hot | 3.41% | met |
-| overshoot_l_mismatch | at most 5% | 2.80% | tt, sample 5 | 3.29% | met |
-| overshoot_s_mismatch | at most 5% | 3.24% | ss_hot, sample 25 | 3.73% | met |
+| overshoot_l_mismatch | at most 5% | 2.80% | tt, sample 5 | 3.28% | met |
+| overshoot_s_mismatch | at most 5% | 3.24% | ss_hot, sample 25 | 3.72% | met |
 | zt_l_typical, zt_s_typical | 79.5 to 80.5 dBohm | 80.18 dBohm | tt | 80.17 dBohm | met |
 | zt_l, zt_s | 78 to 82 dBohm | 78.48 to 81.53 dBohm | ss_cold, ff_hot | 78.47 to 81.53 dBohm | met |
 | noise_l | at most 160 nA | 190.6 nA | ss_hot | 140.5 nA | missed, pending |
@@ -135,7 +135,7 @@ figures below come from `signoff sim` runs of every bench of that configuration 
 | psrr_pd_mismatch (own row) | at least 20 dB | 29.4 dB | ss_cold, sample 24 | | met |
 | psrr_pd_100m (own row) | at least 20 dB | 19.39 dB | ss_cold, sample 21 | | missed, pending |
 | crosstalk_pd (own row) | at most -30 dB | -36.4 dB | ss_cold | | met |
-| zt_l_mismatch, zt_s_mismatch (own rows) | 78 to 82 dBohm | 78.36 to 81.60 dBohm | ss_cold sample 8, ff_hot sample 12 | 78.40 to 81.62 dBohm | met |
+| zt_l_mismatch, zt_s_mismatch (own rows) | 78 to 82 dBohm | 78.36 to 81.60 dBohm | ss_cold sample 8, ff_hot sample 12 | 78.39 to 81.60 dBohm | met |
 | model_bw_s (own row, model) | at most 15% | 3.16% | ss_cold | 3.8% | met |
 | dark_offset_pd (own stretch row) | at most 100 mV | 83.3 mV | ff_hot, sample 12 | | printed |
 

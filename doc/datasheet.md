@@ -96,10 +96,10 @@ The photodiode is 10 pF in range L and 3 pF in range S, and out drives 1 pF.
 | Parameter | Conditions | Typical | Worst | Limit | Unit |
 |---|---|---|---|---|---|
 | Transimpedance | 1 MHz | 80.17 | 78.47 (ss_cold), 81.53 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
-| Transimpedance with mismatch | 30 samples a corner | | 78.40 (ss_cold), 81.62 (ff_hot) | 78 to 82 (own row) | dBohm |
+| Transimpedance with mismatch | 30 samples a corner | | 78.39 (ss_cold, sample 8), 81.60 (ff_hot, sample 12) | 78 to 82 (own row) | dBohm |
 | Bandwidth | -3 dB from 1 MHz | 91.2 | 83.4 (ff_hot) | at least 50 | MHz |
 | Step overshoot | 10 uA pulse, 0.5 ns edges | 3.02 | 3.02 (tt) | at most 5 | % |
-| Step overshoot with mismatch | 30 samples a corner | | 3.29 (ff_hot, sample 12) | at most 5 | % |
+| Step overshoot with mismatch | 30 samples a corner | | 3.28 (tt, sample 5) | at most 5 | % |
 | Input-referred noise | 1 kHz to 50 MHz | 124.9 | 140.5 (ss_hot) | at most 160 | nA rms |
 | Supply rejection | 10 MHz, vdd to out | 32.6 | 31.5 (ss_cold) | at least 20, 30 (stretch) | dB |
 | Eye opening | PRBS-7, 0 and 10 uA, 100 Mb/s | 99.7 | 99.5 (ff_hot) | at least 70 typical, 50 | % |
@@ -113,10 +113,10 @@ The photodiode is 10 pF in range L and 3 pF in range S, and out drives 1 pF.
 | Parameter | Conditions | Typical | Worst | Limit | Unit |
 |---|---|---|---|---|---|
 | Transimpedance | 1 MHz | 80.17 | 78.47 (ss_cold), 81.53 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
-| Transimpedance with mismatch | 30 samples a corner | | 78.40 (ss_cold), 81.62 (ff_hot) | 78 to 82 (own row) | dBohm |
+| Transimpedance with mismatch | 30 samples a corner | | 78.39 (ss_cold, sample 8), 81.60 (ff_hot, sample 12) | 78 to 82 (own row) | dBohm |
 | Bandwidth | -3 dB from 1 MHz | 130.9 | 108.1 (ff_hot) | at least 100 | MHz |
 | Step overshoot | 10 uA pulse, 0.5 ns edges | 0.74 | 3.41 (ss_hot) | at most 5 | % |
-| Step overshoot with mismatch | 30 samples a corner | | 3.73 (ss_hot, sample 28) | at most 5 | % |
+| Step overshoot with mismatch | 30 samples a corner | | 3.72 (ss_hot, sample 25) | at most 5 | % |
 | Supply rejection | 10 MHz, vdd to out | 37.5 | 36.4 (ff_cold) | at least 20, 30 (stretch) | dB |
 | Eye opening | PRBS-7, 0 and 10 uA, 200 Mb/s | 98.3 | 89.9 (ff_hot) | at least 70 typical, 50 | % |
 | TIA phase margin | | 84.5 | 71.1 (ss_hot) | at least 60 | deg |
@@ -132,7 +132,7 @@ The photodiode is 10 pF in range L and 3 pF in range S, and out drives 1 pF.
 | Reference impedance, largest up to 300 MHz | receiver attached | 8.1 | 10.8 (ff_hot) | at most 14 (own row) | ohm |
 | Replica share I(X')/Ix | small signal | 0.196 | 0.193 (ss_cold), 0.197 (ff_hot) | 0.18 to 0.22 (own row) | |
 | Saturation margin | worst device of the signal path, dark | 146 | 67.7 (ff_hot) | at least 0 (own row) | mV |
-| Saturation margin with mismatch | 30 samples a corner | | 63.8 (ff_hot, sample 9) | at least 0 (own row) | mV |
+| Saturation margin with mismatch | 30 samples a corner | | 63.5 (ff_hot, sample 9) | at least 0 (own row) | mV |
 | Output level in the dark | | 1.20 | 1.01 (ff_hot), 1.42 (ss_cold) | | V |
 | Model bandwidth error, range L | model against transistors | 4.1 | 4.3 (ff_hot) | at most 15 | % |
 | Model bandwidth error, range S | model against transistors | 2.5 | 3.8 (ss_cold) | at most 15 (own row) | % |
