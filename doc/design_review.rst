@@ -298,7 +298,7 @@ figures in the fix column come from ``signoff sim`` runs of every bench at every
 design of commit 6e34db3, with 30 fixed-seed samples for the sampled rows, the X stage extracted
 and the other leaves on their schematics. Since the signal path became the channel cell, the
 devices draw their mismatch in another order, so the sampled figures of the README's run differ
-from these by up to 0.03 dB, 0.01 points of overshoot and 0.3 mV of margin. The nominal figures are
+from these by up to 0.02 dB, 0.01 points of overshoot and 0.3 mV of margin. The nominal figures are
 unchanged.
 
 .. list-table::
@@ -419,9 +419,10 @@ other leaves on their schematics. The README names the signoff run that repeats 
      - A dummy photodiode 10% off its twin leaves about 18 dB at 100 MHz before any mismatch.
      - high
      - The rejection rows run with the dummy 3% off on the worse side, with the samples.
-       ``make dummy-tolerance`` sweeps the tolerance, and the datasheet states the tolerance of
-       use. At 3% the worst sample gives 29.4 dB at 10 MHz and 19.39 dB at 100 MHz (ss_cold), so
-       the 100 MHz row is listed (doc/failures/pd-rejection-100m.md).
+       ``make dummy-tolerance`` sweeps the tolerance: 20 dB at 100 MHz holds over the samples up
+       to 2.5% in range L and 7% in range S, which the datasheet states as the tolerance of use.
+       At 3% the worst sample gives 29.4 dB at 10 MHz and 19.39 dB at 100 MHz (ss_cold), so the
+       100 MHz row is listed (doc/failures/pd-rejection-100m.md).
      - own rows psrr_pd_mismatch and psrr_pd_100m, ``make dummy-tolerance``
    * - P3
      - With one channel at G1's worst sample, the two supply transfers differ enough to leave 18 to
