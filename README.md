@@ -169,7 +169,7 @@ Two commands do the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf cells, draws the core's layout and runs the main benches of both versions at tt, printing their figures |
+| `make` | Netlists the leaf cells, draws the core's layout and runs the main benches of both versions at tt, printing their figures (the noise of the pseudo-differential version, whose row is missed, only in `make test`) |
 | `make test` | Netlists the leaf cells and draws the core from source, runs the unit tests, then `signoff run` on `signoff/optrx.toml`, `signoff/optrx_core.toml`, `signoff/optrx_schematic.toml` and `signoff/optrx_pd.toml` |
 
 Other targets are listed below. None of them runs in CI.
