@@ -1,10 +1,12 @@
 """Receiver model against the transistors at one corner"""
 
 import argparse
+import functools
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path, PurePosixPath
 
@@ -98,6 +100,17 @@ def spice(deck, env):
     return folder, figures(output, deck)
 
 
+def side_by_side(*calls):
+    """Run the calls at once and return their results in order, raising the first error after all end.
+
+    The block decks, the chain's AC decks and the two simulators do not depend on one another, and
+    the model bench is among the last runs of a configuration, so its parts go side by side.
+    """
+    with ThreadPoolExecutor(len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+    return [future.result() for future in futures]
+
+
 def sources(version):
     return [str(MODEL / name) for name in version.sources]
 
@@ -153,16 +166,21 @@ def main(argv=None):
         env = environment()
         work = Path(env["SIGNOFF_DIR"])
 
-        # Block benches, then the parameters of both ranges
-        runs = {deck: spice(version.deck(deck), env)[0] for deck in BLOCKS}
+        # Block benches and the chain's AC benches, then the parameters of both ranges
+        decks = BLOCKS + ["ac_l", "ac_s"]
+        outcomes = side_by_side(*(functools.partial(spice, version.deck(deck), env) for deck in decks))
+        runs = {deck: folder for deck, (folder, _) in zip(BLOCKS, outcomes)}
         params = {tag: model_params.block_parameters(runs, tag) for tag in ("l", "s")}
         package = work / "optrx_params.sv"
         model_params.write_package(params, package, env["SIGNOFF_CORNER"])
 
         # The model in both simulators
+        icarus_output, verilator_output = side_by_side(
+            functools.partial(icarus, package, work / "icarus", version),
+            functools.partial(verilator, package, work / "verilator", version))
         results = {
-            "icarus": model_figures(icarus(package, work / "icarus", version), "icarus"),
-            "verilator": model_figures(verilator(package, work / "verilator", version), "verilator"),
+            "icarus": model_figures(icarus_output, "icarus"),
+            "verilator": model_figures(verilator_output, "verilator"),
         }
         spread = max(spread_pct(results["icarus"][n], results["verilator"][n]) for n in FIGURES)
         if spread > AGREEMENT_PCT:
@@ -170,8 +188,7 @@ def main(argv=None):
 
         # The transistor chain in both ranges
         chain = {}
-        for tag in ("l", "s"):
-            _, found = spice(version.deck(f"ac_{tag}"), env)
+        for tag, (_, found) in zip(("l", "s"), outcomes[len(BLOCKS):]):
             if "bw_mhz" not in found:
                 raise BenchError(f"ac_{tag} printed no bw_mhz")
             chain[tag] = found["bw_mhz"]

@@ -280,3 +280,30 @@ def test_pd_error_takes_the_worse_simulator_in_range_s():
     low, high = {"bw_s_mhz": 111.0}, {"bw_s_mhz": 126.0}
     for results in ({"icarus": low, "verilator": high}, {"icarus": high, "verilator": low}):
         assert model_bench.bandwidth_error_pct(results, 120.0, "bw_s_mhz") == pytest.approx(7.5)
+
+
+def test_side_by_side_keeps_the_order():
+    import time
+
+    def late():
+        time.sleep(0.2)
+        return "late"
+
+    assert model_bench.side_by_side(late, lambda: "early") == ["late", "early"]
+
+
+def test_side_by_side_raises_after_all_end():
+    import time
+    ended = []
+
+    def fails():
+        raise model_bench.BenchError("block_tia failed")
+
+    def slow():
+        time.sleep(0.2)
+        ended.append("slow")
+        return 1
+
+    with pytest.raises(model_bench.BenchError, match="block_tia"):
+        model_bench.side_by_side(fails, slow)
+    assert ended == ["slow"]

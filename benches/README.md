@@ -79,13 +79,14 @@ The model bench of `signoff/optrx_pd.toml` runs the same script with `--version 
 decks are the copies under `benches/pd/`, which place `optrx_pd` with the blind dummy photodiode on
 ind, so the fit sees the lit channel with both channels on the shared vref. They measure exactly as
 the originals do and write the same data files, and a unit test fails when their control sections
-differ. The model is `model/optrx_pd_model.sv`, two channel models of which the lit one takes the
-photocurrent and the dummy none. Its testbench prints the same figures as the single-ended one,
+differ. The model is `model/optrx_pd_model.sv`, the channel model on the photocurrent and the
+dummy's output at its dark level, because the crosstalk through vref is not modelled and a blind
+channel's states stay at zero. Its testbench prints the same figures as the single-ended one,
 taken on vod, and bw_err_pct and bw_s_err_pct are taken against `benches/pd/ac_l.sp` and
-`benches/pd/ac_s.sp`. The crosstalk through vref is not modelled, so the dummy holds its dark
-level. Both testbenches take their measurements from `model/optrx_measure.svh`, so you change a
-measurement for both at once. Expect the pd bench to take about twice as long as the single-ended
-one, because its decks simulate two channels and each simulator runs four channel models.
+`benches/pd/ac_s.sp`. Both testbenches take their measurements from `model/optrx_measure.svh`, so
+you change a measurement for both at once. Both model benches run their five decks side by side
+and then Icarus and Verilator side by side, because the model bench comes among the last runs of
+a configuration.
 
 The datasheet curves have decks of their own (`curve_ac`, `curve_step`, `curve_noise`,
 `curve_psrr` and `curve_zin`) in the configuration `benches/curves.toml`, which `make datasheet`

@@ -302,9 +302,9 @@ that of the transistors (THD at 10 uA in range L is 0.094% in the model against 
 transistors at tt). The records of `make model-records` are on the [model records](model_records.md)
 page.
 
-For the pseudo-differential version, `model/optrx_pd_model.sv` places two instances of the same
-model, the lit one on `ipd` and the blind one on zero, and gives `vod` beside `vout` and `voutd`.
-It leaves out the crosstalk through vref, so outd holds its dark level. Its parameters come from
+For the pseudo-differential version, `model/optrx_pd_model.sv` places the same model on `ipd` and
+gives `vod` beside `vout` and `voutd`. It leaves out the crosstalk through vref, so outd holds its
+dark level. Its parameters come from
 the block benches run on the two-channel top (`benches/pd/`), and its bandwidths on vod agree with
 the transistors within 3.27% in range L (ff_hot) and 3.16% in range S (ss_cold).
 
