@@ -45,9 +45,9 @@ single-ended top on the channel cell left every figure of its benches at tt unch
 
 ### Single-ended receiver
 
-The figures come from `signoff run` on the three configurations of the single-ended receiver in `signoff/`, in the run of
-`.ci/run` at commit 29d7e43 on a clean clone with an empty HOME (the design is that of commit
-6e34db3, and the later commits change only documents and scripts outside the rows). The X stage with its replica fingers (cell xstage) is drawn in
+The figures come from `signoff run` on the three configurations of the single-ended receiver in
+`signoff/`, in the run of `.ci/run` at commit 43ac57a on a clean clone with an empty HOME. The later
+commits change only documents. The X stage with its replica fingers (cell xstage) is drawn in
 Magic by `layout/xstage.tcl`, and every row of `signoff/optrx.toml` simulates its extracted netlist
 with the other leaf cells on their schematics, with junction areas and estimated wire loads
 (view "extracted" below). `signoff/optrx_schematic.toml` runs the noise with every leaf on its
@@ -107,8 +107,8 @@ ranges allow are run by `make crossings` and recorded in `doc/crossings.md` (sch
 
 `signoff/optrx_pd.toml` holds every row of the specification on vod, with the same corners, the
 drawn core extracted in both channels and both channels drawn for every mismatch sample. The
-figures below come from `signoff sim` runs of every bench of that configuration at every corner
-(PD_RUN). The view is extracted for every row but the model rows.
+figures below come from its `signoff run` in the same run of `.ci/run` at commit 43ac57a. The view
+is extracted for every row but the model rows.
 
 | Row | Limit | Worst figure (vod) | Where | Single-ended | Status |
 |---|---|---|---|---|---|
@@ -187,6 +187,8 @@ Other targets are listed below. None of them runs in CI.
 | `make schematic-png` | The pictures of the leaf schematics in `doc/schematics/` |
 
 To run one bench at one corner, use `signoff sim signoff/optrx.toml BENCH --corner tt --samples 0`.
+`.ci/run` took 24.2 minutes on 8 cores at commit 43ac57a (make 48 s, make test 1403 s), of which
+the two-channel step decks of the sampled overshoot rows are the largest part.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Verilator and the SKY130A PDK under

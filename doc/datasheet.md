@@ -82,10 +82,8 @@ them.
 
 ## Electrical characteristics
 
-The figures below come from `signoff sim` runs of every bench at every corner on the design of
-commit 6e34db3, and the `signoff run` of CI on a clean clone at commit 29d7e43 gave the same
-figures. The X stage (xstage) is
-simulated from its extracted layout and the other blocks from their schematics, with junction
+The figures below come from the `signoff run` of CI on a clean clone at commit 43ac57a. The X stage
+(xstage) is simulated from its extracted layout and the other blocks from their schematics, with junction
 areas and estimated wire loads. Typical is tt (1.8 V, 27 C). Worst is the worst of the five
 corners tt, ss_cold, ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -40 to 85 C, passives at their
 low and high ends), and for the mismatch rows the worst of 30 fixed-seed samples at each corner.
@@ -197,8 +195,8 @@ The operating conditions of the single-ended receiver hold, with these additions
 
 ### Electrical characteristics on vod
 
-The figures come from `signoff sim` runs of every bench of `signoff/optrx_pd.toml` at every corner,
-with 30 fixed-seed samples for the sampled rows, in which both channels draw their own mismatch.
+The figures come from the `signoff run` of `signoff/optrx_pd.toml` by CI at commit 43ac57a, with 30
+fixed-seed samples for the sampled rows, in which both channels draw their own mismatch.
 The X stage of each channel is simulated from its extracted layout and the other blocks from their
 schematics. Corners and photodiodes are those of the single-ended tables, and every figure is taken
 on vod.
@@ -239,8 +237,9 @@ cancels in vod and vod alone would settle before the supply does.
 
 ### Supply rejection and crosstalk
 
-The plot compares the supply rejection of the single-ended out with that of vod at tt, made by
-`make datasheet` (decks `curve_pd_psrr` and `curve_pd_crosstalk`) on the same views. At 10 MHz
+The plot compares the supply rejection of the single-ended out with that of vod at tt. It was made
+from the decks `curve_pd_psrr` and `curve_pd_crosstalk` of `make datasheet` at commit 0f164c9, on
+the same views. At 10 MHz
 the single-ended output rejects 32.6 dB in range L and 37.5 dB in range S. From about 50 MHz to
 500 MHz it passes the ripple with gain (-9.2 and -2.6 dB at 100 MHz). With the dummy 3% off, vod
 rejects 64.4 and 75.1 dB at 10 MHz, 23.9 and 30.6 dB at 100 MHz, and 39.5 and 34.3 dB at 300 MHz.
@@ -259,7 +258,9 @@ It rises near 800 MHz, where out itself has a notch.
 
 The curves come from `make datasheet`, which runs the curve decks in `benches/` through
 `signoff sim` and draws them with `scripts/datasheet_plots.py`. Each plot's caption names the
-view. The plots on this page were made by `make datasheet` on the design of commit 6e34db3.
+view. The single-ended plots on this page were made by `make datasheet` on the design of commit
+6e34db3, whose nominal figures the channel cell left unchanged, and the pseudo-differential ones at
+commit 0f164c9.
 
 ![Transimpedance in range L at the five corners](plots/transimpedance_l.png)
 ![Transimpedance in range S at the five corners](plots/transimpedance_s.png)
