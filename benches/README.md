@@ -1,8 +1,9 @@
 # Testbenches
 
-Each locked figure of laith-optrx has one ngspice deck here. A deck includes the top cell from
-`spice/optrx.spice`, drives it as the receiver sees it on the chip, and prints its figures as
-`name = number`. signoff supplies the models, corner, temperature and mismatch seed, so a deck
+Each locked figure of laith-optrx has one ngspice deck here, and one more in `pd/` for the
+pseudo-differential version. A deck includes the channel cell from `spice/channel.spice` and the top
+cell from `spice/optrx.spice` (or `spice/optrx_pd.spice`), drives it as the receiver sees it on the
+chip, and prints its figures as `name = number`. signoff supplies the models, corner, temperature and mismatch seed, so a deck
 never loads a model library of its own.
 
 ## Bench conditions
