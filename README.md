@@ -40,9 +40,9 @@ bandwidth-enhanced CCIIs for high-capacitance optical sensors (sections 2.2, 3 a
 ## Results
 
 The channel cell (`spice/channel.spice`) holds ccii, xstage, rcomp, tia and sf with their wire
-loads, and `spice/optrx.spice` and `spice/optrx_pd.spice` hold the two tops. Rebuilding the single-
-ended top on the channel cell left every figure of its benches at tt unchanged to six significant
-digits.
+loads, and `spice/optrx.spice` and `spice/optrx_pd.spice` hold the two tops. Rebuilding the
+single-ended top on the channel cell left every figure of its benches at tt unchanged to six
+significant digits.
 
 ### Single-ended receiver
 
