@@ -1,11 +1,12 @@
 # The pseudo-differential rejection at 100 MHz missed 20 dB in two samples
 
 The own row psrr_pd_100m holds the rejection of vod at 100 MHz at 20 dB or more, with the dummy
-photodiode 3% off its twin on the worse side and 30 mismatch samples at every corner. The
-`signoff sim` run of the psrr bench of `signoff/optrx_pd.toml` at ss_cold with 30 samples (commit
-5aa1325, extracted core) gave 19.39 dB in range L at sample 21, against 24.2 dB with nominal
-devices. The other 29 samples lie between 20.1 and 24.7 dB. The run of every corner gave 19.93 dB at ff_cold,
-sample 21, as the only other miss. The rejection at 10 MHz holds 29.4 dB or more in the same runs.
+photodiode 3% off its twin on the worse side and 30 mismatch samples at every corner. The `signoff
+sim` run of the psrr bench of `signoff/optrx_pd.toml` at ss_cold with 30 samples (commit d459b80 for
+the deck, extracted core, repeated by CI at 43ac57a) gave 19.39 dB in range L at sample 21, against
+24.2 dB with nominal devices. The other 29 samples lie between 20.1 and 24.7 dB. The run of every
+corner gave 19.93 dB at ff_cold, sample 21, as the only other miss. The rejection at 10 MHz holds
+29.4 dB or more in the same runs.
 
 **Cause.** At 100 MHz one channel passes 2.75 V/V of supply ripple to its output in range L at
 ss_cold (-8.8 dB), and most of it is ripple at X driving the photodiode capacitance. A scratch AC

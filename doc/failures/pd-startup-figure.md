@@ -11,4 +11,4 @@ operating points, while their difference stays inside 2 mV from the first nanose
 **Fix.** The deck now takes the latest of three times, vod, out and outd each within 2 mV of its
 final value, and clamps that at zero before the supply reaches 90%. It prints settle_us (the row's
 figure) and settle_vod_us beside it. At tt they are 3.79 us and 0 us, and the worst corner is
-ff_cold at 4.56 us (`signoff sim` of every corner, commit d459b80).
+ff_cold at 4.56 us (the CI run at commit 43ac57a).
