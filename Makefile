@@ -2,7 +2,7 @@
 
 NETLIST_DIR ?= build/xschem
 XSCHEM_HOME := build/xschem_home
-LEAF_CELLS := bias ccii xstage rcomp refbuf tia sf
+LEAF_CELLS := bias ccii xstage rcomp refbuf tia sf dcloop
 CONFIG := signoff/optrx.toml
 CORE_CONFIG := signoff/optrx_core.toml
 SCHEMATIC_CONFIG := signoff/optrx_schematic.toml

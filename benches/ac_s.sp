@@ -38,5 +38,36 @@ if f_3db > 0
   let bw_mhz = f_3db/1e6
   print bw_mhz
 end
+* Under light: 10, 40 and 100 uA of steady photocurrent under the AC source, each from its own
+* operating point, where the ambient-light loop has settled. The worst bandwidth and the
+* transimpedance farthest from 80 dBohm are printed.
+set bw_worst = 1e30
+set zt_worst = 80
+set amb_ok = 1
+foreach idc 10u 40u 100u
+  alter ipd dc = $idc
+  ac dec 100 100k 3g
+  let zt_ref = -1e30
+  let f_3db = -1
+  let zt = db(v(out))
+  meas ac zt_ref find zt at=1e6
+  meas ac f_3db when zt=zt_ref-3 fall=1 from=1e6
+  if (zt_ref gt -1e29) and (f_3db gt 0)
+    if f_3db lt $bw_worst
+      set bw_worst = "$&f_3db"
+    end
+    if abs(zt_ref - 80) gt abs($zt_worst - 80)
+      set zt_worst = "$&zt_ref"
+    end
+  else
+    echo "ac_s: no figure at $idc of steady photocurrent"
+    set amb_ok = 0
+  end
+end
+if $amb_ok gt 0
+  let bw_ambient_mhz = $bw_worst/1e6
+  let zt_ambient_db = $zt_worst
+  print bw_ambient_mhz zt_ambient_db
+end
 .endc
 .end

@@ -8,6 +8,7 @@ xccii vdd vss vref vref z p2 n1 f f1 dn dn1 vbn vbp ccii
 xcore vss in p2 n1 f f1 dn dn1 xstage
 xtia vdd vss z tout vbp vbpc tia
 xsf vdd vss tout out vbp sf
+xdcl vdd vss in z tout vbn dcloop
 cw_in in vss {50f*wire}
 cw_yc vref vss {30f*wire}
 cw_z z vss {30f*wire}

@@ -46,5 +46,29 @@ if psrr_s_db lt psrr_db
 end
 print psrr_l_db psrr_s_db
 print psrr_db
+* Under light: 10, 40 and 100 uA of steady photocurrent in range S (loaded now) and then in
+* range L, each from its own operating point with the ambient-light loop settled
+set amb_worst = 1e30
+foreach idc 10u 40u 100u
+  alter ipd dc = $idc
+  ac lin 1 10meg 10meg
+  let p_amb = -db(v(out))
+  if p_amb lt $amb_worst
+    set amb_worst = "$&p_amb"
+  end
+end
+alterparam range=0
+reset
+save out
+foreach idc 10u 40u 100u
+  alter ipd dc = $idc
+  ac lin 1 10meg 10meg
+  let p_amb = -db(v(out))
+  if p_amb lt $amb_worst
+    set amb_worst = "$&p_amb"
+  end
+end
+let psrr_ambient_db = $amb_worst
+print psrr_ambient_db
 .endc
 .end

@@ -5,6 +5,7 @@ xcore vss in p2 n1 f f1 dn dn1 xstage
 xrcomp vdd vss yc vref range_s rcomp
 xtia vdd vss z tout vbp vbpc tia
 xsf vdd vss tout out vbp sf
+xdcl vdd vss in z tout vbn dcloop
 
 * estimated wire loads, scaled by wire for the stability check
 cw_in in vss {50f*wire}
