@@ -12,8 +12,8 @@ cib ib 0 1p
 vrange rsd 0 0
 rrange rsd rs 1k
 
-* photodiode with a 10 uA pulse from 20 ns to 220 ns, blind dummy, and output loads
-ipd in 0 dc 0 pwl(0 0 20n 0 20.5n 10u 220n 10u 220.5n 0)
+* photodiode with a 10 uA pulse from 20 ns to 120 ns, blind dummy, and output loads
+ipd in 0 dc 0 pwl(0 0 20n 0 20.5n 10u 120n 10u 120.5n 0)
 cpd in 0 10p
 ipdd ind 0 dc 0
 cpdd ind 0 10p
@@ -26,10 +26,12 @@ x1 vdd 0 in ind out outd rs ib optrx_pd
 * figures agree with it to the printed digits.
 .option klu
 
+* Each level lasts 100 ns, which halves the time of the sampled step runs. A slow tail is
+* still settling then, so the overshoot reads about 0.05 points higher than with 200 ns levels.
 .control
 set num_threads=1
 save out outd
-tran 20p 420n 0 100p
+tran 20p 220n 0 100p
 let vod = v(out) - v(outd)
 
 * mark every level unmeasured, because a failed meas keeps the old value
@@ -41,10 +43,10 @@ let v_high = -1e30
 
 * settled levels and the extremes after each edge
 meas tran v_dark avg vod from=10n to=20n
-meas tran v_lit avg vod from=200n to=220n
-meas tran v_end avg vod from=400n to=420n
-meas tran v_low min vod from=20n to=220n
-meas tran v_high max vod from=220n to=420n
+meas tran v_lit avg vod from=100n to=120n
+meas tran v_end avg vod from=200n to=220n
+meas tran v_low min vod from=20n to=120n
+meas tran v_high max vod from=120n to=220n
 
 * vod falls with photocurrent. A step of the wrong sign or under
 * 10 mV leaves the figure unprinted.

@@ -23,7 +23,7 @@ Every deck uses the same surroundings unless the table below says otherwise.
 | Bench | Figures | Stimulus and measure |
 |---|---|---|
 | ac_l, ac_s | zt_db, bw_mhz | AC photocurrent of 1 A. zt_db is the output in dB at 1 MHz, and bw_mhz the first fall of 3 dB below it above 1 MHz. |
-| step_l, step_s | overshoot_pct | A 10 uA pulse from 20 ns to 220 ns with 0.5 ns edges. Each edge's overshoot is taken against its own settled step, and the worse edge is printed. |
+| step_l, step_s | overshoot_pct | A 10 uA pulse from 20 ns to 120 ns with 0.5 ns edges. Each edge's overshoot is taken against its own settled step, and the worse edge is printed. |
 | noise_l | in_rms_na | `.noise` at `out` against the photodiode source from 1 kHz to 50 MHz (inoise_total) |
 | psrr | psrr_l_db, psrr_s_db, psrr_db | AC ripple of 1 V on vdd, -20 log10 of the output at 10 MHz. psrr_db is the worse range. |
 | idle | power_mw | Dark transient of 4 us. The supply current averaged from 3 us to 4 us, times vdd, with the reference counted. |
