@@ -42,3 +42,8 @@ the state after a fix name the signoff run that made them.
 | [pd-dummy-sides](pd-dummy-sides.md) | benches | The vod rejection deck ran every dummy side at one capacitance |
 | [pd-startup-figure](pd-startup-figure.md) | benches | The start-up figure of vod was negative |
 | [pd-rejection-100m](pd-rejection-100m.md) | channel | The vod rejection at 100 MHz missed 20 dB in two samples |
+| [dcloop-cap-multiplier](dcloop-cap-multiplier.md) | dcloop | The integrating capacitor came out eleven times too large |
+| [dcloop-hot-leakage](dcloop-hot-leakage.md) | dcloop | Hot leakage took over the loop's integrator |
+| [dcloop-source-ripple](dcloop-source-ripple.md) | dcloop | The loop's source carried supply ripple into in |
+| [dcloop-threshold-knee](dcloop-threshold-knee.md) | dcloop | The loop took part of the eye's 10 uA reference step |
+| [dcloop-floating-bias](dcloop-floating-bias.md) | dcloop | One sample found a dead operating point under light |
