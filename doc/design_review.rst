@@ -317,7 +317,8 @@ unchanged.
      - high
      - Mfg is 20 um, so f sits at rg and the fold and return sources share their drain voltage.
        The Z and X' mirrors are degenerated with res_high_po (1.5 kohm under the M4 mirror, 5 kohm
-       under the fold mirror) and their outputs are trimmed for the level of z. Mt is 25 um, which
+       under the fold mirror), and the Z mirror outputs are trimmed for the level of z. The X'
+       mirrors are not trimmed (H5). Mt is 25 um, which
        lowers the dark output by about 60 mV (doc/failures/dark-output-spread.md). The
        transimpedance over the samples is 78.40 to 81.62 dB, and the worst saturation margin over
        the samples is 63.8 mV (ff_hot). The same change takes noise_l from 158.8 to 140.5 nA at

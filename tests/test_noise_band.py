@@ -15,17 +15,19 @@ KELVIN = 300.15
 def integration_block():
     """The deck's lines from its integration comment to the end of its control section."""
     text = (ROOT / "benches" / "noise_l.sp").read_text()
-    start = text.index("* Integrate the input-referred density")
+    start = text.index("* Integrate each input-referred density")
     return text[start:text.index(".endc", start)]
 
 
 def run(tmp_path, resistance, stop):
+    # four runs, as the deck makes for the dark and its three light levels
+    runs = "\n".join([f"noise v(a) i1 dec 50 1k {stop}"] * 4)
     deck = f"""noise band test
 r1 a 0 {resistance}
 i1 0 a dc 0 ac 1
 .control
 set num_threads=1
-noise v(a) i1 dec 50 1k {stop}
+{runs}
 {integration_block()}
 .endc
 .end
@@ -34,6 +36,11 @@ noise v(a) i1 dec 50 1k {stop}
     result = subprocess.run(["ngspice", "-b", "band.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     found = re.findall(r"^in_rms_na\s*=\s*(\S+)", result.stdout, re.MULTILINE)
+    lit = re.findall(r"^noise_ambient_na\s*=\s*(\S+)", result.stdout, re.MULTILINE)
+    if found:
+        assert lit and float(lit[0]) == pytest.approx(float(found[0]), rel=1e-9)
+    else:
+        assert not lit
     return float(found[0]) if found else None
 
 
