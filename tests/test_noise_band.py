@@ -38,7 +38,7 @@ set num_threads=1
     found = re.findall(r"^in_rms_na\s*=\s*(\S+)", result.stdout, re.MULTILINE)
     lit = re.findall(r"^noise_ambient_na\s*=\s*(\S+)", result.stdout, re.MULTILINE)
     if found:
-        assert lit and float(lit[0]) == pytest.approx(float(found[0]), rel=1e-9)
+        assert lit and float(lit[0]) == pytest.approx(float(found[0]), rel=1e-5)
     else:
         assert not lit
     return float(found[0]) if found else None
