@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/optrx_core.toml
 SCHEMATIC_CONFIG := signoff/optrx_schematic.toml
 PD_CONFIG := signoff/optrx_pd.toml
 PYTHON ?= python3
-MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle func
+MAIN_BENCHES := ac_l ac_s step_l step_s noise_l psrr idle func dcloop ambient_settle
 # noise_l of the pseudo-differential version misses its row (listed in signoff/pending), and signoff
 # sim exits 1 on a missed row, so make leaves it to the signoff run of make test.
 PD_MAIN_BENCHES := ac_l ac_s step_l step_s psrr idle crosstalk
