@@ -19,6 +19,10 @@ cout out 0 1p
 
 x1 vdd 0 in out rs ib optrx
 
+* KLU solves the step runs a little faster than the default solver, and the figures agree with
+* it to the printed digits.
+.option klu
+
 * Each level lasts 100 ns, which halves the time of the sampled step runs. A slow tail is
 * still settling then, so the overshoot reads about 0.05 points higher than with 200 ns levels.
 .control
