@@ -44,23 +44,29 @@ end
 set bw_worst = 1e30
 set zt_worst = 80
 set amb_ok = 1
-foreach idc 10u 40u 100u
-  alter ipd dc = $idc
+foreach level 10 40 100
+  let idc = $level*1e-6
+  alter ipd dc = $&idc
   ac dec 100 100k 3g
-  let zt_ref = -1e30
-  let f_3db = -1
+
+  * Give each level's measures their own names, because the model bench refuses a figure
+  * printed twice and a meas prints its result.
+  let zt_ref_{$level} = -1e30
+  let f_3db_{$level} = -1
   let zt = db(v(out))
-  meas ac zt_ref find zt at=1e6
-  meas ac f_3db when zt=zt_ref-3 fall=1 from=1e6
-  if (zt_ref gt -1e29) and (f_3db gt 0)
-    if f_3db lt $bw_worst
-      set bw_worst = "$&f_3db"
+  meas ac zt_ref_{$level} find zt at=1e6
+  meas ac f_3db_{$level} when zt=zt_ref_{$level}-3 fall=1 from=1e6
+  let zt_level = zt_ref_{$level}
+  let f_level = f_3db_{$level}
+  if (zt_level gt -1e29) and (f_level gt 0)
+    if f_level lt $bw_worst
+      set bw_worst = "$&f_level"
     end
-    if abs(zt_ref - 80) gt abs($zt_worst - 80)
-      set zt_worst = "$&zt_ref"
+    if abs(zt_level - 80) gt abs($zt_worst - 80)
+      set zt_worst = "$&zt_level"
     end
   else
-    echo "ac_l: no figure at $idc of steady photocurrent"
+    echo "ac_l: no figure at $level uA of steady photocurrent"
     set amb_ok = 0
   end
 end
