@@ -41,5 +41,45 @@ if f_3db > 0
   let bw_mhz = f_3db/1e6
   print bw_mhz
 end
+
+* repeat under steady light on in alone, the dummy left dark
+set bw_worst = 1e30
+set zt_worst = 80
+set amb_ok = 1
+foreach level 10 40 100
+  let idc = $level*1e-6
+  alter ipd dc = $&idc
+  ac dec 100 100k 3g
+
+  * Give each level's measures their own names, because the model bench refuses a figure
+  * printed twice and a meas prints its result.
+  let zt_ref_{$level} = -1e30
+  let f_3db_{$level} = -1
+  let zt = db(v(out) - v(outd))
+  meas ac zt_ref_{$level} find zt at=1e6
+  meas ac f_3db_{$level} when zt=zt_ref_{$level}-3 fall=1 from=1e6
+  let zt_level = zt_ref_{$level}
+  let f_level = f_3db_{$level}
+
+  * keep the worst level
+  if (zt_level gt -1e29) and (f_level gt 0)
+    if f_level lt $bw_worst
+      set bw_worst = "$&f_level"
+    end
+    if abs(zt_level - 80) gt abs($zt_worst - 80)
+      set zt_worst = "$&zt_level"
+    end
+  else
+    echo "ac_s: no figure at $level uA of steady photocurrent"
+    set amb_ok = 0
+  end
+end
+
+* print the lowest bandwidth and the transimpedance farthest from 80 dBohm
+if $amb_ok gt 0
+  let bw_ambient_mhz = $bw_worst/1e6
+  let zt_ambient_db = $zt_worst
+  print bw_ambient_mhz zt_ambient_db
+end
 .endc
 .end
