@@ -204,5 +204,17 @@ endef
 datasheet: python netlist layout
 	$(call run_curves,$(DATASHEET_BENCHES),$(DATASHEET_CORNERS))
 	$(call run_curves,$(DATASHEET_TYPICAL_BENCHES),tt)
+	$(call run_curves,curve_ambient,$(AMBIENT_CURVE_CORNER))
 	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET_RUNS) --out doc/plots
 	$(MAKE) layout-png schematic-png
+
+# Operation under light
+# The curve runs at ff_hot, the worst corner for range S bandwidth.
+AMBIENT_CURVE_CORNER := ff_hot
+
+.PHONY: ambient-plot
+
+# Run the ambient-light curve and redraw its plot alone
+ambient-plot: python netlist layout
+	$(call run_curves,curve_ambient,$(AMBIENT_CURVE_CORNER))
+	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET_RUNS) --out doc/plots --only ambient

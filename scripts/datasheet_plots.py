@@ -20,6 +20,7 @@ BENCH_CORNERS = {
     "curve_noise": CORNERS,
     "curve_psrr": TYPICAL,
     "curve_zin": TYPICAL,
+    "curve_ambient": ["ff_hot"],
     "curve_pd_psrr": TYPICAL,
     "curve_pd_crosstalk": TYPICAL,
 }
@@ -50,6 +51,16 @@ CORNER_STYLE = {
 EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic\s*$")
 CONDITIONS = re.compile(r"^\* run at (.+?)\s*$")
 WITHOUT_RCOMP = "without Rcomp: yc tied to vref and xrcomp removed, in a copy of the top"
+
+# curve_ambient runs at the worst corner for range S bandwidth, and its figures are named
+# amb<uA>_bw_<range>[_noloop]_mhz and amb<uA>_zt_<range>[_noloop]_db.
+AMBIENT_CORNER = "ff_hot"
+AMBIENT_FIGURE = re.compile(r"^amb(\d+)_(bw|zt)_([ls])(_noloop)?_(mhz|db)$")
+AMBIENT_UNITS = {"bw": "mhz", "zt": "db"}
+LOOP_VERSIONS = {"loop": "", "noloop": "_noloop"}
+BANDWIDTH_MIN_MHZ = {"l": 50, "s": 100}
+TRANSIMPEDANCE_WINDOW_DB = (78, 82)
+AMBIENT_MARKER = {"l": "o", "s": "x"}
 
 
 class PlotError(ValueError):
@@ -317,6 +328,57 @@ def crosstalk(opened):
     return curves
 
 
+def ambient_figures(figures, source):
+    """Sort the figures of curve_ambient into curves against the steady photocurrent.
+
+    Returns the photocurrents in uA and {(quantity, range tag, version): values}, or fails
+    when a point lacks one of its eight figures.
+    """
+    found = {}
+    for name, text in figures.items():
+        match = AMBIENT_FIGURE.match(name)
+        if not match:
+            continue
+        microamps, quantity, tag, noloop, unit = match.groups()
+        if unit != AMBIENT_UNITS[quantity]:
+            raise PlotError(f"{source}: {name} is in the wrong unit")
+        version = "noloop" if noloop else "loop"
+        found.setdefault((quantity, tag, version), {})[int(microamps)] = float(text)
+
+    # every point carries every figure, the dark point included
+    points = sorted({point for values in found.values() for point in values})
+    if not points:
+        raise PlotError(f"{source}: no amb figure printed")
+    if points[0] != 0:
+        raise PlotError(f"{source}: no dark point (amb0)")
+    curves = {}
+    for quantity, unit in AMBIENT_UNITS.items():
+        for tag in RANGES:
+            for version, suffix in LOOP_VERSIONS.items():
+                values = found.get((quantity, tag, version), {})
+                for point in points:
+                    if point not in values:
+                        raise PlotError(f"{source}: the deck printed no "
+                                        f"amb{point}_{quantity}_{tag}{suffix}_{unit}")
+                curves[quantity, tag, version] = np.array([values[point] for point in points])
+    return np.array(points, dtype=float), curves
+
+
+def ambient(opened):
+    run = opened["curve_ambient", AMBIENT_CORNER]
+    points, curves = ambient_figures(run.figures, run.directory / "run.log")
+    for index, point in enumerate(points):
+        parts = []
+        for tag in RANGES:
+            parts.append(f"bw_{tag} {curves['bw', tag, 'loop'][index]:.1f} MHz "
+                         f"({curves['bw', tag, 'noloop'][index]:.1f} without)")
+        for tag in RANGES:
+            parts.append(f"zt_{tag} {curves['zt', tag, 'loop'][index]:.2f} dBohm "
+                         f"({curves['zt', tag, 'noloop'][index]:.2f} without)")
+        print(f"datasheet_plots: ambient {AMBIENT_CORNER} {point:g} uA: " + ", ".join(parts))
+    return points, curves
+
+
 def impedance(opened):
     run = opened["curve_zin", "tt"]
     curves = {}
@@ -331,16 +393,20 @@ def impedance(opened):
 
 # Figures
 
-def new_figure(title, caption, top=0.90):
+def new_figure(title, caption, top=0.90, rows=1):
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
+    figure, panels = plt.subplots(rows, 1, sharex=True, squeeze=False,
+                                  figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
     figure.subplots_adjust(left=0.13, right=0.97, top=top, bottom=0.22)
-    axes.set_title(title, fontsize=10)
+    panels[0, 0].set_title(title, fontsize=10)
     figure.text(0.5, 0.015, textwrap.fill(caption, 110), ha="center", va="bottom", fontsize=7)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.tick_params(labelsize=8)
-    return figure, axes
+    for axes in panels[:, 0]:
+        axes.grid(True, which="both", linewidth=0.3)
+        axes.tick_params(labelsize=8)
+    if rows == 1:
+        return figure, panels[0, 0]
+    return figure, panels[:, 0]
 
 
 def save(figure, path):
@@ -491,6 +557,40 @@ def plot_crosstalk(curves, opened, view, out):
     save(figure, out / "crosstalk.png")
 
 
+def plot_ambient(measured, opened, view, out):
+    points, curves = measured
+    conditions = opened["curve_ambient", AMBIENT_CORNER].conditions
+    figure, (upper, lower) = new_figure(
+        f"Bandwidth and transimpedance under steady light\n{AMBIENT_CORNER} ({conditions})",
+        f"{view}. Steady photocurrent under the AC source, 10 pF (range L) and 3 pF (range S) "
+        "photodiodes, 1 pF load. Without the loop, xdcl is removed in a copy of the top. "
+        f"Dotted lines mark the bandwidth limits ({BANDWIDTH_MIN_MHZ['l']} MHz in range L, "
+        f"{BANDWIDTH_MIN_MHZ['s']} MHz in range S) and the shaded band the transimpedance window.",
+        top=0.88, rows=2)
+    figure.subplots_adjust(hspace=0.08)
+
+    # one colour and marker a range, solid with the loop and dashed without
+    # Both ranges share one transimpedance, so their markers differ to keep either visible.
+    for tag, label in RANGES.items():
+        color, marker = RANGE_COLOR[tag], AMBIENT_MARKER[tag]
+        for version, style, note in (("loop", "-", "with the loop"), ("noloop", "--", "without")):
+            upper.plot(points, curves["bw", tag, version], color=color, linestyle=style,
+                       marker=marker, markersize=4, fillstyle="none", linewidth=1,
+                       label=f"{label}, {note}")
+            lower.plot(points, curves["zt", tag, version], color=color, linestyle=style,
+                       marker=marker, markersize=4, fillstyle="none", linewidth=1)
+        upper.axhline(BANDWIDTH_MIN_MHZ[tag], color=color, linewidth=0.8, linestyle=":")
+    lower.axhspan(*TRANSIMPEDANCE_WINDOW_DB, color="tab:green", alpha=0.12, linewidth=0)
+
+    upper.set_ylabel("Bandwidth (MHz)", fontsize=9)
+    upper.set_ylim(bottom=0)
+    upper.legend(fontsize=7, loc="lower left", ncol=2)
+    lower.set_ylabel("Zt at 1 MHz (dBohm)", fontsize=9)
+    lower.set_xlabel("Steady photocurrent (uA)", fontsize=9)
+    lower.set_xlim(points[0], points[-1])
+    save(figure, out / "ambient.png")
+
+
 # each plot with the curve decks it reads, its measurement and its drawing
 PLOTS = {
     "transimpedance": (("curve_ac",), transimpedance, plot_transimpedance),
@@ -498,6 +598,7 @@ PLOTS = {
     "noise": (("curve_noise",), noise, plot_noise),
     "psrr": (("curve_psrr",), rejection, plot_rejection),
     "zin": (("curve_zin",), impedance, plot_impedance),
+    "ambient": (("curve_ambient",), ambient, plot_ambient),
     "psrr_versions": (("curve_pd_psrr",), versions, plot_versions),
     "crosstalk": (("curve_pd_crosstalk",), crosstalk, plot_crosstalk),
 }

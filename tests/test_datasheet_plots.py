@@ -12,7 +12,7 @@ import datasheet_plots
 
 ROOT = Path(__file__).resolve().parents[1]
 PLOTS = ["transimpedance_l", "transimpedance_s", "step_l", "step_s", "noise_l", "psrr", "zin",
-         "psrr_versions", "crosstalk"]
+         "psrr_versions", "crosstalk", "ambient"]
 NEW_PLOTS = ["psrr_versions", "crosstalk"]
 NOISE_SCALE = {"tt": 1.0, "ss_cold": 0.9, "ss_hot": 1.2, "ff_cold": 0.8, "ff_hot": 1.1}
 POLE_HZ = 60e6
@@ -22,6 +22,11 @@ RIPPLE_GAIN, RIPPLE_POLE_HZ, SINGLE_SCALE = 0.03, 10e6, 1.1
 # range S with it low, so the worse side is picked in both orders.
 DUMMY_SHARE = {("l", "high"): 0.02, ("l", "low"): 0.01, ("s", "high"): 0.005, ("s", "low"): 0.01}
 CROSSTALK_SHARE = {"l": 1e-2, "s": 2e-3}
+
+# Steady photocurrents of curve_ambient in uA, and the dark figures of the case
+AMBIENT_POINTS = [0, 5, 10, 15, 20, 30, 40, 60, 80, 100]
+AMBIENT_BANDWIDTH_MHZ = {"l": 84.0, "s": 108.0}
+AMBIENT_ZT_DB = 81.5
 
 
 def write_data(path, scale_name, scale, vectors):
@@ -87,6 +92,18 @@ def build_pd_case(runs, matched_share=0.0, shares=DUMMY_SHARE):
                    {"v(out)": lit, "v(outd)": lit * share * np.sqrt(frequency / 100e6)})
 
 
+def ambient_figures(points=AMBIENT_POINTS):
+    """Figures of curve_ambient: flat with the loop, falling without it."""
+    figures = {}
+    for point in points:
+        for tag, bandwidth in AMBIENT_BANDWIDTH_MHZ.items():
+            figures[f"amb{point}_bw_{tag}_mhz"] = bandwidth
+            figures[f"amb{point}_bw_{tag}_noloop_mhz"] = bandwidth * 20 / (20 + point)
+            figures[f"amb{point}_zt_{tag}_db"] = AMBIENT_ZT_DB
+            figures[f"amb{point}_zt_{tag}_noloop_db"] = AMBIENT_ZT_DB - 0.25 * point
+    return figures
+
+
 def build_case(runs):
     """Write a run tree in the layout of build/datasheet with signals of known shape."""
     frequency = np.logspace(5, 9, 201)
@@ -119,6 +136,7 @@ def build_case(runs):
         write_data(directory / f"curve_zin_{tag}.dat", "frequency", frequency,
                    {"v(in)": one_pole(frequency, 130, 300e6), "v(in0)": one_pole(frequency, 160, 300e6)})
 
+    write_run(runs, "curve_ambient", "ff_hot", ambient_figures())
     build_pd_case(runs)
 
 
@@ -450,6 +468,98 @@ def test_damaged_pd_runs_fail(tmp_path, capsys, damage, message):
     assert not out.exists()
 
 
+# Curve under light
+
+AMBIENT_LINE = re.compile(r"ambient ff_hot (\d+) uA: bw_l (\S+) MHz \((\S+) without\), "
+                          r"bw_s (\S+) MHz \((\S+) without\), zt_l (\S+) dBohm \((\S+) without\), "
+                          r"zt_s (\S+) dBohm \((\S+) without\)")
+
+
+def ambient_runs(tmp_path, figures):
+    runs = tmp_path / "ambient_runs"
+    write_run(runs, "curve_ambient", "ff_hot", figures)
+    return runs
+
+
+def test_ambient_figures_sorted_by_photocurrent():
+    figures = {name: str(value) for name, value in reversed(ambient_figures().items())}
+    points, curves = datasheet_plots.ambient_figures(figures, "run.log")
+    assert list(points) == AMBIENT_POINTS
+    assert len(curves) == 8
+    expected = [108.0 * 20 / (20 + point) for point in AMBIENT_POINTS]
+    assert list(curves["bw", "s", "noloop"]) == pytest.approx(expected)
+    assert list(curves["zt", "l", "loop"]) == [AMBIENT_ZT_DB] * len(AMBIENT_POINTS)
+
+
+def test_ambient_known_answer(tmp_path, capsys):
+    out = tmp_path / "plots"
+    runs = ambient_runs(tmp_path, ambient_figures())
+    assert datasheet_plots.main(["--runs", str(runs), "--out", str(out), "--only", "ambient"]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    rows = {int(point): [float(value) for value in rest]
+            for point, *rest in AMBIENT_LINE.findall(printed)}
+    assert sorted(rows) == AMBIENT_POINTS
+
+    # the loop holds the dark figures, and without it 40 uA takes two thirds of the bandwidth
+    assert rows[40] == pytest.approx([84.0, 28.0, 108.0, 36.0, 81.5, 71.5, 81.5, 71.5], abs=0.05)
+    assert sorted(path.name for path in out.iterdir()) == ["ambient.png"]
+    assert png_size(out / "ambient.png") == (600, 400)
+    assert (out / "ambient.png").stat().st_size < 100_000
+
+
+def drop(name):
+    def damage(figures):
+        del figures[name]
+    return damage
+
+
+def rename(old, new):
+    def damage(figures):
+        figures[new] = figures.pop(old)
+    return damage
+
+
+def drop_dark(figures):
+    for name in [name for name in figures if name.startswith("amb0_")]:
+        del figures[name]
+
+
+def drop_all(figures):
+    figures.clear()
+    figures["other_db"] = 1.0
+
+
+@pytest.mark.parametrize("damage, message", [
+    (drop("amb40_bw_s_noloop_mhz"), "printed no amb40_bw_s_noloop_mhz"),
+    (drop("amb100_zt_l_db"), "printed no amb100_zt_l_db"),
+    (rename("amb60_zt_s_db", "amb50_zt_s_db"), "printed no amb50_"),
+    (rename("amb10_bw_l_mhz", "amb10_bw_l_db"), "amb10_bw_l_db is in the wrong unit"),
+    (drop_dark, "no dark point"),
+    (drop_all, "no amb figure printed"),
+])
+def test_damaged_ambient_run_fails(tmp_path, capsys, damage, message):
+    figures = ambient_figures()
+    damage(figures)
+    out = tmp_path / "plots"
+    status = datasheet_plots.main(["--runs", str(ambient_runs(tmp_path, figures)), "--out", str(out),
+                                   "--only", "ambient"])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert re.search(message, error)
+    assert not out.exists()
+
+
+def test_ambient_limits_follow_the_limits_file():
+    limits = tomllib.loads((ROOT / "signoff" / "optrx.limits.toml").read_text())
+    rows = {row["name"]: row for row in limits["spec"]}
+    for tag in datasheet_plots.RANGES:
+        assert datasheet_plots.BANDWIDTH_MIN_MHZ[tag] == rows[f"bw_{tag}"]["min"]
+        window = (rows[f"zt_{tag}"]["min"], rows[f"zt_{tag}"]["max"])
+        assert datasheet_plots.TRANSIMPEDANCE_WINDOW_DB == window
+
+
 # Decks and configuration
 
 def subcircuit(text, name):
@@ -480,6 +590,23 @@ def test_copy_without_rcomp_follows_the_top():
     names = {"optrx": "optrx_norcomp", "channel": "channel_norcomp"}
     expected = [[names.get(field, field) for field in line] for line in top]
     assert subcircuit(include, "optrx_norcomp") == expected
+
+
+def test_copy_without_loop_follows_the_top():
+    channel = subcircuit((ROOT / "spice" / "channel.spice").read_text(), "channel")
+    top = subcircuit((ROOT / "spice" / "optrx.spice").read_text(), "optrx")
+    include = (ROOT / "benches" / "optrx_noloop.inc").read_text()
+
+    # the channel with xdcl dropped
+    expected = [["channel_noloop" if field == "channel" else field for field in line]
+                for line in channel if line[0] != "xdcl"]
+    assert len(expected) == len(channel) - 1
+    assert subcircuit(include, "channel_noloop") == expected
+
+    # the top on that channel
+    names = {"optrx": "optrx_noloop", "channel": "channel_noloop"}
+    expected = [[names.get(field, field) for field in line] for line in top]
+    assert subcircuit(include, "optrx_noloop") == expected
 
 
 def test_curves_configuration_copies_signoff():
