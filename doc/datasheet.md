@@ -273,6 +273,8 @@ commit 0f164c9.
 
 ![Impedance at X with and without Rcomp](plots/zin.png)
 
+![Bandwidth and transimpedance under steady light at ff_hot, with and without the ambient-light loop, from make ambient-plot at commit 876707f](plots/ambient.png)
+
 The eyes below come from the model, not from transistors (see the model records page).
 
 ![Eye of the model, range L, 100 Mb/s](plots/eye_l_100.png)
