@@ -211,10 +211,25 @@ datasheet: python netlist layout
 # Operation under light
 # The curve runs at ff_hot, the worst corner for range S bandwidth.
 AMBIENT_CURVE_CORNER := ff_hot
+AMBIENT_RUNS := build/ambient_records
+AMBIENT_CORNER ?= tt
 
-.PHONY: ambient-plot
+.PHONY: ambient-plot ambient-records
 
 # Run the ambient-light curve and redraw its plot alone
 ambient-plot: python netlist layout
 	$(call run_curves,curve_ambient,$(AMBIENT_CURVE_CORNER))
 	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET_RUNS) --out doc/plots --only ambient
+
+# Run the light step with OOK on top on one core and write doc/ambient_records.md, outside CI
+# The run takes hours, so the commit is read when make starts, and the record is
+# written even after a failed run, with the end of its log.
+AMBIENT_COMMIT := $(shell git rev-parse --short=12 HEAD 2>/dev/null)$(shell git diff --quiet HEAD -- 2>/dev/null || echo ' with uncommitted changes')
+
+ambient-records: python netlist layout
+	@rm -f $(AMBIENT_RUNS)/complete
+	signoff sim $(DATASHEET_CONFIG) ambient_records --corner $(AMBIENT_CORNER) --samples 0 -j 1 --out $(AMBIENT_RUNS) \
+		&& touch $(AMBIENT_RUNS)/complete; \
+	$(PYTHON) scripts/ambient_records.py --runs $(AMBIENT_RUNS) --corner $(AMBIENT_CORNER) \
+		--command "make ambient-records $(strip $(MAKEOVERRIDES))" --commit "$(AMBIENT_COMMIT)" \
+		--out doc/ambient_records.md

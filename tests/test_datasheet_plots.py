@@ -617,6 +617,7 @@ def test_curves_configuration_copies_signoff():
     assert curves["library"] == main["library"]
     assert curves["cell"] == main["cell"]
     assert "spec" not in curves
-    assert [bench["name"] for bench in curves["bench"]] == list(datasheet_plots.BENCH_CORNERS)
+    records = ["ambient_records"]
+    assert [bench["name"] for bench in curves["bench"]] == list(datasheet_plots.BENCH_CORNERS) + records
     for bench in curves["bench"]:
         assert (ROOT / bench["deck"]).is_file()
