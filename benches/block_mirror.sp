@@ -1,6 +1,7 @@
 block_mirror: Z current gain of the ccii with z held, ranges L and S
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
+.include $ROOT/benches/optrx_noloop.inc
 .param range=0
 
 * supply and bias reference
@@ -17,7 +18,10 @@ rrange rsd rs 1k
 ipd in 0 dc 0 ac 1
 cout out 0 1p
 
-x1 vdd 0 in out rs ib optrx
+* The model leaves out the ambient-light loop, so its blocks are taken on the top without it.
+* The loop is off in the dark and at these AC points, but it would flatten the static sweeps
+* above its threshold.
+x1 vdd 0 in out rs ib optrx_noloop
 
 * z holder, open for the operating point and closed onto a source at the dark z level after it
 vzm x1.xch.z zh dc 0

@@ -1,6 +1,7 @@
 block_tia: TIA and follower driven at z with the ccii attached, ranges L and S
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx.spice
+.include $ROOT/benches/optrx_noloop.inc
 .param range=0 cpd=10p
 
 * supply and bias reference
@@ -17,7 +18,10 @@ rrange rsd rs 1k
 cpd in 0 {cpd}
 cout out 0 1p
 
-x1 vdd 0 in out rs ib optrx
+* The model leaves out the ambient-light loop, so its blocks are taken on the top without it.
+* The loop is off in the dark and at these AC points, but it would flatten the static sweeps
+* above its threshold.
+x1 vdd 0 in out rs ib optrx_noloop
 
 * test current pushed into z beside the ccii output
 iz 0 x1.xch.z dc 0 ac 1

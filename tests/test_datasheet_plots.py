@@ -609,6 +609,14 @@ def test_copy_without_loop_follows_the_top():
     assert subcircuit(include, "optrx_noloop") == expected
 
 
+def test_pseudo_differential_copy_without_loop_follows_the_top():
+    top = subcircuit((ROOT / "spice" / "optrx_pd.spice").read_text(), "optrx_pd")
+    include = (ROOT / "benches" / "pd" / "optrx_pd_noloop.inc").read_text()
+    names = {"optrx_pd": "optrx_pd_noloop", "channel": "channel_noloop"}
+    expected = [[names.get(field, field) for field in line] for line in top]
+    assert subcircuit(include, "optrx_pd_noloop") == expected
+
+
 def test_curves_configuration_copies_signoff():
     curves = tomllib.loads((ROOT / "benches" / "curves.toml").read_text())
     main = tomllib.loads((ROOT / "signoff" / "optrx.toml").read_text())

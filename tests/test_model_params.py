@@ -259,7 +259,8 @@ def test_pd_block_decks_measure_as_the_originals():
         paired = ROOT / "benches" / "pd" / f"{deck}.sp"
         assert control(paired) == control(single)
         lines = paired.read_text().splitlines()
-        assert "x1 vdd 0 in ind out outd rs ib optrx_pd" in lines
+        top = next(line.split()[-1] for line in single.read_text().splitlines() if line.startswith("x1 "))
+        assert f"x1 vdd 0 in ind out outd rs ib {top.replace('optrx', 'optrx_pd', 1)}" in lines
         assert any(line.startswith("cpdd ind 0 ") for line in lines)
         print(f"test_model_params: {paired.name} of pd measures as {single.name}")
 

@@ -1,6 +1,8 @@
 block_mirror: Z current gain of the lit channel's ccii with z held, two-channel top, ranges L and S
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx_pd.spice
+.include $ROOT/benches/optrx_noloop.inc
+.include $ROOT/benches/pd/optrx_pd_noloop.inc
 .param range=0
 
 * supply and bias reference
@@ -21,7 +23,10 @@ cout out 0 1p
 cpdd ind 0 {range > 0.5 ? 3p : 10p}
 coutd outd 0 1p
 
-x1 vdd 0 in ind out outd rs ib optrx_pd
+* The model leaves out the ambient-light loop, so its blocks are taken on the top without it.
+* The loop is off in the dark and at these AC points, but it would flatten the static sweeps
+* above its threshold.
+x1 vdd 0 in ind out outd rs ib optrx_pd_noloop
 
 * z holder, open for the operating point and closed onto a source at the dark z level after it
 vzm x1.xch.z zh dc 0

@@ -1,6 +1,8 @@
 block_tia: TIA and follower of the lit channel driven at z, two-channel top, ranges L and S
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/optrx_pd.spice
+.include $ROOT/benches/optrx_noloop.inc
+.include $ROOT/benches/pd/optrx_pd_noloop.inc
 .param range=0 cpd=10p
 
 * supply and bias reference
@@ -19,7 +21,10 @@ cpdd ind 0 {cpd}
 cout out 0 1p
 coutd outd 0 1p
 
-x1 vdd 0 in ind out outd rs ib optrx_pd
+* The model leaves out the ambient-light loop, so its blocks are taken on the top without it.
+* The loop is off in the dark and at these AC points, but it would flatten the static sweeps
+* above its threshold.
+x1 vdd 0 in ind out outd rs ib optrx_pd_noloop
 
 * test current pushed into z beside the ccii output
 iz 0 x1.xch.z dc 0 ac 1

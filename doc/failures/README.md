@@ -47,3 +47,4 @@ the state after a fix name the signoff run that made them.
 | [dcloop-source-ripple](dcloop-source-ripple.md) | dcloop | The loop's source carried supply ripple into in |
 | [dcloop-threshold-knee](dcloop-threshold-knee.md) | dcloop | The loop took part of the eye's 10 uA reference step |
 | [dcloop-floating-bias](dcloop-floating-bias.md) | dcloop | One sample found a dead operating point under light |
+| [dcloop-model-fit](dcloop-model-fit.md) | model, dcloop | The loop bent the model's static curves |
