@@ -2,8 +2,9 @@
 
 With the loop in the channel, the single-ended model bench gave a bandwidth error of 12.8% in
 range L and 13.8% in range S at tt, against 4.1% and 2.5% before, and the model's transimpedance
-was 76.96 dBohm against 80.18 dBohm on the transistors. An ac deck that printed one measure name
-per light level once stopped the bench outright, because it refuses a figure printed twice.
+was 76.96 dBohm against 80.18 dBohm on the transistors. Before that, the bench had stopped outright,
+because the light section of the ac decks printed zt_ref four times and the bench refuses a figure
+printed twice.
 
 **Cause.** The model's block benches sweep DC current up to 40 uA into z (block_tia) and 45 uA of
 photocurrent (block_mirror). Above about 13 uA in Rf the loop starts to source current into in,
