@@ -100,7 +100,7 @@ blocks: python netlist
 
 # Crossing corners
 CROSSING_CONFIG := benches/crossings.toml
-CROSSING_BENCHES := block_ccii_op block_zin block_zref stab ac_l ac_s step_l step_s noise_l psrr startup
+CROSSING_BENCHES := block_ccii_op block_zin block_zref stab ac_l ac_s step_l step_s noise_l psrr startup dcloop ambient_settle
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rhigh,ss_hot_rhigh,ff_cold_rlow,ff_hot_rlow
 CROSSING_RUNS := build/signoff/crossings
 

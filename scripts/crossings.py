@@ -54,7 +54,39 @@ A value that misses a binding row is printed in bold and marked missed, and a va
 only a stretch row is marked stretch. {skipped}
 
 {missed}
-{tables}"""
+{light}{tables}"""
+
+LIGHT_PAGE = """\
+## Under light
+
+Each channel carries the ambient-light loop dcloop, which sources the steady photocurrent from vdd
+so that the TIA stays near its dark operating point. The light sections of ac_l, ac_s, psrr and
+noise_l repeat their figure at 10, 40 and 100 uA of steady photocurrent and print the worst, dcloop
+gives the tracking corner and the phase margin of the loop, and ambient_settle the time that out
+takes to settle after the light is switched on or off. The table below places each figure under
+light next to the dark figure of the same bench, and the limits are those of the tables further
+down.
+
+{table}
+
+{flagged}
+
+{missed}
+"""
+
+# figures under light, each after the dark figure of its bench that it repeats
+LIGHT = [
+    ("ac_l", "bw_mhz", "bw_ambient_mhz", "10 to 100 uA"),
+    ("ac_l", "zt_db", "zt_ambient_db", "10 to 100 uA"),
+    ("ac_s", "bw_mhz", "bw_ambient_mhz", "10 to 100 uA"),
+    ("ac_s", "zt_db", "zt_ambient_db", "10 to 100 uA"),
+    ("psrr", "psrr_db", "psrr_ambient_db", "10 to 100 uA"),
+    ("noise_l", "in_rms_na", "noise_ambient_na", "10 to 100 uA"),
+    ("dcloop", None, "dcloop_corner_khz", "10 to 100 uA"),
+    ("dcloop", None, "dcloop_pm_deg", "10 to 100 uA"),
+    ("ambient_settle", None, "settle_on_us", "step to 100 uA"),
+    ("ambient_settle", None, "settle_off_us", "step to dark"),
+]
 
 
 def load(path):
@@ -84,21 +116,36 @@ def crossing_setup(config):
     return benches, corners
 
 
+def locked_corners(limits):
+    return [corner for document in load(limits).values() for corner in document.get("corner", [])]
+
+
 def crossing_rows(limits):
     """Return the rows that hold at every locked corner, the names of the rest, and the files."""
     files = load(limits)
     documents = files.values()
-    locked = {corner["name"] for document in documents for corner in document.get("corner", [])}
+    locked = {corner["name"] for corner in locked_corners(limits)}
     applied = {}
-    skipped = {"corners": [], "samples": []}
+    sampled = []
+    skipped = {"corners": [], "samples": [], "nominal": []}
     for document in documents:
         for row in document.get("spec", []):
             if "samples" in row:
-                skipped["samples"].append(row["name"])
+                sampled.append(row)
             elif "corners" in row and not locked <= set(row["corners"]):
                 skipped["corners"].append(row["name"])
             else:
                 applied.setdefault(row["figure"], []).append(row)
+
+    # Hold a figure that only mismatch rows read to their bounds at the nominal value. Without
+    # this the figures under light that have no row of their own would go unjudged.
+    plain = set(applied)
+    for row in sampled:
+        if row["figure"] in plain or not locked <= set(row.get("corners", locked)):
+            skipped["samples"].append(row["name"])
+        else:
+            applied.setdefault(row["figure"], []).append({**row, "nominal": True})
+            skipped["nominal"].append(row["name"])
     return applied, skipped, [shown_path(path) for path in files]
 
 
@@ -151,6 +198,7 @@ def limit_text(row):
     else:
         text = f"at most {row['max']:g}{unit}"
     label = row["name"] + (", stretch" if row.get("stretch") else "")
+    label += ", nominal" if row.get("nominal") else ""
     return f"{text} ({label})"
 
 
@@ -220,7 +268,138 @@ def skipped_text(skipped):
     if skipped["samples"]:
         names = ", ".join(skipped["samples"])
         parts.append(f"Mismatch rows ({names}) are not applied, because the crossings run no samples.")
+    if skipped["nominal"]:
+        names = ", ".join(skipped["nominal"])
+        parts.append(f"A figure that only mismatch rows read ({names}) is held to their bounds at "
+                     "the nominal value of each crossing, and the limit is marked nominal.")
     return " ".join(parts)
+
+
+def light_lines(tables):
+    """Return (bench, figure, light) in table order for the figures under light that were printed.
+
+    A figure under light that a row reads and no run printed has already stopped the page in
+    check_rows, so a figure left out here is one that no row reads.
+    """
+    lines = []
+    for bench, dark, lit, light in LIGHT:
+        printed = next(iter(tables[bench].values())) if bench in tables else {}
+        if lit not in printed:
+            continue
+        if dark is not None and dark not in printed:
+            raise TableError(f"{bench}.{dark}: no crossing printed it")
+        if dark is not None and (bench, dark, "dark") not in lines:
+            lines.append((bench, dark, "dark"))
+        lines.append((bench, lit, light))
+    return lines
+
+
+def badness(value, row):
+    """Return how far a value lies toward or past its limit; larger is worse."""
+    if "min" in row and "max" in row:
+        return abs(value - (row["min"] + row["max"]) / 2)
+    return row["min"] - value if "min" in row else value - row["max"]
+
+
+def worst_crossings(columns, entries):
+    """Return the crossings whose value is the worst against the first binding row."""
+    binding = [row for row in entries if not row.get("stretch")]
+    if not binding:
+        return set()
+    scores = {corner: badness(float(text), binding[0]) for corner, text in columns.items()}
+    top = max(scores.values())
+    return {corner for corner, score in scores.items() if score == top}
+
+
+def flagged_crossing(corners):
+    """Return the fast crossing that is both the hottest and on the lowest supply, if any."""
+    hottest = max(corner["temp"] for corner in corners)
+    lowest = min(corner["vdd"] for corner in corners)
+    for corner in corners:
+        if corner["process"] == "ff" and corner["temp"] == hottest and corner["vdd"] == lowest:
+            return corner
+    return None
+
+
+def joined(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def row_label(row):
+    return row["name"] + (" (stretch)" if row.get("stretch") else "") + (
+        " (nominal)" if row.get("nominal") else "")
+
+
+def flagged_text(corner, lines, tables, rows, locked):
+    name = corner["name"]
+    passives = corner.get("res", "typical")
+    text = (f"The fast, hot, low-supply crossing {name} ({corner['process']} at {corner['temp']:g} C "
+            f"and {corner['vdd']:g} V, {passives} passives) is the one to watch under light")
+    if not any(lock["process"] == corner["process"] and lock["vdd"] == corner["vdd"]
+               for lock in locked):
+        text += (f", because no locked corner runs {corner['process']} transistors "
+                 f"at {corner['vdd']:g} V")
+
+    # figures under light whose worst crossing is this one
+    lit = [(bench, figure) for bench, figure, light in lines if light != "dark"]
+    worst = [f"{bench} {figure}" for bench, figure in lit
+             if name in worst_crossings({corner: figures[figure] for corner, figures
+                                         in tables[bench].items()},
+                                        rows.get(f"{bench}.{figure}", []))]
+    if not worst:
+        text += ". None of the figures under light is at its worst there"
+    elif len(worst) == len(lit):
+        text += f". Every figure under light is at its worst there ({joined(worst)})"
+    else:
+        text += (f". {len(worst)} of the {len(lit)} figures under light are at their worst there "
+                 f"({joined(worst)})")
+
+    # its misses under light
+    found = []
+    for bench, figure in lit:
+        value = tables[bench][name][figure]
+        for row in rows.get(f"{bench}.{figure}", []):
+            if missed(float(value), row):
+                unit = " " + row["unit"] if row.get("unit") else ""
+                found.append(f"{row_label(row)} with {rounded(value)}{unit}")
+    if found:
+        return text + f", and it misses {joined(found)}."
+    return text + ", and every figure under light meets its limits there."
+
+
+def light_missed_text(lines, tables, rows):
+    found = []
+    for bench, figure, light in lines:
+        if light == "dark":
+            continue
+        for row in rows.get(f"{bench}.{figure}", []):
+            where = [corner for corner, figures in tables[bench].items()
+                     if missed(float(figures[figure]), row)]
+            if where:
+                found.append(f"{bench} {figure} misses {row_label(row)} at {joined(where)}")
+    if not found:
+        return "Under light, every figure meets its limits at every crossing."
+    return "Under light, " + joined(found) + "."
+
+
+def light_section(tables, rows, corners, locked):
+    lines = light_lines(tables)
+    if not lines:
+        return ""
+    names = [corner["name"] for corner in corners]
+    table = ["| Bench | Figure | Light | Limit | " + " | ".join(names) + " |",
+             "|---|---|---|---|" + "---|" * len(names)]
+    for bench, figure, light in lines:
+        entries = rows.get(f"{bench}.{figure}", [])
+        limits = ", ".join(limit_text(row) for row in entries)
+        cells = [cell(tables[bench][name][figure], entries) for name in names]
+        table.append(f"| {bench} | {figure} | {light} | {limits} | " + " | ".join(cells) + " |")
+    corner = flagged_crossing(corners)
+    return LIGHT_PAGE.format(
+        table="\n".join(table),
+        flagged=flagged_text(corner, lines, tables, rows, locked) if corner else "",
+        missed=light_missed_text(lines, tables, rows),
+    ) + "\n"
 
 
 def wrapped(text):
@@ -234,7 +413,7 @@ def wrapped(text):
     return "\n\n".join(blocks)
 
 
-def page(tables, rows, skipped, files, benches, corners, config, runs):
+def page(tables, rows, skipped, files, benches, corners, locked, config, runs):
     names = ",".join(corner["name"] for corner in corners)
     command = (f"signoff sim {config} BENCH --corner {names} --samples 0 --schematic -j 2 "
                f"--out {runs}/BENCH")
@@ -249,6 +428,7 @@ def page(tables, rows, skipped, files, benches, corners, config, runs):
         limits=" and ".join(f"`{path}`" for path in files),
         skipped=skipped_text(skipped),
         missed=missed_table(misses(tables, rows)),
+        light=light_section(tables, rows, corners, locked),
         tables="\n".join(bench_table(bench, columns, rows) for bench, columns in tables.items()),
     ))
 
@@ -265,9 +445,10 @@ def main(argv=None):
     try:
         benches, corners = crossing_setup(args.config)
         rows, skipped, files = crossing_rows(args.limits)
+        locked = locked_corners(args.limits)
         tables = collect(args.runs, benches, corners)
         check_rows(tables, rows)
-        text = page(tables, rows, skipped, files, benches, corners, args.config, args.runs)
+        text = page(tables, rows, skipped, files, benches, corners, locked, args.config, args.runs)
     except (OSError, ValueError, subprocess.CalledProcessError) as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 1
