@@ -8,7 +8,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
-from block_tables import STAMP, TableError, commit, read_figures, rounded
+from block_tables import FIGURE_LINE, FIGURE_START, LOGS, STAMP, TableError, commit, rounded
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -39,7 +39,9 @@ The crossings are not part of CI, so their configuration `{config}` is kept outs
 non-zero exit of signoff means a failed run, and `scripts/crossings.py` judges the figures.
 
 Every figure is a schematic figure, with the estimated wire loads of the leaf cells and no
-extraction, and is the printed value rounded to four significant digits. This page was written at
+extraction, and is the printed value rounded to four significant digits. A name that a run
+prints with several values, such as a measure repeated at each light level, is shown as its least
+and greatest value, and no row may read it. This page was written at
 commit {commit}. A failed run, a missing or garbled log, or a figure that is missing at one
 crossing stops the target and leaves the page unchanged.
 
@@ -149,6 +151,32 @@ def crossing_rows(limits):
     return applied, skipped, [shown_path(path) for path in files]
 
 
+def read_values(directory):
+    """Return {name: text} of a run's logs, or {name: (least, greatest)} for a repeated name."""
+    directory = Path(directory)
+    if not (directory / LOGS[0]).is_file():
+        raise TableError(f"{directory / LOGS[0]}: no such file")
+    found = {}
+    for log in LOGS:
+        path = directory / log
+        if not path.is_file():
+            continue
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+            if not FIGURE_START.match(line):
+                continue
+            match = FIGURE_LINE.match(line)
+            if not match:
+                raise TableError(f"{path}:{number}: figure line without a number: {line.strip()}")
+            name, text = match.groups()
+            found.setdefault(name, []).append(text)
+    figures = {}
+    for name, texts in found.items():
+        least = min(texts, key=float)
+        greatest = max(texts, key=float)
+        figures[name] = texts[0] if float(least) == float(greatest) else (least, greatest)
+    return figures
+
+
 def collect(runs, benches, corners):
     """Return {bench: {corner: {name: text}}}, or raise on the first gap."""
     tables = {}
@@ -164,7 +192,7 @@ def collect(runs, benches, corners):
             directory = Path(runs) / name / "spec" / name / corner["name"]
             if "post" in bench and not (directory / "post.log").is_file():
                 raise TableError(f"{directory / 'post.log'}: no such file")
-            columns[corner["name"]] = read_figures(directory)
+            columns[corner["name"]] = read_values(directory)
         printed = list(dict.fromkeys(figure for figures in columns.values() for figure in figures))
         if not printed:
             raise TableError(f"{name}: no figure at any crossing")
@@ -177,12 +205,18 @@ def collect(runs, benches, corners):
 
 
 def check_rows(tables, rows):
-    """Raise when a row reads a figure of a crossing bench that no run printed."""
+    """Raise when a row reads a figure of a crossing bench that no run printed, or printed twice."""
     for figure, entries in rows.items():
         bench, _, name = figure.partition(".")
-        if bench in tables and name not in next(iter(tables[bench].values())):
-            names = ", ".join(row["name"] for row in entries)
+        if bench not in tables:
+            continue
+        names = ", ".join(row["name"] for row in entries)
+        if name not in next(iter(tables[bench].values())):
             raise TableError(f"{figure}: read by {names}, but no crossing printed it")
+        for corner, figures in tables[bench].items():
+            if isinstance(figures[name], tuple):
+                raise TableError(f"{figure}: read by {names}, but printed with several values "
+                                 f"at {corner}")
 
 
 def missed(value, row):
@@ -203,6 +237,8 @@ def limit_text(row):
 
 
 def cell(text, entries):
+    if isinstance(text, tuple):
+        return f"{rounded(text[0])} to {rounded(text[1])}"
     value = float(text)
     shown = rounded(text)
     if any(missed(value, row) for row in entries if not row.get("stretch")):

@@ -277,3 +277,21 @@ def test_project_judges_every_light_figure():
     makefile = (ROOT / "Makefile").read_text()
     line = next(line for line in makefile.splitlines() if line.startswith("CROSSING_BENCHES :="))
     assert line.split(":=")[1].split() == names
+
+
+def test_repeated_name_is_a_range(runs, light_case, tmp_path):
+    for corner, value in (("ss_cold_hv", "4.700000e+07"), ("ff_hot_lv", "5.500000e+07")):
+        log = runs / "ac_l" / "spec" / "ac_l" / corner / "run.log"
+        log.write_text(log.read_text() + f"f_3db               =  {value} at=  1.000000e+06\n")
+    out = tmp_path / "crossings.md"
+    assert write_light_page(runs, light_case, out) == 0
+    assert "| f_3db |  | 4.7e+07 to 4.82e+07 | 5.5e+07 |" in out.read_text()
+
+
+def test_repeated_row_figure_fails(runs, light_case, tmp_path, capsys):
+    log = runs / "ac_l" / "spec" / "ac_l" / "ff_hot_lv" / "run.log"
+    log.write_text(log.read_text() + "zt_ambient_db = 80.0\n")
+    out = tmp_path / "crossings.md"
+    assert write_light_page(runs, light_case, out) == 1
+    assert not out.exists()
+    assert "printed with several values at ff_hot_lv" in capsys.readouterr().err
