@@ -387,7 +387,7 @@ def flagged_text(corner, lines, tables, rows, locked):
     elif len(worst) == len(lit):
         text += f". Every figure under light is at its worst there ({joined(worst)})"
     else:
-        text += (f". {len(worst)} of the {len(lit)} figures under light are at their worst there "
+        text += (f". Of the {len(lit)} figures under light, {len(worst)} are at their worst there "
                  f"({joined(worst)})")
 
     # its misses under light

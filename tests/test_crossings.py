@@ -238,7 +238,7 @@ def test_light_page_without_misses(runs, light_case, tmp_path):
     out = tmp_path / "crossings.md"
     assert write_light_page(runs, light_case, out) == 0
     prose = " ".join(out.read_text().split())
-    assert ("2 of the 4 figures under light are at their worst there (dcloop dcloop_corner_khz "
+    assert ("Of the 4 figures under light, 2 are at their worst there (dcloop dcloop_corner_khz "
             "and dcloop dcloop_pm_deg), and every figure under light meets its limits there.") in prose
     assert "Under light, every figure meets its limits at every crossing." in prose
 
