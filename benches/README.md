@@ -31,6 +31,18 @@ Every deck uses the same surroundings unless the table below says otherwise.
 | startup | settle_us | vdd and the reference ramp from 0 in 1 us. The time from vdd at 90% until `out` stays within 2 mV of its powered operating point. |
 | stab | tia_pm_deg, rcomp_gm_db, refbuf_pm_deg, each also per range | AC injections in both ranges. `scripts/loop_gain.py` computes the loop gains and prints the worse range of each. |
 | thd | thd_pct | 1 MHz sine from 0 to 10 uA in range L. Harmonics 2 to 9 from ngspice's `fourier` over the last period. |
+| iref | bw_l_mhz, bw_s_mhz, zt_db | ac_l and ac_s with 18 and 22 uA into ibias. The lower bandwidth of each range and the transimpedance farthest from 80 dBohm. |
+| dcloop | dcloop_corner_khz, dcloop_pm_deg | AC from 1 Hz to 10 MHz in the dark and at 10, 20, 40 and 100 uA of steady photocurrent, range L. The corner is where the transimpedance falls 3 dB below its 1 MHz value, and the loop gain is T = H_dark/H_lit - 1, whose phase at unit gain gives the margin. A level whose T stays under 1 is reported as off and skipped, and at least two levels must close the loop. |
+| ambient_settle | settle_on_us, settle_off_us, shift_mv | A light step from 0 to 100 uA at 20 us and back at 1.52 ms, range L, on a 300 ns step (about 10^4 points). The last time out is 5 mV from its lit level (or its dark level) after each step. |
+| func_ambient | eye_pct (and eye_l10_pct to eye_s100_pct) | func's PRBS-7 on top of 10, 40 and 100 uA of steady photocurrent, each from the operating point with the loop settled. The opening is taken against the dark 0 to 10 uA step, because the loop would null a DC step under light. |
+
+The decks ac_l, ac_s, psrr and noise_l end with a light section: after their dark figures they
+repeat the measure at 10, 40 and 100 uA of steady photocurrent under the photodiode source, each
+from its own operating point with the ambient-light loop settled, and print the worst as
+bw_ambient_mhz, zt_ambient_db (the farthest from 80 dBohm), psrr_ambient_db (both ranges) and
+noise_ambient_na. The dark figures come first and are unchanged by it. The copies in `pd/` put the
+steady photocurrent on in alone, and the pd psrr deck runs it with the dummy at both edges of its
+tolerance.
 
 A figure that could not be measured is not printed, so the run fails rather than report a stale
 value. In the step and startup decks a step of the wrong sign, or an output that has not settled by
@@ -60,6 +72,12 @@ their sources, because the unit tests compare each with its generator's output.
 |---|---|
 | `prbs7.inc` | `python3 scripts/prbs7.py benches/prbs7.inc` |
 | `optrx_probe.inc` | `python3 scripts/probe_top.py spice/channel.spice spice/optrx.spice benches/optrx_probe.inc` |
+
+Three copies of the tops are kept by hand and checked by the unit tests against the sources:
+`optrx_norcomp.inc` (the channel without Rcomp), `optrx_noloop.inc` and `pd/optrx_pd_noloop.inc`
+(the channels without the ambient-light loop). The model's block_tia and block_mirror decks run on
+the copies without the loop, because the model leaves the loop out and the loop would flatten
+their static sweeps above its threshold.
 
 ## Model and block benches
 
@@ -97,6 +115,13 @@ the dummy matched, 3% high and 3% low, with the single-ended top beside it on th
 dummy leaves vod at round-off, so the plot script leaves that curve out and says so in the caption.
 To redraw some plots alone from their own runs, pass their names to `scripts/datasheet_plots.py`
 with `--only` (for example `--only psrr_versions crosstalk`).
+
+`curve_ambient` sweeps the steady photocurrent from 0 to 100 uA under the AC source at ff_hot and
+prints the bandwidth and the 1 MHz transimpedance of both ranges, with the loop (optrx) and without
+it (optrx_noloop). `make ambient-plot` runs it alone. `ambient_records` runs func's PRBS-7 on top of
+a light step from 0 to 100 uA and back, at func's step ceiling of 100 ps, and prints the settling of
+the eye's mid level after each step. It takes a long time on one core, so it runs only from
+`make ambient-records`, which writes `doc/ambient_records.md`.
 
 block_zref prints zref_peak_ohm, the larger of the two ranges' largest |Zref| from 1 kHz to 300 MHz,
 which the own row zref_peak holds. It is printed only when both ranges were measured.
@@ -164,7 +189,7 @@ read them unchanged.
 | crosstalk | crosstalk_db, per range too | Largest ratio of outd to out from 1 kHz to 100 MHz for a photocurrent on in |
 | dark | offset_abs_mv, offset_mv | Operating point in the dark |
 
-The step and func decks of `pd/` use the KLU solver, which runs the two-channel matrix about a sixth
+The step decks of both versions and the func decks of `pd/` use the KLU solver, which runs the two-channel matrix about a sixth
 faster and gives the same figures to the printed digits (the `.noise` deck keeps the default solver).
 Without mismatch the two channels are identical, so the matched figures of psrr print round-off
 (above 200 dB) at a nominal corner. They mean something only in the sampled runs.
