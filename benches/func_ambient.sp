@@ -23,6 +23,9 @@ x1 vdd 0 in out rs ib optrx
 
 .control
 set num_threads=1
+
+* KLU runs these long records a little faster, with the same figures to the printed digits.
+option klu
 set wr_singlescale
 set wr_vecnames
 

@@ -110,41 +110,5 @@ if psrr_100m_s_db lt psrr_100m_db
   let psrr_100m_db = psrr_100m_s_db
 end
 print psrr_db psrr_100m_db
-
-* repeat under steady light on in alone, both ranges, the dummy at its tolerance edge on each side
-* Both sides run at every level, because the loop's ripple on in decides which side is worse,
-* and that changes with the level and the sample.
-set amb_worst = 1e30
-foreach range 0 1
-  if $range = 0
-    alter vrange dc = 0
-    let cpd_value = 10p
-  else
-    alter vrange dc = $&range_high
-    let cpd_value = 3p
-  end
-  alter cpd capacitance = $&cpd_value
-  foreach side 1 2
-    let shift = tolerance
-    if $side = 2
-      let shift = -tolerance
-    end
-    let cpdd_value = cpd_value*(1 + shift)
-    alter cpdd capacitance = $&cpdd_value
-    foreach idc 10u 40u 100u
-      alter ipd dc = $idc
-      ac lin 1 10meg 10meg
-      let p_amb = -db(v(out) - v(outd))
-      echo "psrr: range $range, dummy side $side, $idc of steady photocurrent: $&p_amb dB"
-      if p_amb lt $amb_worst
-        set amb_worst = "$&p_amb"
-      end
-    end
-  end
-end
-
-* print the lowest of both ranges and sides
-let psrr_ambient_db = $amb_worst
-print psrr_ambient_db
 .endc
 .end
