@@ -59,15 +59,18 @@ pytest:
 # signoff/optrx_schematic.toml the noise with every leaf on its schematic, and
 # signoff/optrx_pd.toml the pseudo-differential version on vod
 # The four runs go side by side, because each ends on a few long model runs that would leave
-# most cores idle, and their logs are printed in order once all have ended.
+# most cores idle, and their logs are printed in order once all have ended. The two-channel run
+# is the longest and gets every core, the single-ended one five, and the two small ones one each,
+# so that the machine is not loaded with four times its cores.
 SIGNOFF_CONFIGS := $(CONFIG) $(CORE_CONFIG) $(SCHEMATIC_CONFIG) $(PD_CONFIG)
 SIGNOFF_LOGS := build/signoff_logs
 
 signoff:
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
-		echo "signoff: signoff run $$config"; \
-		signoff run $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		jobs=$$(case $$config in $(CONFIG)) echo 5;; $(PD_CONFIG)) echo 8;; *) echo 1;; esac); \
+		echo "signoff: signoff run $$config -j $$jobs"; \
+		signoff run $$config -j $$jobs > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(SIGNOFF_CONFIGS); do \
