@@ -2,6 +2,7 @@
 """Record of the light-step run with OOK on top"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ from datasheet_plots import PlotError, read_conditions, read_view
 
 BENCH = "ambient_records"
 TAIL_LINES = 12
+DATA_ROWS = re.compile(r"^No\. of Data Rows : (\d+)\s*$", re.M)
 
 # figures the deck prints, in the order of the record
 FIGURES = [
@@ -36,8 +38,8 @@ photodiode) runs on top of a steady light step. The steady photocurrent rises fr
 40 us and falls back to 0 at 290 us, and the run ends at 590 us. The deck is
 `benches/ambient_records.sp`, with the pattern repeated by `benches/prbs7_repeat.inc` and a step
 ceiling of 100 ps, as in func. The mid level of the eye is out through an ideal buffer and a 5 us
-RC, so the settling times include a few us of filter lag. The run takes hours of one core and
-stays out of CI. You can repeat it with the command below.
+RC, so the settling times include a few us of filter lag. The run takes well over an hour of one
+core and stays out of CI. You can repeat it with the command below.
 """
 
 
@@ -50,6 +52,16 @@ def log_tail(path, count=TAIL_LINES):
         return [f"{path}: no such file"]
     lines = [line.rstrip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     return lines[-count:]
+
+
+def length(directory):
+    """Return the time points and minutes of a run, from its log and the times of its files."""
+    log, deck = directory / "run.log", directory / "run.sp"
+    if not (log.is_file() and deck.is_file()):
+        return "unknown", "unknown"
+    rows = DATA_ROWS.findall(log.read_text(errors="replace"))
+    minutes = (log.stat().st_mtime - deck.stat().st_mtime) / 60
+    return (rows[-1] if rows else "none"), f"{minutes:.0f} min"
 
 
 def describe(directory):
@@ -69,6 +81,7 @@ def render(runs, corner, command, commit):
     """Return the record's text and whether the run finished with every figure."""
     directory = run_folder(runs, corner)
     conditions, view = describe(directory)
+    points, minutes = length(directory)
     finished = (Path(runs) / STAMP).is_file()
     try:
         figures = read_figures(directory)
@@ -83,6 +96,8 @@ def render(runs, corner, command, commit):
              f"| Netlist | {view} |",
              f"| Commit | {commit} |",
              f"| Run folder | `{directory}` |",
+             f"| Time points | {points} |",
+             f"| Run time | {minutes} |",
              f"| Finished | {'yes' if complete else 'no'} |", ""]
 
     lines += ["## Figures", ""]

@@ -1,5 +1,6 @@
 """Light-step records with OOK on top"""
 
+import os
 import re
 import tomllib
 
@@ -97,8 +98,13 @@ def write_run(runs, figures, finished=True, extra=""):
     (directory / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n")
     (directory / "cells.spice").write_text("* The cells of bench ambient_records\n"
                                            "* xstage, extracted by Magic\n")
-    (directory / "run.log").write_text("".join(f"{name} = {value}\n"
-                                               for name, value in figures.items()) + extra)
+    (directory / "run.log").write_text("No. of Data Rows : 6078412\n"
+                                       + "".join(f"{name} = {value}\n" for name, value in figures.items())
+                                       + extra)
+
+    # the run took 102 minutes by the times of its files
+    start = (directory / "run.sp").stat().st_mtime
+    os.utime(directory / "run.log", (start + 102 * 60, start + 102 * 60))
     if finished:
         (runs / STAMP).touch()
     return directory
@@ -123,6 +129,8 @@ def test_finished_run(tmp_path, capsys):
     assert "| Netlist | Extracted core (xstage), other cells schematic |" in text
     assert "| Commit | 0123456789ab |" in text
     assert "| Finished | yes |" in text
+    assert "| Time points | 6078412 |" in text
+    assert "| Run time | 102 min |" in text
     assert "| rec_settle_on_us | 81.25 us |" in text
     assert "| rec_shift_mv | 104 mV |" in text
     assert "did not finish" not in text
@@ -156,6 +164,7 @@ def test_missing_run_folder(tmp_path, capsys):
     status, text, _ = record(tmp_path / "nothing", tmp_path, capsys)
     assert status == 1
     assert "| Corner | tt (unknown (" in text
+    assert "| Time points | unknown |" in text
     assert "no such file" in text
 
 
