@@ -65,12 +65,13 @@ the deck reaches d and e by their names inside refbuf. If those nets are renamed
 
 ## Generated includes
 
-Two includes are written by scripts and committed beside them. Regenerate them after you change
+Three includes are written by scripts and committed beside them. Regenerate them after you change
 their sources, because the unit tests compare each with its generator's output.
 
 | Include | Written by |
 |---|---|
 | `prbs7.inc` | `python3 scripts/prbs7.py benches/prbs7.inc` |
+| `prbs7_repeat.inc` | `python3 scripts/prbs7_repeat.py benches/prbs7_repeat.inc` (the same pattern, repeated, for ambient_records) |
 | `optrx_probe.inc` | `python3 scripts/probe_top.py spice/channel.spice spice/optrx.spice benches/optrx_probe.inc` |
 
 Three copies of the tops are kept by hand and checked by the unit tests against the sources:
