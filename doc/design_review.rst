@@ -446,3 +446,101 @@ other leaves on their schematics. The README names the signoff run that repeats 
      - G9 brought abs(Zref) under 11 ohm. The response at outd is at most -36.4 dB against out
        up to 100 MHz (ss_cold, range L).
      - own row crosstalk_pd, project row zref_peak
+
+
+Review of the quieter conveyor and of the ambient-light plan
+------------------------------------------------------------
+
+The landed design of the margins work was read by one reviewer, who ran single benches and own
+scratch decks, and found that no bench ran under steady light (H1 to H5). The plan of the
+ambient-light loop that answers H1 and H2 was then read by one reviewer by reading only (A1 to
+A5), and the plan was changed before the loop was built. The figures in the fix column come from
+the ``signoff run`` of CI at commit a37618a, with 30 fixed-seed samples for the sampled rows, the X
+stage extracted and the other leaves on their schematics, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - H1
+     - Steady photocurrent inside the datasheet's 0 to 40 uA crushed range S: 64.7 MHz at 40 uA at
+       ff_hot, an eye of 49.1%, and 76.58 dB of transimpedance in one sample, because Rf carried the
+       whole steady current and Mt left saturation.
+     - high
+     - Each channel carries dcloop, which holds the current in Rf at 13 to 15 uA and sources the
+       rest from vdd into in. Over 10, 40 and 100 uA: bw_l 81.8 MHz (ff_hot), bw_s 103.5 MHz (ff_hot), transimpedance
+       78.35 to 81.51 dB with the samples, eye 85.2% (ff_hot). The fast, hot, low-supply crossing gives 99.75 MHz in range
+       S under light (doc/crossings.md), listed in signoff/pending.
+     - own rows bw_l_ambient, bw_s_ambient, zt_l_ambient_mismatch, zt_s_ambient_mismatch,
+       function_ambient, ``make crossings``
+   * - H2
+     - Supply rejection under 40 uA fell to 19.22 dB in one sample at ss_cold.
+     - high
+     - The loop returns the conveyor to its dark point, and its source keeps vdd ripple out of in:
+       its cascode gate follows vdd under light and turns the cascode off in the dark
+       (doc/failures/dcloop-source-ripple.md). Under 10 to 100 uA with the samples: 23.8 dB single-ended (ss_cold, sample 3) and 25.7 dB on vod (ss_cold, sample 26). The
+       ripple sources inside ccii and refbuf were left as they are.
+     - own row psrr_ambient_mismatch, both versions
+   * - H3
+     - The power line of the pseudo-differential plan was out of date.
+     - medium
+     - The loop draws about 3 uA a channel in the dark. Power at tt is 3.91 mW single-ended and
+       6.98 mW for optrx_pd.
+     - row power of both configurations
+   * - H4
+     - The 100 MHz rejection of the pseudo-differential version sat at its edge.
+     - medium
+     - Unchanged in kind. With the dummy 3% off and the samples, 19.24 dB at ss_cold, sample 26 (listed in
+       signoff/pending). The datasheet keeps the dummy tolerance of 2.5% (L) and 7% (S).
+     - own row psrr_pd_100m
+   * - H5
+     - Records that no longer held: the X' mirror trims of G1, the drawn-core review's "40 uA keeps
+       every device saturated", no tolerance for the reference current, a zref_peak line above 10% of
+       the range S leg, and a 40 uA step overshooting 3.99% where the rows step 10 uA.
+     - low
+     - G1 now says that the X' mirrors are not trimmed. Under light the loop holds the TIA near
+       13 to 15 uA, and with 100 uA the worst saturation margin of the signal path is 67.6 mV
+       (ff_hot) over the five corners (a scratch copy of block_ccii_op with the light on, not
+       kept, on the design of commit a37618a). The datasheet gives 18 to 22 uA into ibias,
+       covered by the own rows bw_l_iref, bw_s_iref and zt_iref (78.5 and 104.7 MHz at ff_hot, 78.43 to 81.53 dB). zref_peak is held at 13 ohm
+       (10.8 ohm at ff_hot). The datasheet states that the overshoot figures are for 10 uA steps.
+     - design review page, datasheet, own rows zref_peak, bw_l_iref, bw_s_iref, zt_iref
+   * - A1
+     - A loop that nulled the current in Rf at zero would be on in the dark in about 40% of parts
+       and hold their start-up for milliseconds.
+     - high
+     - The threshold is 13 to 15 uA, beyond the dark spread of -4.9 to 5.0 uA over 150 samples
+       (sigma 2.3 to 2.5 uA, a scratch deck of the Rf current before the loop was built). In the
+       dark the source carries under 1 nA at every corner. Start-up with the samples: 4.28 us (ff_cold, sample 29).
+     - own row startup_mismatch, ``make crossings``
+   * - A2
+     - Settling and corner rows could not both hold from an off rail.
+     - high
+     - A clamp at the replica's gate, a fast mode once the error passes about 10 uA and a release
+       once the current in Rf falls to zero. Tracking corner 1.8 to 3.7 kHz, with 88.4 deg or more of phase margin, settling on at most 184.9 us (ss_hot).
+     - own rows dcloop_corner, ambient_settle_on
+   * - A3
+     - Light to dark took milliseconds, and no row covered it.
+     - high
+     - The release sources I2 - 4*I1 into g, so out is back within 5 mV of its dark level in
+       at most 7.2 us (ss_hot).
+     - own row ambient_settle_off
+   * - A4
+     - A settling bench with the OOK on top would take 35 to 45 minutes a corner.
+     - medium
+     - ambient_settle runs the light step alone on a 300 ns step (about 10^4 points). The record
+       with the PRBS-7 on top is ``make ambient-records`` (doc/ambient_records.md).
+     - CI duration, ``make ambient-records``
+   * - A5
+     - The lit source and the loop's amplifier add noise and supply ripple that do not cancel in
+       vod.
+     - medium
+     - Rs degenerates the source, the cascode is W 10, and the source's output conductance is
+       0.15 to 0.54 uS at 100 uA over the five corners (a scratch operating-point deck, not kept). Noise under light 152.6 nA (ss_hot) single-ended.
+       On vod 200.3 nA (ss_hot), which misses 160 nA as the dark figure does (signoff/pending).
+     - own rows noise_l_ambient and psrr_ambient_mismatch of both versions

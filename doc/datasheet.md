@@ -5,7 +5,9 @@ optical wireless link. It is built on SKY130A, runs from one 1.8 V supply and gi
 (10 kohm) of transimpedance. A class-AB translinear current conveyor (CCII) buffers the photodiode,
 so the photodiode capacitance does not set the bandwidth, and a replica of the conveyor's output
 stage drives a compensation resistor Rcomp that lowers the impedance the photodiode sees further. A
-shunt-feedback TIA and a PMOS source follower follow the conveyor and drive up to 1 pF.
+shunt-feedback TIA and a PMOS source follower follow the conveyor and drive up to 1 pF. A slow
+ambient-light loop in each channel supplies the photodiode's steady current from vdd, so that room
+light and daylight of up to 100 uA leave the signal path at its dark operating point.
 
 The receiver comes in two versions. The single-ended version (`optrx`) has one output, out. The
 pseudo-differential version (`optrx_pd`) adds a second channel for a blind dummy photodiode and
@@ -45,6 +47,8 @@ them.
                 range_s -->     rcomp   (res_high_po legs, transmission gate)
                                   |
                                 vref <-- refbuf (folded follower, 108 pF MIM, 380 pF MOS)
+
+  dcloop: senses the mean current in Rf (z to tout), sources the steady photocurrent into in
 ```
 
 | Block | Function |
@@ -56,6 +60,7 @@ them.
 | refbuf | Holds vref, the potential of Rcomp, in the middle of the Y window |
 | tia | Shunt-feedback transimpedance stage |
 | sf | PMOS source follower into the load |
+| dcloop | Ambient-light loop: sense pair across Rf, integrator, cascoded PMOS source into in |
 
 ## Pins
 
@@ -64,7 +69,7 @@ them.
 | vdd | supply | 1.8 V supply |
 | vss | supply | Ground |
 | in | input | Photodiode cathode. The photodiode draws its current out of in, with its anode on vss. |
-| out | output | Output voltage. It falls by about 0.1 V for 10 uA of photocurrent. |
+| out | output | Output voltage. It falls by about 0.1 V for 10 uA of photocurrent, and under steady light it settles 0.12 to 0.18 V below its dark level. |
 | range_s | input | Static CMOS level. Low selects range L, high selects range S. |
 | ibias | input | 20 uA reference current pushed into the pin |
 
@@ -74,15 +79,21 @@ them.
 |---|---|---|---|---|
 | Supply vdd | 1.71 | 1.8 | 1.89 | V |
 | Temperature | -40 | 27 | 85 | C |
-| Reference current into ibias | | 20 | | uA |
+| Reference current into ibias | 18 | 20 | 22 | uA |
 | Photodiode capacitance, range L | | 10 | | pF |
 | Photodiode capacitance, range S | | 3 | | pF |
-| Photocurrent | 0 | | 40 | uA |
+| Steady photocurrent (ambient light and the signal's mean) | 0 | | 100 | uA |
+| Signal on top of it (OOK) | 0 | | 10 | uA |
 | Load on out | | 1 | | pF |
+
+Every row below holds over these conditions. The reference current's range is covered by the rows
+bw_l_iref, bw_s_iref and zt_iref, and the steady photocurrent by the rows under light (see
+[Operation under light](#operation-under-light)). The overshoot figures are for 10 uA steps; a
+40 uA step overshoots more (3.99% in range S at ss_hot, H5 on the [design review](design_review.rst) page).
 
 ## Electrical characteristics
 
-The figures below come from the `signoff run` of CI on a clean clone at commit 43ac57a. The X stage
+The figures below come from the `signoff run` of CI on a clean clone at commit a37618a. The X stage
 (xstage) is simulated from its extracted layout and the other blocks from their schematics, with junction
 areas and estimated wire loads. Typical is tt (1.8 V, 27 C). Worst is the worst of the five
 corners tt, ss_cold, ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -40 to 85 C, passives at their
@@ -93,32 +104,32 @@ The photodiode is 10 pF in range L and 3 pF in range S, and out drives 1 pF.
 
 | Parameter | Conditions | Typical | Worst | Limit | Unit |
 |---|---|---|---|---|---|
-| Transimpedance | 1 MHz | 80.17 | 78.47 (ss_cold), 81.53 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
-| Transimpedance with mismatch | 30 samples a corner | | 78.39 (ss_cold, sample 8), 81.60 (ff_hot, sample 12) | 78 to 82 (own row) | dBohm |
-| Bandwidth | -3 dB from 1 MHz | 91.2 | 83.4 (ff_hot) | at least 50 | MHz |
-| Step overshoot | 10 uA pulse, 0.5 ns edges | 3.02 | 3.02 (tt) | at most 5 | % |
-| Step overshoot with mismatch | 30 samples a corner | | 3.28 (tt, sample 5) | at most 5 | % |
+| Transimpedance | 1 MHz | 80.18 | 78.48 (ss_cold), 81.53 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
+| Transimpedance with mismatch | 30 samples a corner | | 78.37 (ss_cold, sample 8), 81.60 (ff_hot) | 78 to 82 (own row) | dBohm |
+| Bandwidth | -3 dB from 1 MHz | 91.6 | 83.6 (ff_hot) | at least 50 | MHz |
+| Step overshoot | 10 uA pulse, 0.5 ns edges | 3.13 | 3.17 (ff_hot) | at most 5 | % |
+| Step overshoot with mismatch | 30 samples a corner | | 3.40 (tt, sample 5) | at most 5 | % |
 | Input-referred noise | 1 kHz to 50 MHz | 124.9 | 140.5 (ss_hot) | at most 160 | nA rms |
-| Supply rejection | 10 MHz, vdd to out | 32.6 | 31.5 (ss_cold) | at least 20, 30 (stretch) | dB |
-| Eye opening | PRBS-7, 0 and 10 uA, 100 Mb/s | 99.7 | 99.5 (ff_hot) | at least 70 typical, 50 | % |
-| THD | 1 MHz sine from 0 to 10 uA | 0.089 | 0.15 (ff_hot) | at most 1 (stretch) | % |
-| TIA phase margin | | 83.3 | 69.9 (ss_hot) | at least 60 | deg |
-| TIA phase margin, twice the wire loads | | 77.3 | 66.3 (ss_hot) | at least 65 (own row) | deg |
+| Supply rejection | 10 MHz, vdd to out | 32.0 | 31.0 (ss_cold) | at least 20, 30 (stretch) | dB |
+| Eye opening | PRBS-7, 0 and 10 uA, 100 Mb/s | 99.8 | 99.6 (ss_hot) | at least 70 typical, 50 | % |
+| THD | 1 MHz sine from 0 to 10 uA | 0.084 | 0.15 (ff_hot) | at most 1 (stretch) | % |
+| TIA phase margin | | 82.7 | 69.6 (ss_hot) | at least 60 | deg |
+| TIA phase margin, twice the wire loads | | 77.1 | 66.4 (ss_hot) | at least 65 (own row) | deg |
 | Rcomp loop gain margin | | 17.1 | 15.5 (ff_cold) | at least 6 | dB |
 
 ### Range S (range_s high, 3 pF)
 
 | Parameter | Conditions | Typical | Worst | Limit | Unit |
 |---|---|---|---|---|---|
-| Transimpedance | 1 MHz | 80.17 | 78.47 (ss_cold), 81.53 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
-| Transimpedance with mismatch | 30 samples a corner | | 78.39 (ss_cold, sample 8), 81.60 (ff_hot, sample 12) | 78 to 82 (own row) | dBohm |
-| Bandwidth | -3 dB from 1 MHz | 130.9 | 108.1 (ff_hot) | at least 100 | MHz |
-| Step overshoot | 10 uA pulse, 0.5 ns edges | 0.74 | 3.41 (ss_hot) | at most 5 | % |
-| Step overshoot with mismatch | 30 samples a corner | | 3.72 (ss_hot, sample 25) | at most 5 | % |
-| Supply rejection | 10 MHz, vdd to out | 37.5 | 36.4 (ff_cold) | at least 20, 30 (stretch) | dB |
-| Eye opening | PRBS-7, 0 and 10 uA, 200 Mb/s | 98.3 | 89.9 (ff_hot) | at least 70 typical, 50 | % |
-| TIA phase margin | | 84.5 | 71.1 (ss_hot) | at least 60 | deg |
-| Rcomp loop gain margin | | 24.4 | 22.9 (ff_cold) | at least 6 | dB |
+| Transimpedance | 1 MHz | 80.18 | 78.48 (ss_cold), 81.53 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
+| Transimpedance with mismatch | 30 samples a corner | | 78.37 (ss_cold, sample 8), 81.60 (ff_hot) | 78 to 82 (own row) | dBohm |
+| Bandwidth | -3 dB from 1 MHz | 131.1 | 108.2 (ff_hot) | at least 100 | MHz |
+| Step overshoot | 10 uA pulse, 0.5 ns edges | 0.97 | 3.72 (ss_hot) | at most 5 | % |
+| Step overshoot with mismatch | 30 samples a corner | | 3.99 (ss_hot, sample 23) | at most 5 | % |
+| Supply rejection | 10 MHz, vdd to out | 37.3 | 36.4 (ff_cold) | at least 20, 30 (stretch) | dB |
+| Eye opening | PRBS-7, 0 and 10 uA, 200 Mb/s | 98.5 | 90.6 (ff_hot) | at least 70 typical, 50 | % |
+| TIA phase margin | | 83.9 | 70.8 (ss_hot) | at least 60 | deg |
+| Rcomp loop gain margin | | 24.4 | 23.0 (ff_cold) | at least 6 | dB |
 
 ### Both ranges
 
@@ -126,19 +137,84 @@ The photodiode is 10 pF in range L and 3 pF in range S, and out drives 1 pF.
 |---|---|---|---|---|---|
 | Supply power | dark, with the 20 uA reference | 3.91 | | at most 7.2 (typical) | mW |
 | Start-up | vdd ramp of 1 us, to within 2 mV of the final output | 3.43 | 4.20 (ff_cold) | at most 5 | us |
-| Reference buffer phase margin | | 68.2 | 63.1 (ss_cold) | at least 45 | deg |
-| Reference impedance, largest up to 300 MHz | receiver attached | 8.1 | 10.8 (ff_hot) | at most 14 (own row) | ohm |
+| Start-up with mismatch | 30 samples at ff_cold and ff_hot | | 4.28 (ff_cold, sample 29) | at most 5 (own row) | us |
+| Reference buffer phase margin | | 68.2 | 63.0 (ss_cold) | at least 45 | deg |
+| Reference impedance, largest up to 300 MHz | receiver attached | 8.1 | 10.8 (ff_hot) | at most 13 (own row) | ohm |
 | Replica share I(X')/Ix | small signal | 0.196 | 0.193 (ss_cold), 0.197 (ff_hot) | 0.18 to 0.22 (own row) | |
 | Saturation margin | worst device of the signal path, dark | 146 | 67.7 (ff_hot) | at least 0 (own row) | mV |
-| Saturation margin with mismatch | 30 samples a corner | | 63.5 (ff_hot, sample 9) | at least 0 (own row) | mV |
+| Saturation margin with mismatch | 30 samples a corner | | 64.2 (ff_hot, sample 9) | at least 0 (own row) | mV |
+| Bandwidth, range L and S, 18 and 22 uA into ibias | | | 78.5 and 104.7 (ff_hot) | at least 50 and 100 (own rows) | MHz |
+| Transimpedance, 18 and 22 uA into ibias | both ranges | | 78.43 (ss_cold), 81.53 (ff_hot) | 78 to 82 (own row) | dBohm |
 | Output level in the dark | | 1.20 | 1.01 (ff_hot), 1.42 (ss_cold) | | V |
-| Model bandwidth error, range L | model against transistors | 4.1 | 4.3 (ff_hot) | at most 15 | % |
-| Model bandwidth error, range S | model against transistors | 2.5 | 3.8 (ss_cold) | at most 15 (own row) | % |
+| Model bandwidth error, range L | model against transistors | 4.3 | 4.6 (ff_hot) | at most 15 | % |
+| Model bandwidth error, range S | model against transistors | 2.7 | 4.1 (ss_cold) | at most 15 (own row) | % |
 
 The figures in the first two tables come from transistors. The model bandwidth errors compare the
 SystemVerilog model with the transistors at each corner, in Icarus Verilog and in Verilator, which
 agree to the printed digit. The noise with every block on its schematic is 140.1 nA at ss_hot
 (`signoff/optrx_schematic.toml`).
+
+## Operation under light
+
+An optical wireless link always carries a steady photocurrent, from room light, daylight and the
+mean of its own OOK signal. Each channel has an ambient-light loop (dcloop) for it. A sense pair
+compares the current in the TIA's feedback resistor Rf with a threshold made by a bias current in
+copies of Rf, so the threshold tracks Rf over the corners. Once the current in Rf passes the
+threshold, an integrator turns on a degenerated, cascoded PMOS source that supplies the rest of the
+steady photocurrent from vdd into in. The conveyor and the TIA then carry only the signal and the
+threshold current, and stay near their dark operating points. The loop has no pin and no setting.
+
+| Loop figure | Value | Unit |
+|---|---|---|
+| Current held in Rf under light (threshold) | 13.0 to 14.9 | uA |
+| Source current in the dark | under 1 | nA |
+| Quiescent current | about 3 | uA a channel |
+| Output conductance of the source at 100 uA | 0.15 to 0.54 | uS |
+| Tracking corner, 20 to 100 uA | 1.8 to 3.7 | kHz |
+
+The loop's threshold lies beyond the dark current spread of the conveyor, so it is off in the dark
+in every mismatch sample, and the 0 and 10 uA OOK alone never turns it on. With 10 uA of DC it
+still sources less than 0.06 uA. Under light out settles below its dark level by the threshold
+times the transimpedance, 0.12 to 0.18 V over the corners, and the OOK swings from there. Slice the
+output against a threshold that tracks its mean, as the dark offset already requires.
+
+The figures come from the same CI run as the tables above, at the five corners, with 30 samples
+for the mismatch rows. Each bench steps through 10, 40 and 100 uA of steady photocurrent under its
+own stimulus, from the operating point with the loop settled, and the worst is given.
+
+| Parameter | Conditions | Typical | Worst | Limit | Unit |
+|---|---|---|---|---|---|
+| Bandwidth, range L | 10, 40 and 100 uA | 90.3 | 81.8 (ff_hot) | at least 50 (own row) | MHz |
+| Bandwidth, range S | 10, 40 and 100 uA | 127.0 | 103.5 (ff_hot) | at least 100 (own row) | MHz |
+| Transimpedance with mismatch, range L and S | 30 samples a corner | | 78.35 (ss_cold, sample 8), 81.51 (ff_hot) | 78 to 82 (own rows) | dBohm |
+| Eye opening, both ranges | PRBS-7 of func on top of the light | 96.4 | 85.2 (ff_hot) | at least 50 (own row) | % |
+| Supply rejection, 10 MHz, both ranges | 30 samples a corner | 27.7 | 23.8 (ss_cold, sample 3) | at least 20 (own row) | dB |
+| Input-referred noise, range L | 1 kHz to 50 MHz | 132.8 | 152.6 (ss_hot) | at most 160 (own row) | nA rms |
+| Tracking corner | 20, 40 and 100 uA | 2.43 | 3.72 (ff_cold) | at most 5 (own row) | kHz |
+| Loop phase margin | 20, 40 and 100 uA | 89.2 | 88.4 (ss_cold) | at least 60 (own row) | deg |
+| Settling, 0 to 100 uA | out within 5 mV of its lit level | 94.6 | 184.9 (ss_hot) | at most 1000 (own row) | us |
+| Settling, 100 to 0 uA | out within 5 mV of its dark level | 2.1 | 7.2 (ss_hot) | at most 1000 (own row) | us |
+| Level shift of out | 100 uA against dark | 145 | 121 (ss_cold) to 176 (ff_hot) | | mV |
+
+At 10 uA the loop is still off, so the corner and margin rows take 20, 40 and 100 uA. The noise
+under light leaves out the photodiode's own shot noise, which is the photodiode's and not the
+receiver's (about 40 nA over 50 MHz at 100 uA). A light step is settled well inside 1 ms. When the
+light goes, a release path returns the source to its off state within microseconds, so no slow
+decay is left. `make ambient-records` runs the light step with the PRBS-7 on top at the full time
+resolution ([ambient records](ambient_records.md)). On the design of commit 247a8b6, before the
+source was widened and the sense-gate resistors eased, its eye's mid level settled 125 us after
+the light came on and 191 us after it went at tt, so the OOK on top leaves a slower tail after the
+light goes than the step alone.
+
+The plot gives bandwidth and transimpedance against steady photocurrent at ff_hot, the worst
+corner for range S, with the loop and without it. Without the loop range S falls under 100 MHz
+near 20 uA and the transimpedance leaves its window near 40 uA. The plot was made by `make ambient-plot` on the design of commit a37618a (the xstage extracted, the other blocks on their schematics).
+
+![Bandwidth and transimpedance against steady photocurrent, with and without the loop](plots/ambient.png)
+
+At the fast, hot, low-supply crossing (ff, 85 C, 1.71 V, high passives), which no locked corner
+runs, range S under light gives 99.75 MHz against its 100 MHz, while every other figure under
+light holds there ([crossings](crossings.md)).
 
 ## Pseudo-differential version
 
@@ -160,11 +236,12 @@ channel doubles the signal path's current.
 
 | Figure | Single-ended (out) | Pseudo-differential (vod) | Unit |
 |---|---|---|---|
-| Supply rejection at 10 MHz, worst corner | 31.5 | 60.9 (dummy 3% off), 29.4 with mismatch | dB |
+| Supply rejection at 10 MHz, worst corner | 31.0 | 60.9 (dummy 3% off), 28.3 with mismatch | dB |
 | Supply rejection at 100 MHz, tt | -9.2 (range L), -2.6 (range S) | 23.9 (range L), 30.6 (range S), dummy 3% off | dB |
 | Input-referred noise, 1 kHz to 50 MHz, worst corner | 140.5 | 190.6 | nA rms |
-| Supply power, tt | 3.91 | 6.97 | mW |
-| Dark offset of the output pair | | up to 83.3 (mismatch) | mV |
+| Input-referred noise under 10 to 100 uA of light, worst corner | 152.6 | 200.3 | nA rms |
+| Supply power, tt | 3.91 | 6.98 | mW |
+| Dark offset of the output pair | | up to 108.0 (mismatch) | mV |
 
 ### Pins
 
@@ -195,7 +272,7 @@ The operating conditions of the single-ended receiver hold, with these additions
 
 ### Electrical characteristics on vod
 
-The figures come from the `signoff run` of `signoff/optrx_pd.toml` by CI at commit 43ac57a, with 30
+The figures come from the `signoff run` of `signoff/optrx_pd.toml` by CI at commit a37618a, with 30
 fixed-seed samples for the sampled rows, in which both channels draw their own mismatch.
 The X stage of each channel is simulated from its extracted layout and the other blocks from their
 schematics. Corners and photodiodes are those of the single-ended tables, and every figure is taken
@@ -204,33 +281,38 @@ on vod.
 | Parameter | Conditions | Typical | Worst | Limit | Unit |
 |---|---|---|---|---|---|
 | Transimpedance, range L and S | 1 MHz | 80.18 | 78.48 (ss_cold), 81.53 (ff_hot) | 79.5 to 80.5 typical, 78 to 82 | dBohm |
-| Transimpedance with mismatch | 30 samples at ss_cold and ff_hot | | 78.36 (ss_cold, sample 8), 81.60 (ff_hot, sample 12) | 78 to 82 (own row) | dBohm |
-| Bandwidth, range L | -3 dB from 1 MHz | 89.8 | 82.3 (ff_hot) | at least 50 | MHz |
-| Bandwidth, range S | -3 dB from 1 MHz | 130.1 | 107.2 (ff_hot) | at least 100 | MHz |
-| Step overshoot, range L | 10 uA pulse, 0.5 ns edges | 2.56 | 2.56 (tt) | at most 5 | % |
-| Step overshoot, range S | 10 uA pulse, 0.5 ns edges | 0.33 | 3.00 (ss_hot) | at most 5 | % |
-| Step overshoot with mismatch, range L | 30 samples a corner | | 2.80 (tt, sample 5) | at most 5 | % |
-| Step overshoot with mismatch, range S | 30 samples a corner | | 3.24 (ss_hot, sample 25) | at most 5 | % |
+| Transimpedance with mismatch | 30 samples at ss_cold and ff_hot | | 78.38 (ss_cold, sample 26), 81.60 (ff_hot) | 78 to 82 (own row) | dBohm |
+| Bandwidth, range L | -3 dB from 1 MHz | 90.1 | 82.4 (ff_hot) | at least 50 | MHz |
+| Bandwidth, range S | -3 dB from 1 MHz | 130.4 | 107.3 (ff_hot) | at least 100 | MHz |
+| Step overshoot, range L | 10 uA pulse, 0.5 ns edges | 2.52 | 2.52 (tt) | at most 5 | % |
+| Step overshoot, range S | 10 uA pulse, 0.5 ns edges | 0.46 | 3.24 (ss_hot) | at most 5 | % |
+| Step overshoot with mismatch, range L | 30 samples a corner | | 2.75 (tt, sample 5) | at most 5 | % |
+| Step overshoot with mismatch, range S | 30 samples a corner | | 3.56 (ss_hot, sample 23) | at most 5 | % |
 | Input-referred noise, range L | 1 kHz to 50 MHz | 170.4 | 190.6 (ss_hot) | at most 160 (missed) | nA rms |
 | Supply rejection, 10 MHz | dummy 3% off, both ranges | 64.4 | 60.9 (ss_cold) | at least 20, 30 (stretch) | dB |
-| Supply rejection, 10 MHz, mismatch | dummy 3% off, 30 samples a corner | | 29.4 (ss_cold, sample 24) | at least 20 (own row) | dB |
-| Supply rejection, 100 MHz, mismatch | dummy 3% off, 30 samples a corner | | 19.39 (ss_cold, sample 21) | at least 20 (own row, missed) | dB |
-| Crosstalk, outd against out | 1 kHz to 100 MHz, photocurrent on in | -36.9 | -36.4 (ss_cold, range L) | at most -30 (own row) | dB |
-| Eye opening | PRBS-7, 100 Mb/s in L and 200 Mb/s in S | 97.7 | 89.3 (ff_hot) | at least 70 typical, 50 | % |
-| THD, range L | 1 MHz sine from 0 to 10 uA | 0.089 | 0.154 (ff_hot) | at most 1 (stretch) | % |
-| TIA phase margin | lit channel, both ranges | 83.2 | 69.6 (ss_hot) | at least 60 | deg |
+| Supply rejection, 10 MHz, mismatch | dummy 3% off, 30 samples a corner | | 28.3 (ss_cold, sample 28) | at least 20 (own row) | dB |
+| Supply rejection, 100 MHz, mismatch | dummy 3% off, 30 samples a corner | | 19.24 (ss_cold, sample 26) | at least 20 (own row, missed) | dB |
+| Crosstalk, outd against out | 1 kHz to 100 MHz, photocurrent on in | -35.8 | -34.9 (ss_cold) | at most -30 (own row) | dB |
+| Eye opening | PRBS-7, 100 Mb/s in L and 200 Mb/s in S | 98.2 | 89.9 (ff_hot) | at least 70 typical, 50 | % |
+| THD, range L | 1 MHz sine from 0 to 10 uA | 0.089 | 0.152 (ff_hot) | at most 1 (stretch) | % |
+| TIA phase margin | lit channel, both ranges | 82.5 | 69.4 (ss_hot) | at least 60 | deg |
 | Rcomp loop gain margin | lit channel, both ranges | 17.1 | 15.6 (ff_cold) | at least 6 | dB |
-| Reference buffer phase margin | both channels on vref | 68.0 | 62.9 (ss_cold) | at least 45 | deg |
-| Supply power | dark, with the 20 uA reference | 6.97 | | at most 7.2 (typical) | mW |
-| Start-up | vdd ramp of 1 us, vod, out and outd within 2 mV | 3.79 | 4.56 (ff_cold) | at most 5 | us |
-| Dark offset of vod | 30 samples a corner | | 83.3 (ff_hot, sample 12) | printed (stretch row, 100) | mV |
-| Model bandwidth error, range L | model against transistors | 2.96 | 3.27 (ff_hot) | at most 15 | % |
-| Model bandwidth error, range S | model against transistors | 1.77 | 3.16 (ss_cold) | at most 15 (own row) | % |
+| Reference buffer phase margin | both channels on vref | 67.9 | 62.7 (ss_cold) | at least 45 | deg |
+| Supply power | dark, with the 20 uA reference | 6.98 | | at most 7.2 (typical) | mW |
+| Start-up | vdd ramp of 1 us, vod, out and outd within 2 mV | 3.79 | 4.57 (ff_cold) | at most 5 | us |
+| Dark offset of vod | 30 samples a corner | | 108.0 (ff_cold, sample 26) | at most 100 (stretch row, missed) | mV |
+| Model bandwidth error, range L | model against transistors | 2.96 | 3.60 (ff_hot) | at most 15 | % |
+| Model bandwidth error, range S | model against transistors | 2.05 | 3.59 (ss_hot) | at most 15 (own row) | % |
+| Bandwidth under light, range L and S | 10, 40 and 100 uA on in | 88.7 and 126.2 | 80.5 and 102.4 (ff_hot) | at least 50 and 100 (own rows) | MHz |
+| Transimpedance under light with mismatch | 30 samples at ss_cold and ff_hot | | 78.37 (ss_cold, sample 8), 81.51 (ff_hot) | 78 to 82 (own rows) | dBohm |
+| Supply rejection under light, 10 MHz, mismatch | dummy 3% off on either side, 30 samples at ss_cold and ff_cold | | 25.7 (ss_cold, sample 26) | at least 20 (own row) | dB |
+| Input-referred noise under light, range L | 10, 40 and 100 uA on in | 177.0 | 200.3 (ss_hot) | at most 160 (own row, missed) | nA rms |
 
 The noise of vod is over the specification's 160 nA. Each channel gives 134.8 nA at ss_hot, and
-the shared blocks cancel, so vod meets the row only once a channel reaches 113 nA. The rejection
-at 100 MHz misses 20 dB in two of 150 samples (19.39 dB at ss_cold and 19.93 dB at ff_cold, both
-sample 21, range L). Both are listed in `signoff/pending`.
+the shared blocks cancel, so vod meets the row only once a channel reaches 113 nA. Under light the
+lit channel's loop adds its own noise, which the dark dummy does not cancel. The rejection at
+100 MHz misses 20 dB in three of 150 samples (19.24 dB at ss_cold, sample 26, range L). All three
+are listed in `signoff/pending`.
 
 Start-up is taken when vod and both outputs have settled, because the common part of the power-up
 cancels in vod and vod alone would settle before the supply does.
@@ -273,8 +355,6 @@ commit 0f164c9.
 
 ![Impedance at X with and without Rcomp](plots/zin.png)
 
-![Bandwidth and transimpedance under steady light at ff_hot, with and without the ambient-light loop, from make ambient-plot at commit 876707f](plots/ambient.png)
-
 The eyes below come from the model, not from transistors (see the model records page).
 
 ![Eye of the model, range L, 100 Mb/s](plots/eye_l_100.png)
@@ -297,10 +377,13 @@ at a fixed 2 ps step and runs in Icarus Verilog and Verilator. The equations fol
 The parameters are fitted to block benches (block_zin, block_mirror, block_tia) at one corner and
 written as the package `optrx_params`. `make model` writes the package for tt under
 `build/model/spec/model/tt/`, and `make model MODEL_CORNER=ss_hot` for another corner. In the runs
-above, the model's bandwidth agrees with the transistors within 4.3% in range L (ff_hot is the
-worst) and 3.8% in range S (ss_cold). Each range is fitted up to two to three times its own
+above, the model's bandwidth agrees with the transistors within 4.6% in range L (ff_hot is the
+worst) and 4.1% in range S (ss_cold). Each range is fitted up to two to three times its own
 bandwidth. The static curves hold from 0 to 40 uA of photocurrent, so never drive the model outside
-that range. The model's distortion follows its fitted static curves, so it differs a little from
+that range. The model leaves out the ambient-light loop, whose corner lies near 2.5 kHz. Its
+parameters are fitted on copies of the tops without the loop, so drive it with the signal alone
+(the OOK without the steady light), and add the level shift of the section on light by hand where
+the baseband needs it. The model's distortion follows its fitted static curves, so it differs a little from
 that of the transistors (THD at 10 uA in range L is 0.094% in the model against 0.089% on the
 transistors at tt). The records of `make model-records` are on the [model records](model_records.md)
 page.
@@ -323,28 +406,32 @@ netlist is what every row simulates. `make schematic-png` and `make layout-png` 
 ![refbuf](schematics/refbuf.png)
 ![tia](schematics/tia.png)
 ![sf](schematics/sf.png)
+![dcloop](schematics/dcloop.png)
 ![bias](schematics/bias.png)
 ![Drawn X stage](xstage_layout.png)
 
 ## Known limits
 
-Every row of the specification is met by the single-ended version in the runs above, both stretch
-rows included. Two aims of the project, which leave room beyond the limits, are not met and stay
-listed in `signoff/pending`:
+Every row of the specification and every row under light is met by the single-ended version in
+the runs above, both stretch rows included. Three aims and records of the project are not met and
+stay listed in `signoff/pending`:
 
 - At ff, 85 C and 1.71 V with high passives (a crossing of the supply and temperature ranges), M4
-  of the X stage keeps 42.1 mV of saturation margin, against a 50 mV aim. Every row still holds
-  there (see the [crossings](crossings.md) page).
+  of the X stage keeps 42.1 mV of saturation margin, against a 50 mV aim, and range S under light
+  gives 99.75 MHz against 100 MHz. Every other row holds there (see the [crossings](crossings.md)
+  page).
 - Rcomp buys 17.5 to 26.1% of range L bandwidth over the bare conveyor, against a 30% aim, because
   a longer leg raises the overshoot first (see the [Rcomp sweep](rcomp_sweep.md)).
 
 At tt the supply rejection falls below 0 dB from about 50 MHz (range L) or 85 MHz (range S) up to
 about 500 MHz (see the supply rejection curve), so keep the receiver's supply clean in that band.
-The dark output level moves by up to about 0.11 V from part to part with mismatch, so couple the
-output to the baseband's slicer through AC coupling or a threshold that tracks the dark level.
+The dark output level moves by up to about 0.11 V from part to part with mismatch, and steady
+light lowers it further, so couple the output to the baseband's slicer through AC coupling or a
+threshold that tracks its mean.
 
-The pseudo-differential version misses two rows, which stay listed in `signoff/pending`. Its noise
-on vod is 190.6 nA at ss_hot against 160 nA, because both channels add their own noise. Its
-rejection at 100 MHz with the dummy 3% off falls to 19.39 dB in one sample at ss_cold and 19.93 dB
-in one at ff_cold, against 20 dB. Keep the dummy photodiode within the tolerance stated above, and
-prefer the single-ended version where noise sets the link budget.
+The pseudo-differential version misses three rows, which stay listed in `signoff/pending`. Its noise
+on vod is 190.6 nA at ss_hot against 160 nA in the dark and 200.3 nA under light, because
+both channels add their own noise and the lit channel's loop adds its own. Its rejection at 100 MHz
+with the dummy 3% off falls to 19.24 dB in one sample at ss_cold, and three of 150 samples are under 20 dB. Its dark offset on vod
+reaches 108.0 mV in the samples, over its 100 mV stretch line. Keep the dummy photodiode within
+the tolerance stated above, and prefer the single-ended version where noise sets the link budget.
