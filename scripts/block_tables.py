@@ -140,12 +140,11 @@ class TableError(ValueError):
     """A run log that is missing or garbled, or a figure that no log holds."""
 
 
-def read_figures(directory):
-    """Return {name: text} of every 'name = number' line in a run's logs."""
+def figure_lines(directory):
+    """Yield (path, name, text) for every 'name = number' line in a run's logs."""
     directory = Path(directory)
     if not (directory / LOGS[0]).is_file():
         raise TableError(f"{directory / LOGS[0]}: no such file")
-    figures = {}
     for log in LOGS:
         path = directory / log
         if not path.is_file():
@@ -156,10 +155,16 @@ def read_figures(directory):
             match = FIGURE_LINE.match(line)
             if not match:
                 raise TableError(f"{path}:{number}: figure line without a number: {line.strip()}")
-            name, text = match.groups()
-            if name in figures and float(figures[name]) != float(text):
-                raise TableError(f"{path}: {name} printed twice with different values")
-            figures[name] = text
+            yield (path, *match.groups())
+
+
+def read_figures(directory):
+    """Return {name: text} of every 'name = number' line in a run's logs."""
+    figures = {}
+    for path, name, text in figure_lines(directory):
+        if name in figures and float(figures[name]) != float(text):
+            raise TableError(f"{path}: {name} printed twice with different values")
+        figures[name] = text
     return figures
 
 

@@ -8,7 +8,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
-from block_tables import FIGURE_LINE, FIGURE_START, LOGS, STAMP, TableError, commit, rounded
+from block_tables import STAMP, TableError, commit, figure_lines, rounded
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -153,22 +153,9 @@ def crossing_rows(limits):
 
 def read_values(directory):
     """Return {name: text} of a run's logs, or {name: (least, greatest)} for a repeated name."""
-    directory = Path(directory)
-    if not (directory / LOGS[0]).is_file():
-        raise TableError(f"{directory / LOGS[0]}: no such file")
     found = {}
-    for log in LOGS:
-        path = directory / log
-        if not path.is_file():
-            continue
-        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-            if not FIGURE_START.match(line):
-                continue
-            match = FIGURE_LINE.match(line)
-            if not match:
-                raise TableError(f"{path}:{number}: figure line without a number: {line.strip()}")
-            name, text = match.groups()
-            found.setdefault(name, []).append(text)
+    for _, name, text in figure_lines(directory):
+        found.setdefault(name, []).append(text)
     figures = {}
     for name, texts in found.items():
         least = min(texts, key=float)
