@@ -50,7 +50,9 @@ off in the dark, where it draws about 3 uA and its source under 1 nA.
 
 The figures come from `signoff run` on the three configurations of the single-ended receiver in
 `signoff/`, in the run of `.ci/run` at commit a37618a on a clean clone with an empty HOME. The later
-commits change only documents and the pending list. The X stage with its replica fingers (cell
+commits change documents, the pending list, the record script of `make ambient-records` and the
+log reader of the crossings script with their unit tests (254 pass), and no circuit, deck or
+configuration. The X stage with its replica fingers (cell
 xstage) is drawn in Magic by `layout/xstage.tcl`, and every row of `signoff/optrx.toml` simulates its
 extracted netlist with the other leaf cells on their schematics, with junction areas and estimated
 wire loads (view "extracted" below). `signoff/optrx_schematic.toml` runs the noise with every leaf on
