@@ -522,7 +522,7 @@ stage extracted and the other leaves on their schematics, unless a row names ano
      - Settling and corner rows could not both hold from an off rail.
      - high
      - A clamp at the replica's gate, a fast mode once the error passes about 10 uA and a release
-       once the current in Rf falls to zero. Tracking corner 1.8 to 3.7 kHz, with 88.4 deg or more of phase margin, settling on at most 184.9 us (ss_hot).
+       once the current in Rf falls to zero. Tracking corner at 100 uA 1.8 to 3.7 kHz (lower near the threshold), with 88.4 deg or more of phase margin, settling from dark to 100 uA at most 184.9 us (ss_hot).
      - own rows dcloop_corner, ambient_settle_on
    * - A3
      - Light to dark took milliseconds, and no row covered it.

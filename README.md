@@ -181,8 +181,9 @@ takes the 10 MHz rejection of vod down to 1.0 dB at ss_cold and is caught by the
 
 * M4 of the X stage keeps 42.1 mV of saturation margin at ff, 85 C and 1.71 V with high passives
   (a crossing of the supply and temperature ranges, schematic), against the project's 50 mV aim,
-  and at the same crossing range S under light gives 99.75 MHz against 100 MHz. Every other figure
-  holds at every crossing (doc/crossings.md).
+  and at the same crossing range S under light gives 99.75 MHz against 100 MHz, both with 20 uA
+  into ibias. With 18 uA into ibias, range S also falls under 100 MHz there in the dark. Every
+  other figure that `make crossings` runs, with 20 uA, holds at every crossing (doc/crossings.md).
 * Rcomp buys 17.5% (ss_hot) to 26.1% (ff_cold) of range L bandwidth over the bare conveyor, under
   the project's 30% aim. A longer range L leg raises the overshoot over 4% before it reaches 30% at
   ss_hot (doc/rcomp_sweep.md).
@@ -191,7 +192,8 @@ takes the 10 MHz rejection of vod down to 1.0 dB at ss_cold and is caught by the
   of that noise.
 * Its 100 MHz rejection misses 20 dB in three of 150 samples (19.24 dB at ss_cold, range L, dummy
   3% off). The ripple that does not cancel enters inside the channels
-  (doc/failures/pd-rejection-100m.md).
+  (doc/failures/pd-rejection-100m.md). These samples are dark. Under steady light on in, the part
+  misses 20 dB at 100 MHz without mismatch too.
 * `.ci/run` takes 33.7 minutes, over the 25 minute limit of the ambient-light work.
 * These are listed in `signoff/pending`, which CI prints.
 

@@ -5,7 +5,7 @@ optical wireless link. It is built on SKY130A, runs from one 1.8 V supply and gi
 (10 kohm) of transimpedance. A class-AB translinear current conveyor (CCII) buffers the photodiode,
 so the photodiode capacitance does not set the bandwidth, and a replica of the conveyor's output
 stage drives a compensation resistor Rcomp that lowers the impedance the photodiode sees further. A
-shunt-feedback TIA and a PMOS source follower follow the conveyor and drive up to 1 pF. A slow
+shunt-feedback TIA and a PMOS source follower follow the conveyor and drive a 1 pF load. A slow
 ambient-light loop in each channel supplies the photodiode's steady current from vdd, so that room
 light and daylight of up to 100 uA leave the signal path at its dark operating point.
 
@@ -86,10 +86,13 @@ them.
 | Signal on top of it (OOK) | 0 | | 10 | uA |
 | Load on out | | 1 | | pF |
 
-Every row below holds over these conditions. The reference current's range is covered by the rows
-bw_l_iref, bw_s_iref and zt_iref, and the steady photocurrent by the rows under light (see
-[Operation under light](#operation-under-light)). The overshoot figures are for 10 uA steps; a
-40 uA step overshoots more (3.99% in range S at ss_hot, H5 on the [design review](design_review.rst) page).
+Range S needs the 1 pF load. With a lighter load its bandwidth falls under 100 MHz.
+
+Every row below holds over these conditions, except where [Known limits](#known-limits) says
+otherwise. The reference current's range is covered by the rows bw_l_iref, bw_s_iref and zt_iref,
+and the steady photocurrent by the rows under light (see [Operation under
+light](#operation-under-light)). The overshoot figures are for 10 uA steps; a 40 uA step overshoots
+more (3.99% in range S at ss_hot, H5 on the [design review](design_review.rst) page).
 
 ## Electrical characteristics
 
@@ -136,8 +139,8 @@ The photodiode is 10 pF in range L and 3 pF in range S, and out drives 1 pF.
 | Parameter | Conditions | Typical | Worst | Limit | Unit |
 |---|---|---|---|---|---|
 | Supply power | dark, with the 20 uA reference | 3.91 | | at most 7.2 (typical) | mW |
-| Start-up | vdd ramp of 1 us, to within 2 mV of the final output | 3.43 | 4.20 (ff_cold) | at most 5 | us |
-| Start-up with mismatch | 30 samples at ff_cold and ff_hot | | 4.28 (ff_cold, sample 29) | at most 5 (own row) | us |
+| Start-up | dark, vdd ramp of 1 us, from vdd at 90% to within 2 mV of the final output | 3.43 | 4.20 (ff_cold) | at most 5 | us |
+| Start-up with mismatch | dark, from vdd at 90%, 30 samples at ff_cold and ff_hot | | 4.28 (ff_cold, sample 29) | at most 5 (own row) | us |
 | Reference buffer phase margin | | 68.2 | 63.0 (ss_cold) | at least 45 | deg |
 | Reference impedance, largest up to 300 MHz | receiver attached | 8.1 | 10.8 (ff_hot) | at most 13 (own row) | ohm |
 | Replica share I(X')/Ix | small signal | 0.196 | 0.193 (ss_cold), 0.197 (ff_hot) | 0.18 to 0.22 (own row) | |
@@ -148,6 +151,8 @@ The photodiode is 10 pF in range L and 3 pF in range S, and out drives 1 pF.
 | Output level in the dark | | 1.20 | 1.01 (ff_hot), 1.42 (ss_cold) | | V |
 | Model bandwidth error, range L | model against transistors | 4.3 | 4.6 (ff_hot) | at most 15 | % |
 | Model bandwidth error, range S | model against transistors | 2.7 | 4.1 (ss_cold) | at most 15 (own row) | % |
+
+Under steady light out settles with the ambient-light loop, much later than 5 us.
 
 The figures in the first two tables come from transistors. The model bandwidth errors compare the
 SystemVerilog model with the transistors at each corner, in Icarus Verilog and in Verilator, which
@@ -170,7 +175,9 @@ threshold current, and stay near their dark operating points. The loop has no pi
 | Source current in the dark | under 1 | nA |
 | Quiescent current | about 3 | uA a channel |
 | Output conductance of the source at 100 uA | 0.15 to 0.54 | uS |
-| Tracking corner, 20 to 100 uA | 1.8 to 3.7 | kHz |
+| Tracking corner at 100 uA | 1.8 to 3.7 | kHz |
+
+The tracking corner is lower near the threshold than at 100 uA.
 
 The loop's threshold lies beyond the dark current spread of the conveyor, so it is off in the dark
 in every mismatch sample, and the 0 and 10 uA OOK alone never turns it on. With 10 uA of DC it
@@ -190,7 +197,7 @@ own stimulus, from the operating point with the loop settled, and the worst is g
 | Eye opening, both ranges | PRBS-7 of func on top of the light | 96.4 | 85.2 (ff_hot) | at least 50 (own row) | % |
 | Supply rejection, 10 MHz, both ranges | 30 samples a corner | 27.7 | 23.8 (ss_cold, sample 3) | at least 20 (own row) | dB |
 | Input-referred noise, range L | 1 kHz to 50 MHz | 132.8 | 152.6 (ss_hot) | at most 160 (own row) | nA rms |
-| Tracking corner | 20, 40 and 100 uA | 2.43 | 3.72 (ff_cold) | at most 5 (own row) | kHz |
+| Tracking corner | highest of 20, 40 and 100 uA | 2.43 | 3.72 (ff_cold) | at most 5 (own row) | kHz |
 | Loop phase margin | 20, 40 and 100 uA | 89.2 | 88.4 (ss_cold) | at least 60 (own row) | deg |
 | Settling, 0 to 100 uA | out within 5 mV of its lit level | 94.6 | 184.9 (ss_hot) | at most 1000 (own row) | us |
 | Settling, 100 to 0 uA | out within 5 mV of its dark level | 2.1 | 7.2 (ss_hot) | at most 1000 (own row) | us |
@@ -198,9 +205,10 @@ own stimulus, from the operating point with the loop settled, and the worst is g
 
 At 10 uA the loop is still off, so the corner and margin rows take 20, 40 and 100 uA. The noise
 under light leaves out the photodiode's own shot noise, which is the photodiode's and not the
-receiver's (about 40 nA over 50 MHz at 100 uA). A light step is settled well inside 1 ms. When the
-light goes, a release path returns the source to its off state within microseconds, so no slow
-decay is left. `make ambient-records` runs the light step with the PRBS-7 on top at the full time
+receiver's (about 40 nA over 50 MHz at 100 uA). A step from dark to 100 uA settles within 1 ms.
+A step that ends just over the threshold settles more slowly and can take longer than 1 ms. When
+the light goes, a release path returns the source to its off state within microseconds, so no
+slow decay is left. `make ambient-records` runs the light step with the PRBS-7 on top at the full time
 resolution ([ambient records](ambient_records.md)). On the design of commit 247a8b6, before the
 source was widened and the sense-gate resistors eased, its eye's mid level settled 125 us after
 the light came on and 191 us after it went at tt, so the OOK on top leaves a slower tail after the
@@ -213,8 +221,9 @@ near 20 uA and the transimpedance leaves its window near 40 uA. The plot was mad
 ![Bandwidth and transimpedance against steady photocurrent, with and without the loop](plots/ambient.png)
 
 At the fast, hot, low-supply crossing (ff, 85 C, 1.71 V, high passives), which no locked corner
-runs, range S under light gives 99.75 MHz against its 100 MHz, while every other figure under
-light holds there ([crossings](crossings.md)).
+runs, range S under light gives 99.75 MHz against its 100 MHz with 20 uA into ibias, while every
+other figure under light that the crossings run holds there ([crossings](crossings.md)). With 18 uA
+into ibias, range S also falls under 100 MHz there in the dark.
 
 ## Pseudo-differential version
 
@@ -230,14 +239,15 @@ the signal appears on out alone.
 
 Choose the pseudo-differential version when the baseband's clock or its harmonics sit on vdd
 between about 50 and 500 MHz. In that band the single-ended output passes supply ripple with gain,
-while vod rejects it by about 20 dB or more with a dummy within 3%. Choose the single-ended version
-when noise or power matter more, because each channel adds its own noise to vod and the second
-channel doubles the signal path's current.
+while in the dark vod rejects it by about 20 dB or more with a dummy within 3%. Under steady light
+on in, vod rejects less than 20 dB at 100 MHz. Choose the single-ended version when noise or power
+matter more, because each channel adds its own noise to vod and the second channel doubles the
+signal path's current.
 
 | Figure | Single-ended (out) | Pseudo-differential (vod) | Unit |
 |---|---|---|---|
 | Supply rejection at 10 MHz, worst corner | 31.0 | 60.9 (dummy 3% off), 28.3 with mismatch | dB |
-| Supply rejection at 100 MHz, tt | -9.2 (range L), -2.6 (range S) | 23.9 (range L), 30.6 (range S), dummy 3% off | dB |
+| Supply rejection at 100 MHz, tt, dark | -9.2 (range L), -2.6 (range S) | 23.9 (range L), 30.6 (range S), dummy 3% off | dB |
 | Input-referred noise, 1 kHz to 50 MHz, worst corner | 140.5 | 190.6 | nA rms |
 | Input-referred noise under 10 to 100 uA of light, worst corner | 152.6 | 200.3 | nA rms |
 | Supply power, tt | 3.91 | 6.98 | mW |
@@ -262,8 +272,9 @@ The operating conditions of the single-ended receiver hold, with these additions
 
 - The dummy photodiode must be blind and must match the photodiode on in within 2.5% in range L
   and 7% in range S in capacitance. Within those tolerances vod keeps 20 dB of supply rejection at
-  100 MHz in every mismatch sample ([dummy tolerance](dummy_tolerance.md)). The rejection rows run
-  with the dummy 3% off its twin on the worse side, so range L misses its 100 MHz row there.
+  100 MHz in the dark in every mismatch sample ([dummy tolerance](dummy_tolerance.md)). The
+  rejection rows run with the dummy 3% off its twin on the worse side, so range L misses its
+  100 MHz row there.
 - out and outd carry the same load (1 pF each in every figure below), and the baseband reads them
   as a pair.
 - vod carries a dark offset that moves from part to part with mismatch (up to 83.3 mV in the
@@ -291,7 +302,7 @@ on vod.
 | Input-referred noise, range L | 1 kHz to 50 MHz | 170.4 | 190.6 (ss_hot) | at most 160 (missed) | nA rms |
 | Supply rejection, 10 MHz | dummy 3% off, both ranges | 64.4 | 60.9 (ss_cold) | at least 20, 30 (stretch) | dB |
 | Supply rejection, 10 MHz, mismatch | dummy 3% off, 30 samples a corner | | 28.3 (ss_cold, sample 28) | at least 20 (own row) | dB |
-| Supply rejection, 100 MHz, mismatch | dummy 3% off, 30 samples a corner | | 19.24 (ss_cold, sample 26) | at least 20 (own row, missed) | dB |
+| Supply rejection, 100 MHz, mismatch | dark, dummy 3% off, 30 samples a corner | | 19.24 (ss_cold, sample 26) | at least 20 (own row, missed) | dB |
 | Crosstalk, outd against out | 1 kHz to 100 MHz, photocurrent on in | -35.8 | -34.9 (ss_cold) | at most -30 (own row) | dB |
 | Eye opening | PRBS-7, 100 Mb/s in L and 200 Mb/s in S | 98.2 | 89.9 (ff_hot) | at least 70 typical, 50 | % |
 | THD, range L | 1 MHz sine from 0 to 10 uA | 0.089 | 0.152 (ff_hot) | at most 1 (stretch) | % |
@@ -299,7 +310,7 @@ on vod.
 | Rcomp loop gain margin | lit channel, both ranges | 17.1 | 15.6 (ff_cold) | at least 6 | dB |
 | Reference buffer phase margin | both channels on vref | 67.9 | 62.7 (ss_cold) | at least 45 | deg |
 | Supply power | dark, with the 20 uA reference | 6.98 | | at most 7.2 (typical) | mW |
-| Start-up | vdd ramp of 1 us, vod, out and outd within 2 mV | 3.79 | 4.57 (ff_cold) | at most 5 | us |
+| Start-up | dark, vdd ramp of 1 us, from vdd at 90% until vod, out and outd are within 2 mV | 3.79 | 4.57 (ff_cold) | at most 5 | us |
 | Dark offset of vod | 30 samples a corner | | 108.0 (ff_cold, sample 26) | at most 100 (stretch row, missed) | mV |
 | Model bandwidth error, range L | model against transistors | 2.96 | 3.60 (ff_hot) | at most 15 | % |
 | Model bandwidth error, range S | model against transistors | 2.05 | 3.59 (ss_hot) | at most 15 (own row) | % |
@@ -315,7 +326,8 @@ lit channel's loop adds its own noise, which the dark dummy does not cancel. The
 are listed in `signoff/pending`.
 
 Start-up is taken when vod and both outputs have settled, because the common part of the power-up
-cancels in vod and vod alone would settle before the supply does.
+cancels in vod and vod alone would settle before the supply does. As in the single-ended version,
+under steady light out settles with the ambient-light loop, much later than 5 us.
 
 ### Supply rejection and crosstalk
 
@@ -413,13 +425,26 @@ netlist is what every row simulates. `make schematic-png` and `make layout-png` 
 ## Known limits
 
 Every row of the specification and every row under light is met by the single-ended version in
-the runs above, both stretch rows included. Three aims and records of the project are not met and
-stay listed in `signoff/pending`:
+the runs above, each at its own conditions, both stretch rows included. These conditions of use
+are narrower than the operating conditions alone suggest:
+
+- Load on out: range S needs the 1 pF load. With a lighter load its bandwidth falls under 100 MHz,
+  at a locked corner and in the dark. Every bench loads out with 1 pF.
+- Light steps: a step from dark to 100 uA settles within 1 ms (the settling row). A step that ends
+  just over the loop's threshold settles more slowly and can take longer than 1 ms, because the
+  integrator's drive grows with the light over the threshold. The tracking corner there is lower
+  than at 100 uA.
+- Start-up: the start-up rows are dark and count from vdd at 90%. Under steady light out settles
+  with the ambient-light loop, much later than 5 us. Counted from the start of the 1 us vdd ramp
+  instead, the start-up time can pass 5 us at the fast, cold corners.
+
+Three aims and records of the project are not met and stay listed in `signoff/pending`:
 
 - At ff, 85 C and 1.71 V with high passives (a crossing of the supply and temperature ranges), M4
   of the X stage keeps 42.1 mV of saturation margin, against a 50 mV aim, and range S under light
-  gives 99.75 MHz against 100 MHz. Every other row holds there (see the [crossings](crossings.md)
-  page).
+  gives 99.75 MHz against 100 MHz, both with 20 uA into ibias. With 18 uA into ibias, range S also
+  falls under 100 MHz there in the dark. Every other row that the crossings run, with 20 uA, holds
+  there (see the [crossings](crossings.md) page).
 - Rcomp buys 17.5 to 26.1% of range L bandwidth over the bare conveyor, against a 30% aim, because
   a longer leg raises the overshoot first (see the [Rcomp sweep](rcomp_sweep.md)).
 
@@ -429,9 +454,12 @@ The dark output level moves by up to about 0.11 V from part to part with mismatc
 light lowers it further, so couple the output to the baseband's slicer through AC coupling or a
 threshold that tracks its mean.
 
-The pseudo-differential version misses three rows, which stay listed in `signoff/pending`. Its noise
-on vod is 190.6 nA at ss_hot against 160 nA in the dark and 200.3 nA under light, because
-both channels add their own noise and the lit channel's loop adds its own. Its rejection at 100 MHz
-with the dummy 3% off falls to 19.24 dB in one sample at ss_cold, and three of 150 samples are under 20 dB. Its dark offset on vod
+The pseudo-differential version misses three rows, which stay listed in `signoff/pending`. Its
+noise on vod is 190.6 nA at ss_hot against 160 nA in the dark and 200.3 nA under light, because
+both channels add their own noise and the lit channel's loop adds its own. Its rejection at
+100 MHz with the dummy 3% off falls to 19.24 dB in one sample at ss_cold, and three of 150 samples
+are under 20 dB. These samples are dark. Under steady light on in, vod rejects less than 20 dB at
+100 MHz, without mismatch too, because the lit channel's loop sources the light from vdd and moves
+that channel's operating point, which the dark dummy does not share. Its dark offset on vod
 reaches 108.0 mV in the samples, over its 100 mV stretch line. Keep the dummy photodiode within
 the tolerance stated above, and prefer the single-ended version where noise sets the link budget.
